@@ -1,0 +1,40 @@
+# akari front-end build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := hbt_stage ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/akari.toml
+
+.PHONY: all netlists demo check test signoff calib-demo cfstep clean
+all: netlists cosim demo
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem comments out the .subckt lines of the cell it netlists, and runs that
+# start together need their own undo store.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
+	  -o $(abspath build/netlist) -N $*.spice $< > build/netlist/$*.log 2>&1
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+
+include rtl/Makefile.inc
+
+# SINGLE PHOTOELECTRON AT TYPICAL
+demo: netlists cosim
+	signoff sim $(CONFIG) fe --corner tt --at cd=10n
+
+# TESTS AND SIGN-OFF
+test:
+	tclsh tests/all.tcl
+
+signoff: netlists cosim
+	signoff run $(CONFIG)
+
+check: netlists cosim
+	tclsh tests/all.tcl; status=$$?; signoff run $(CONFIG); exit $$(( status || $$? ))
+
+clean:
+	rm -rf build

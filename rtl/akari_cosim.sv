@@ -1,0 +1,32 @@
+// Cosimulation top that puts calib_fsm behind one input and one output vector.
+module akari_cosim #(
+  parameter int HOLD = 2048
+) (
+  input  logic [2:0] din,
+  output logic [8:0] dout
+);
+
+  logic clr;
+  logic amp_rst;
+
+  calib_fsm #(.HOLD(HOLD)) fsm (
+    .clk      (din[0]),
+    .rst_n    (din[1]),
+    .flag     (din[2]),
+    .code     (dout[3:0]),
+    .inj      (dout[4]),
+    .clr      (clr),
+    .amp_rst  (amp_rst),
+    .done     (dout[7]),
+    .cal_fail (dout[8])
+  );
+
+  // d_cosim holds every output at 0 until the first time step, so the two
+  // bits whose reset value is 1 leave inverted and the deck inverts them back.
+  // The operating point then already sees the reset state. Before the first
+  // clock edge the model has not applied its reset yet, so the reset values
+  // are also forced here while rst_n is low.
+  assign dout[5] = din[1] ? ~clr : 1'b0;
+  assign dout[6] = din[1] ? ~amp_rst : 1'b0;
+
+endmodule

@@ -1,0 +1,138 @@
+// Start-up calibration of the feedback capacitor code.
+module calib_fsm #(
+  parameter int HOLD   = 2048,
+  parameter int WAIT   = 1024,
+  parameter int GAP    = 16,
+  parameter int WINDOW = 16
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       flag,      // cmp_os latch, asynchronous to clk
+  output logic [3:0] code,
+  output logic       inj,
+  output logic       clr,
+  output logic       amp_rst,
+  output logic       done,
+  output logic       cal_fail
+);
+
+  // COUNTER
+  localparam int START_MAX  = (HOLD > WAIT) ? HOLD : WAIT;
+  localparam int STEP_MAX   = (GAP > WINDOW) ? GAP : WINDOW;
+  localparam int LONGEST    = (START_MAX > STEP_MAX) ? START_MAX : STEP_MAX;
+  localparam int COUNT_BITS = $clog2(LONGEST + 1);
+
+  typedef logic [COUNT_BITS-1:0] count_t;
+
+  typedef enum logic [2:0] {
+    ST_HOLD,
+    ST_WAIT,
+    ST_GAP,
+    ST_ARM,
+    ST_WINDOW,
+    ST_DONE
+  } state_t;
+
+  state_t     state, state_next;
+  count_t     count, count_next;
+  logic [3:0] trial, trial_next;  // code under test, copied to code in ST_GAP
+  logic       fail_next;
+  logic       flag_meta, flag_sync;
+
+  // FLAG SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      flag_meta <= 1'b0;
+      flag_sync <= 1'b0;
+    end else begin
+      flag_meta <= flag;
+      flag_sync <= flag_meta;
+    end
+  end
+
+  // NEXT STATE
+  always_comb begin
+    state_next = state;
+    count_next = count - 1'b1;
+    trial_next = trial;
+    fail_next  = cal_fail;
+
+    if (count == '0) begin
+      case (state)
+        ST_HOLD: begin
+          state_next = ST_WAIT;
+          count_next = count_t'(WAIT - 1);
+        end
+
+        ST_WAIT: begin
+          state_next = ST_GAP;
+          count_next = count_t'(GAP - 1);
+        end
+
+        ST_GAP: begin
+          state_next = ST_ARM;
+          count_next = '0;
+        end
+
+        ST_ARM: begin
+          state_next = ST_WINDOW;
+          count_next = count_t'(WINDOW - 1);
+        end
+
+        ST_WINDOW: begin
+          if (!flag_sync) begin
+            state_next = ST_DONE;
+            count_next = '0;
+          end else if (trial == 4'd15) begin
+            state_next = ST_DONE;
+            count_next = '0;
+            fail_next  = 1'b1;
+          end else begin
+            state_next = ST_GAP;
+            count_next = count_t'(GAP - 1);
+            trial_next = trial + 4'd1;
+          end
+        end
+
+        ST_DONE: begin
+          count_next = '0;
+        end
+
+        default: begin
+          state_next = ST_HOLD;
+          count_next = count_t'(HOLD - 1);
+        end
+      endcase
+    end
+  end
+
+  // STATE AND OUTPUT REGISTERS
+  // The code register takes the new trial one cycle after inj has fallen, to keep
+  // the bank from switching on the inj edge. GAP cycles then pass (the rest of
+  // ST_GAP and ST_ARM) before the next inj. clr is released in ST_ARM, one cycle
+  // ahead of inj, because the overshoot comes 25 to 40 ns after the inj edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state    <= ST_HOLD;
+      count    <= count_t'(HOLD - 1);
+      trial    <= '0;
+      code     <= '0;
+      amp_rst  <= 1'b1;
+      inj      <= 1'b0;
+      clr      <= 1'b1;
+      done     <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      state    <= state_next;
+      count    <= count_next;
+      trial    <= trial_next;
+      code     <= (state == ST_GAP) ? trial : code;
+      amp_rst  <= (state_next == ST_HOLD);
+      inj      <= (state_next == ST_WINDOW);
+      clr      <= !(state_next == ST_ARM || state_next == ST_WINDOW);
+      done     <= (state_next == ST_DONE);
+      cal_fail <= fail_next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,1 @@
+package ifneeded akari::measure 1.0 [list source [file join $dir measure.tcl]]

@@ -1,0 +1,131 @@
+`timescale 1ns / 1ps
+
+module calib_fsm_tb;
+
+  localparam int HOLD       = 2048;
+  localparam int WAIT       = 1024;
+  localparam int GAP        = 16;
+  localparam int WINDOW     = 16;
+  localparam int STOP_CODE  = 5;
+  localparam int CODE_STEP  = GAP + 1 + WINDOW;
+  localparam int DONE_CYCLE = HOLD + WAIT + (STOP_CODE + 1) * CODE_STEP;
+  localparam int LIMIT      = HOLD + WAIT + 17 * CODE_STEP;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       latch = 1'b0;
+  logic       flag;
+  logic [3:0] code, stuck_code;
+  logic       inj, clr, amp_rst, done, cal_fail;
+  logic       stuck_inj, stuck_clr, stuck_amp_rst, stuck_done, stuck_cal_fail;
+  int         errors = 0;
+  int         cycle = 0;
+  int         inj_cycles = 0;
+
+  always #25 clk = ~clk;
+
+  // DEVICES UNDER TEST
+  calib_fsm dut (
+    .clk, .rst_n, .flag, .code, .inj, .clr, .amp_rst, .done, .cal_fail
+  );
+
+  calib_fsm stuck (
+    .clk, .rst_n, .flag(1'b1), .code(stuck_code), .inj(stuck_inj), .clr(stuck_clr),
+    .amp_rst(stuck_amp_rst), .done(stuck_done), .cal_fail(stuck_cal_fail)
+  );
+
+  // LATCH MODEL
+  // The flag is delayed by 17 ns so that it lands between clock edges, as the
+  // comparator does.
+  always @(posedge clk) inj_cycles <= inj ? inj_cycles + 1 : 0;
+
+  always @(posedge clk or posedge clr)
+    if (clr) latch <= 1'b0;
+    else if (inj && inj_cycles >= 3 && code < STOP_CODE) latch <= 1'b1;
+
+  assign #17 flag = latch;
+
+  // CHECKS
+  task automatic fail(input string text);
+    errors++;
+    if (errors <= 20) $display("error at cycle %0d: %s", cycle, text);
+  endtask
+
+  logic [3:0] code_last;
+  logic       inj_last, clr_last, done_last;
+  int         since_code = 0;
+  int         inj_high = 0;
+  int         done_cycle = -1;
+
+  always @(posedge clk) begin
+    if (rst_n) begin
+      #1;
+      cycle++;
+      // Icarus 13 returns 1 from $isunknown on a concatenation, so the
+      // reduction XOR is used instead.
+      if ((^{code, inj, clr, amp_rst, done, cal_fail}) === 1'bx)
+        fail("unknown output");
+      if (code != code_last) begin
+        if (inj || inj_last) fail("code changed with inj high");
+        since_code = 0;
+      end else begin
+        since_code++;
+      end
+      if (inj && !inj_last) begin
+        if (clr_last || clr) fail("latch not released before inj");
+        if (since_code < GAP) fail($sformatf("inj rose %0d cycles after a code change", since_code));
+        inj_high = 0;
+      end
+      if (inj) inj_high++;
+      if (!inj && inj_last) begin
+        if (inj_high != WINDOW) fail($sformatf("inj high for %0d cycles", inj_high));
+        if (!clr) fail("clr not raised with the falling inj");
+      end
+      if (!inj && !clr && !(inj_last == 1'b0 && clr_last == 1'b1))
+        fail("clr low outside the arming cycle");
+      if (done_last && (!done || code != code_last || inj || !clr))
+        fail("outputs moved after done");
+      if (done && !done_last) done_cycle = cycle;
+      code_last = code;
+      inj_last  = inj;
+      clr_last  = clr;
+      done_last = done;
+    end
+  end
+
+  // SEQUENCE
+  initial begin
+    repeat (5) @(negedge clk);
+    if (code !== 4'd0 || amp_rst !== 1'b1 || inj !== 1'b0 || clr !== 1'b1 ||
+        done !== 1'b0 || cal_fail !== 1'b0)
+      fail("wrong outputs in reset");
+    code_last = code;
+    inj_last  = inj;
+    clr_last  = clr;
+    done_last = done;
+    rst_n = 1'b1;
+
+    repeat (HOLD - 1) @(negedge clk);
+    if (!amp_rst) fail("amp_rst released early");
+    @(negedge clk);
+    if (amp_rst) fail("amp_rst not released after HOLD cycles");
+
+    wait (stuck_done || cycle > LIMIT);
+    repeat (4) @(negedge clk);
+
+    if (!done) fail("done not raised");
+    if (done_cycle != DONE_CYCLE) fail($sformatf("done at cycle %0d, expected %0d", done_cycle, DONE_CYCLE));
+    if (code != STOP_CODE) fail($sformatf("code %0d, expected %0d", code, STOP_CODE));
+    if (cal_fail) fail("cal_fail with a clean code");
+    if (!stuck_done || stuck_code != 4'd15 || !stuck_cal_fail)
+      fail($sformatf("stuck flag gave code %0d, done %b, cal_fail %b", stuck_code, stuck_done, stuck_cal_fail));
+
+    $display("code = %0d", code);
+    $display("done_cycle = %0d", done_cycle);
+    $display("stuck_code = %0d", stuck_code);
+    if (errors == 0) $display("PASS");
+    else $display("FAIL (%0d errors)", errors);
+    $finish;
+  end
+
+endmodule

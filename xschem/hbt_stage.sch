@@ -1,0 +1,141 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=in}
+C {opin.sym} -400 40 0 0 {name=p2 lab=col}
+C {opin.sym} -400 80 0 0 {name=p3 lab=cref}
+C {opin.sym} -400 120 0 0 {name=p4 lab=vpark}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=clamp_en}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 20 -30 0 1 {name=l100 lab=col}
+C {lab_pin.sym} -20 0 0 0 {name=l101 lab=in}
+C {lab_pin.sym} 20 30 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vss}
+T {Nx 10 for low rbb, 125 uA each} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 440 -30 0 1 {name=l104 lab=col}
+C {lab_pin.sym} 400 0 0 0 {name=l105 lab=in}
+C {lab_pin.sym} 440 30 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 440 0 0 1 {name=l107 lab=vss}
+T {array device} 510 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 860 -30 0 1 {name=l108 lab=col}
+C {lab_pin.sym} 820 0 0 0 {name=l109 lab=in}
+C {lab_pin.sym} 860 30 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 860 0 0 1 {name=l111 lab=vss}
+T {array device} 930 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1260 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 1280 -30 0 1 {name=l112 lab=col}
+C {lab_pin.sym} 1240 0 0 0 {name=l113 lab=in}
+C {lab_pin.sym} 1280 30 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 1280 0 0 1 {name=l115 lab=vss}
+T {array device} 1350 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 20 170 0 1 {name=l116 lab=col}
+C {lab_pin.sym} -20 200 0 0 {name=l117 lab=in}
+C {lab_pin.sym} 20 230 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l119 lab=vss}
+T {array device} 90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 200 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 440 170 0 1 {name=l120 lab=col}
+C {lab_pin.sym} 400 200 0 0 {name=l121 lab=in}
+C {lab_pin.sym} 440 230 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 440 200 0 1 {name=l123 lab=vss}
+T {array device} 510 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 840 200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 860 170 0 1 {name=l124 lab=col}
+C {lab_pin.sym} 820 200 0 0 {name=l125 lab=in}
+C {lab_pin.sym} 860 230 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 860 200 0 1 {name=l127 lab=vss}
+T {array device} 930 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1260 200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=10 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 1280 170 0 1 {name=l128 lab=col}
+C {lab_pin.sym} 1240 200 0 0 {name=l129 lab=in}
+C {lab_pin.sym} 1280 230 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 1280 200 0 1 {name=l131 lab=vss}
+T {array device} 1350 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RP w=6u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 0 430 0 1 {name=l133 lab=col}
+T {2.3 kohm, 1 mA at tt, wide for current and noise} 90 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RIN w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 370 0 1 {name=l134 lab=ibias}
+C {lab_pin.sym} 420 430 0 1 {name=l135 lab=cref}
+T {isolates cref from the mirror output} 510 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RREF w=2u l=75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 370 0 1 {name=l136 lab=cref}
+C {lab_pin.sym} 840 430 0 1 {name=l137 lab=vpark}
+T {10 kohm, cref 0.19 V above vpark} 930 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1260 400 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=2 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 1280 370 0 1 {name=l138 lab=vpark}
+C {lab_pin.sym} 1240 400 0 0 {name=l139 lab=vpark}
+C {lab_pin.sym} 1280 430 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 1280 400 0 1 {name=l141 lab=vss}
+T {replica at the array density (10 uA per Nx)} 1350 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CREF model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 1 {name=l142 lab=cref}
+C {lab_pin.sym} 0 630 0 1 {name=l143 lab=vss}
+T {2.4 pF, filters the replica noise} 90 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 600 0 0 {name=CPARK model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l144 lab=vpark}
+C {lab_pin.sym} 420 630 0 1 {name=l145 lab=vss}
+T {5.4 pF, holds vpark during code steps} 510 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MREP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 860 570 0 1 {name=l146 lab=cref}
+C {lab_pin.sym} 820 600 0 0 {name=l147 lab=gref}
+C {lab_pin.sym} 860 630 0 1 {name=l148 lab=gref}
+C {lab_pin.sym} 860 600 0 1 {name=l149 lab=cref}
+T {clamp replica, 1 uA} 930 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 600 0 0 {name=RPD w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 570 0 1 {name=l150 lab=gref}
+C {lab_pin.sym} 1260 630 0 1 {name=l151 lab=vss}
+T {sets the replica current} 1350 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MPASS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 20 770 0 1 {name=l152 lab=gref}
+C {lab_pin.sym} -20 800 0 0 {name=l153 lab=clamp_en}
+C {lab_pin.sym} 20 830 0 1 {name=l154 lab=gcl}
+C {lab_pin.sym} 20 800 0 1 {name=l155 lab=vss}
+T {passes gref while clamp_en} 90 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 800 0 0 {name=MOFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 440 770 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 400 800 0 0 {name=l157 lab=clamp_en}
+C {lab_pin.sym} 440 830 0 1 {name=l158 lab=gcl}
+C {lab_pin.sym} 440 800 0 1 {name=l159 lab=vdd}
+T {parks the clamp gate at vdd in run mode} 510 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MCL l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=32p ad=30p ps=26.4u pd=6u}
+C {lab_pin.sym} 860 770 0 1 {name=l160 lab=col}
+C {lab_pin.sym} 820 800 0 0 {name=l161 lab=gcl}
+C {lab_pin.sym} 860 830 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 860 800 0 1 {name=l163 lab=col}
+T {60x replica, 1.1 mA below 1.45 V at ff_cold} 930 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 800 0 0 {name=CW1 model=cparasitic C=150f spiceprefix=X}
+C {lab_pin.sym} 1260 770 0 1 {name=l164 lab=col}
+C {lab_pin.sym} 1260 830 0 1 {name=l165 lab=vss}
+T {col wiring to the OTA} 1350 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW2 model=cparasitic C=300f spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l166 lab=in}
+C {lab_pin.sym} 0 1030 0 1 {name=l167 lab=vss}
+T {base strap and input pad route} 90 980 0 0 0.2 0.2 {}

@@ -1,0 +1,261 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
+C {opin.sym} -400 80 0 0 {name=p3 lab=outp}
+C {opin.sym} -400 120 0 0 {name=p4 lab=outn}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=ibias}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 20 -30 0 1 {name=l100 lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l101 lab=ibias}
+C {lab_pin.sym} 20 30 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l103 lab=vss}
+T {20 uA reference diode} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MB2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 440 -30 0 1 {name=l104 lab=vbp}
+C {lab_pin.sym} 400 0 0 0 {name=l105 lab=ibias}
+C {lab_pin.sym} 440 30 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 440 0 0 1 {name=l107 lab=vss}
+T {20 uA to the pmos reference} 510 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MB3 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 860 -30 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 820 0 0 0 {name=l109 lab=vbp}
+C {lab_pin.sym} 860 30 0 1 {name=l110 lab=vbp}
+C {lab_pin.sym} 860 0 0 1 {name=l111 lab=vdd}
+T {pmos reference diode} 930 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MB4 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 1280 -30 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 1240 0 0 0 {name=l113 lab=vbp}
+C {lab_pin.sym} 1280 30 0 1 {name=l114 lab=vbnc}
+C {lab_pin.sym} 1280 0 0 1 {name=l115 lab=vdd}
+T {20 uA into the nmos cascode bias} 1350 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB4 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 1 {name=l116 lab=vbnc}
+C {lab_pin.sym} 0 230 0 1 {name=l117 lab=vbnd}
+T {0.31 V of sink headroom} 90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MB5 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 440 170 0 1 {name=l118 lab=vbnd}
+C {lab_pin.sym} 400 200 0 0 {name=l119 lab=vbnd}
+C {lab_pin.sym} 440 230 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 440 200 0 1 {name=l121 lab=vss}
+T {cascode bias diode} 510 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MB6 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 860 170 0 1 {name=l122 lab=vbpc}
+C {lab_pin.sym} 820 200 0 0 {name=l123 lab=ibias}
+C {lab_pin.sym} 860 230 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 860 200 0 1 {name=l125 lab=vss}
+T {20 uA out of the pmos cascode bias} 930 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 200 0 0 {name=RB6 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 170 0 1 {name=l126 lab=vbpd}
+C {lab_pin.sym} 1260 230 0 1 {name=l127 lab=vbpc}
+T {0.31 V of source headroom} 1350 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MB7 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 20 370 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l129 lab=vbpd}
+C {lab_pin.sym} 20 430 0 1 {name=l130 lab=vbpd}
+C {lab_pin.sym} 20 400 0 1 {name=l131 lab=vdd}
+T {cascode bias diode} 90 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 400 0 0 {name=MT l=1u w=1450u ng=145 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=363.5p ad=363.5p ps=82.7u pd=82.7u}
+C {lab_pin.sym} 440 370 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 400 400 0 0 {name=l133 lab=vbp}
+C {lab_pin.sym} 440 430 0 1 {name=l134 lab=tail}
+C {lab_pin.sym} 440 400 0 1 {name=l135 lab=vdd}
+T {2.9 mA tail, 145x reference} 510 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=M1 l=0.45u w=2000u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=502p ad=500p ps=120.4u pd=100u}
+C {lab_pin.sym} 860 370 0 1 {name=l136 lab=tail}
+C {lab_pin.sym} 820 400 0 0 {name=l137 lab=inp}
+C {lab_pin.sym} 860 430 0 1 {name=l138 lab=f1}
+C {lab_pin.sym} 860 400 0 1 {name=l139 lab=tail}
+T {17 mS at 1.45 mA, weak inversion} 930 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=M2 l=0.45u w=2000u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=502p ad=500p ps=120.4u pd=100u}
+C {lab_pin.sym} 1280 370 0 1 {name=l140 lab=tail}
+C {lab_pin.sym} 1240 400 0 0 {name=l141 lab=inn}
+C {lab_pin.sym} 1280 430 0 1 {name=l142 lab=f2}
+C {lab_pin.sym} 1280 400 0 1 {name=l143 lab=tail}
+T {matched to M1} 1350 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN1A l=1u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=152p ad=150p ps=50.4u pd=30u}
+C {lab_pin.sym} 20 570 0 1 {name=l144 lab=f1}
+C {lab_pin.sym} -20 600 0 0 {name=l145 lab=ibias}
+C {lab_pin.sym} 20 630 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l147 lab=vss}
+T {fixed part of the folding sink} 90 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MN2A l=1u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=152p ad=150p ps=50.4u pd=30u}
+C {lab_pin.sym} 440 570 0 1 {name=l148 lab=f2}
+C {lab_pin.sym} 400 600 0 0 {name=l149 lab=ibias}
+C {lab_pin.sym} 440 630 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 440 600 0 1 {name=l151 lab=vss}
+T {fixed part of the folding sink} 510 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MN1B l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=88.5p ad=88.5p ps=27.7u pd=27.7u}
+C {lab_pin.sym} 860 570 0 1 {name=l152 lab=f1}
+C {lab_pin.sym} 820 600 0 0 {name=l153 lab=vcmfb}
+C {lab_pin.sym} 860 630 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 860 600 0 1 {name=l155 lab=vss}
+T {common-mode controlled part} 930 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=MN2B l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=88.5p ad=88.5p ps=27.7u pd=27.7u}
+C {lab_pin.sym} 1280 570 0 1 {name=l156 lab=f2}
+C {lab_pin.sym} 1240 600 0 0 {name=l157 lab=vcmfb}
+C {lab_pin.sym} 1280 630 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 1280 600 0 1 {name=l159 lab=vss}
+T {common-mode controlled part} 1350 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MC1 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=27p ad=25p ps=25.4u pd=5u}
+C {lab_pin.sym} 20 770 0 1 {name=l160 lab=outn}
+C {lab_pin.sym} -20 800 0 0 {name=l161 lab=vbnc}
+C {lab_pin.sym} 20 830 0 1 {name=l162 lab=f1}
+C {lab_pin.sym} 20 800 0 1 {name=l163 lab=vss}
+T {nmos cascode, 0.2 mA} 90 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=MC2 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=27p ad=25p ps=25.4u pd=5u}
+C {lab_pin.sym} 440 770 0 1 {name=l164 lab=outp}
+C {lab_pin.sym} 400 800 0 0 {name=l165 lab=vbnc}
+C {lab_pin.sym} 440 830 0 1 {name=l166 lab=f2}
+C {lab_pin.sym} 440 800 0 1 {name=l167 lab=vss}
+T {nmos cascode, 0.2 mA} 510 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MP1 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=27p ad=25p ps=25.4u pd=5u}
+C {lab_pin.sym} 860 770 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 820 800 0 0 {name=l169 lab=vbp}
+C {lab_pin.sym} 860 830 0 1 {name=l170 lab=s1}
+C {lab_pin.sym} 860 800 0 1 {name=l171 lab=vdd}
+T {0.2 mA output branch} 930 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MP2 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=27p ad=25p ps=25.4u pd=5u}
+C {lab_pin.sym} 1280 770 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 1240 800 0 0 {name=l173 lab=vbp}
+C {lab_pin.sym} 1280 830 0 1 {name=l174 lab=s2}
+C {lab_pin.sym} 1280 800 0 1 {name=l175 lab=vdd}
+T {0.2 mA output branch} 1350 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPC1 l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=27p ad=25p ps=25.4u pd=5u}
+C {lab_pin.sym} 20 970 0 1 {name=l176 lab=s1}
+C {lab_pin.sym} -20 1000 0 0 {name=l177 lab=vbpc}
+C {lab_pin.sym} 20 1030 0 1 {name=l178 lab=outn}
+C {lab_pin.sym} 20 1000 0 1 {name=l179 lab=vdd}
+T {pmos cascode} 90 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=MPC2 l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=27p ad=25p ps=25.4u pd=5u}
+C {lab_pin.sym} 440 970 0 1 {name=l180 lab=s2}
+C {lab_pin.sym} 400 1000 0 0 {name=l181 lab=vbpc}
+C {lab_pin.sym} 440 1030 0 1 {name=l182 lab=outp}
+C {lab_pin.sym} 440 1000 0 1 {name=l183 lab=vdd}
+T {pmos cascode} 510 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 1000 0 0 {name=RS1 w=1u l=300u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 970 0 1 {name=l184 lab=outp}
+C {lab_pin.sym} 840 1030 0 1 {name=l185 lab=cm}
+T {400 kohm sense, light load on outp} 930 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 1000 0 0 {name=RS2 w=1u l=300u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 970 0 1 {name=l186 lab=outn}
+C {lab_pin.sym} 1260 1030 0 1 {name=l187 lab=cm}
+T {400 kohm sense} 1350 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CS1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l188 lab=outp}
+C {lab_pin.sym} 0 1230 0 1 {name=l189 lab=cm}
+T {0.3 pF, cancels the sense pole} 90 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CS2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l190 lab=outn}
+C {lab_pin.sym} 420 1230 0 1 {name=l191 lab=cm}
+T {0.3 pF, cancels the sense pole} 510 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RR1 w=1u l=140u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1170 0 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 840 1230 0 1 {name=l193 lab=vcmref}
+T {common mode at 0.42 vdd} 930 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RR2 w=1u l=103u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1170 0 1 {name=l194 lab=vcmref}
+C {lab_pin.sym} 1260 1230 0 1 {name=l195 lab=vss}
+T {divider bottom} 1350 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MCT l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7p ad=5p ps=21.4u pd=1u}
+C {lab_pin.sym} 20 1370 0 1 {name=l196 lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l197 lab=vbp}
+C {lab_pin.sym} 20 1430 0 1 {name=l198 lab=ctail}
+C {lab_pin.sym} 20 1400 0 1 {name=l199 lab=vdd}
+T {40 uA error amp tail} 90 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=MC3 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7p ad=5p ps=21.4u pd=1u}
+C {lab_pin.sym} 440 1370 0 1 {name=l200 lab=ctail}
+C {lab_pin.sym} 400 1400 0 0 {name=l201 lab=cm}
+C {lab_pin.sym} 440 1430 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 440 1400 0 1 {name=l203 lab=ctail}
+T {sense side of the error amp} 510 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=MC4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7p ad=5p ps=21.4u pd=1u}
+C {lab_pin.sym} 860 1370 0 1 {name=l204 lab=ctail}
+C {lab_pin.sym} 820 1400 0 0 {name=l205 lab=vcmref}
+C {lab_pin.sym} 860 1430 0 1 {name=l206 lab=vcmfb}
+C {lab_pin.sym} 860 1400 0 1 {name=l207 lab=ctail}
+T {reference side drives the sinks} 930 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MCD l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 1280 1370 0 1 {name=l208 lab=vcmfb}
+C {lab_pin.sym} 1240 1400 0 0 {name=l209 lab=vcmfb}
+C {lab_pin.sym} 1280 1430 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 1280 1400 0 1 {name=l211 lab=vss}
+T {35x mirror into the sinks} 1350 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CBAL model=cap_cmim w=159u l=159u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 1 {name=l212 lab=outn}
+C {lab_pin.sym} 0 1630 0 1 {name=l213 lab=vss}
+T {38 pF, equal to the bank on outp} 90 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1600 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=l214 lab=outp}
+C {lab_pin.sym} 420 1630 0 1 {name=l215 lab=vss}
+T {output route} 510 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1600 0 0 {name=CW2 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 840 1570 0 1 {name=l216 lab=outn}
+C {lab_pin.sym} 840 1630 0 1 {name=l217 lab=vss}
+T {output route} 930 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1600 0 0 {name=CW3 model=cparasitic C=200f spiceprefix=X}
+C {lab_pin.sym} 1260 1570 0 1 {name=l218 lab=tail}
+C {lab_pin.sym} 1260 1630 0 1 {name=l219 lab=vss}
+T {common source of the 4 mm pair} 1350 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW4 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 1 {name=l220 lab=f1}
+C {lab_pin.sym} 0 1830 0 1 {name=l221 lab=vss}
+T {folding node} 90 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1800 0 0 {name=CW5 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l222 lab=f2}
+C {lab_pin.sym} 420 1830 0 1 {name=l223 lab=vss}
+T {folding node} 510 1780 0 0 0.2 0.2 {}
