@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/fe.tcl, from the project root, under signoff (SIGNOFF_* set).
+# Usage: tclsh benches/fe.tcl ?-rs OHMS? ?-ls HENRY?, from the project root, under signoff.
 
 set root [pwd]
 lappend auto_path [file join $root tcl]
@@ -33,9 +33,18 @@ set netlist [setting NETLIST required]
 set vdd [value [setting VDD required]]
 set vddDig [value [setting VDD_DIG required]]
 set capCorner [setting CAP typ]
+# The SiPM series resistance and inductance can be set on the command line
+# (-rs 0.5 -ls 10n) for the low-resistance cases.
 set cd [value [setting CD 10n]]
-set rs [value [setting RS 2]]
-set ls [value [setting LS 0]]
+set rs 2.0
+set ls 0.0
+foreach {option text} $argv {
+    switch -- $option {
+        -rs {set rs [value $text]}
+        -ls {set ls [value $text]}
+        default {error "fe: unknown option $option"}
+    }
+}
 
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 set stdcells $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -260,7 +269,7 @@ proc run_mode {name c analyses} {
 
 set transient {
     "save v(outp) v(outn)"
-    "tran 0.5n 5u 0 1n"
+    "tran 0.5n 9u 0 1n"
     "let out = v(outn) - v(outp)"
     "wrdata pulse.txt out"
 }
