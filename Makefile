@@ -38,3 +38,7 @@ check: netlists cosim
 
 clean:
 	rm -rf build
+
+# CALIBRATION DEMONSTRATION (outside CI): tt, 5 nF, R_S = 0.5 ohm
+calib-demo: netlists cosim
+	signoff sim benches/calib_demo.toml fe --corner tt --at cd=5n --samples 0 --out build/signoff/calib-demo

@@ -35,16 +35,23 @@ Xbank out in vpark code3 code2 code1 code0 rst vdd 0 cf_bank
 
 .control
 set num_threads=1
-compose offsets values 0 0.05 -0.05
-let run = 0
 
-* The charge into the input includes the 1.25 uA that R_F carries from out to in, so the level of the
-* 90 ns before each step is taken off the integral over the 1 us that follows it.
-foreach suffix _pc _p50_pc _m50_pc
-  let offset = offsets[run]
-  alterparam vpark_offset = $&offset
+* R_F carries a steady 1.3 uA from out to in, so the mean current of the 90 ns before each step
+* is taken off the integral over the 1 us after it.
+foreach offset 0 0.05 -0.05
+  set suffix = _pc
+  if $offset > 0
+    set suffix = _p50_pc
+  end
+  if $offset < 0
+    set suffix = _m50_pc
+  end
+  alterparam vpark_offset = $offset
   reset
   tran 1n 17u
+  let park_difference = v(vpark) - v(in)
+  meas tran park_error find park_difference at=1.9u
+  echo "vpark - in before the first step: $&park_error V"
   let charge = vector(15)
   let step = 0
   while step < 15
@@ -57,14 +64,13 @@ foreach suffix _pc _p50_pc _m50_pc
     let charge[step] = 1e12*(moved - level*1u)
     let code_to = step + 1
     let step_charge = charge[step]
-    echo "step $&step to $&code_to, offset $&offset V: $&step_charge pC"
+    echo "step $&step to $&code_to, offset $offset V: $&step_charge pC"
     let step = step + 1
   end
   let step_max = vecmax(abs(charge))
   let step_7_8 = charge[7]
   echo "q_step_max$suffix = $&step_max"
   echo "q_7_8$suffix = $&step_7_8"
-  let run = run + 1
 end
 .endc
 

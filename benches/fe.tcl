@@ -240,15 +240,15 @@ set channel [open akari_fe_probe.spice w]
 puts $channel $probe
 close $channel
 
-proc pulse_source {} {
+proc pulse_source {{start 1e-6}} {
     global charge
     set peak [expr {$charge/(0.5e-9 + 10e-9)}]
-    set points [list 0 0 1e-6 0 [expr {1e-6 + 1e-9}] $peak]
+    set points [list 0 0 $start 0 [expr {$start + 1e-9}] $peak]
     for {set k 1} {$k <= 80} {incr k} {
         set t [expr {$k*1e-9}]
-        lappend points [format %.6g [expr {1e-6 + 1e-9 + $t}]] [format %.6g [expr {$peak*exp(-$t/10e-9)}]]
+        lappend points [format %.8g [expr {$start + 1e-9 + $t}]] [format %.6g [expr {$peak*exp(-$t/10e-9)}]]
     }
-    lappend points [expr {1e-6 + 82e-9}] 0
+    lappend points [format %.8g [expr {$start + 82e-9}]] 0
     return "ipe 0 det pwl($points)"
 }
 
@@ -296,10 +296,10 @@ file rename -force pulse.txt pulse$code.txt
 
 # FIGURES
 set base [measure::baseline $t $y 0.9e-6]
-set top [dict get [measure::peak $t [lmap v $y {expr {$v - $base}}]] value]
+set peakValue [dict get [measure::peak $t [lmap v $y {expr {$v - $base}}]] value]
 set rise [measure::rise_time $t $y $base]
 set overshoot [measure::overshoot $t $y -baseline $base]
-set ratio [expr {$top/(2*$charge/[feedback_cap $code])}]
+set ratio [expr {$peakValue/(2*$charge/[feedback_cap $code])}]
 
 lassign [measure::read_wrdata loop.txt 9] f v1r v1i i1r i1i v2r v2i i2r i2i
 proc complex {re im} {
@@ -326,6 +326,37 @@ if {$code != 0} {
     set osReset [measure::overshoot $t0 $y0 -baseline [measure::baseline $t0 $y0 0.9e-6]]
 }
 
+# SLOWEST CODE
+# The calibration keeps code 0 on most tiles, so the bank's other codes are
+# exercised here with the same node set (every unit parked).
+# Its run-mode operating point is reached from the follower state: the reset
+# is released at 0.5 us and the pulse arrives at 10 us, after more than five
+# times R_F C_F(15).
+set deck [join [list "fe code 15 from the follower state" [common] \
+    [string map [list "vrst rst_s 0 0" "vrst rst_s 0 pwl(0 $vddDig 0.5u $vddDig 0.501u 0)"] [static_logic 15 0]] \
+    [pulse_source 10e-6] \
+    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe" \
+    ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+    "save v(outp) v(outn) v(in)" \
+    "tran 0.5n 18u 0 2n" \
+    "let out = v(outn) - v(outp)" \
+    "meas tran in_run find v(in) at=9.9u" \
+    "wrdata pulse.txt out" \
+    "quit" ".endc" ".end"] \n]
+set log [ngspice pulse15 $deck]
+set inRun [logged $log in_run]
+if {$inRun < 0.55 || $inRun > 0.95} {
+    error "fe: code 15 did not reach run mode (in = $inRun V)"
+}
+lassign [measure::read_wrdata pulse.txt 2] t15 y15
+set first [lsearch -bisect -real $t15 9.5e-6]
+set t15 [lrange $t15 $first end]
+set y15 [lrange $y15 $first end]
+set base15 [measure::baseline $t15 $y15 9.99e-6]
+set peak15 [dict get [measure::peak $t15 [lmap v $y15 {expr {$v - $base15}}]] value]
+set ratio15 [expr {$peak15/(2*$charge/[feedback_cap 15])}]
+set rise15 [measure::rise_time $t15 $y15 $base15]
+
 puts [format "code = %d" $code]
 puts [format "cal_fail = %d" $failed]
 puts [format "done_us = %.3f" $doneMicro]
@@ -339,4 +370,6 @@ puts [format "pm_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]
 puts [format "crossings = %d" [dict get $margin crossings]]
 puts [format "en_nv = %.4f" $en]
 puts [format "snr = %.2f" $snr]
+puts [format "peak_ratio_code15 = %.4f" $ratio15]
+puts [format "rise_code15_ns = %.2f" [expr {$rise15*1e9}]]
 puts [format "cpu_s = %.1f" $cpuSeconds]

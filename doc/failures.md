@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while building the first cut of the channel, with its cause and the fix that landed.
+
+## Operating point lost at -40 C
+- **Failure:** at ff_cold the run-mode operating point did not converge (gmin and source stepping failed) and ngspice fell back to a transient operating point with the input array off and `outp` at the rail.
+- **Cause:** the npn13G2 self-heating node stalls Newton at low current and low temperature. The array dissipates about 0.1 mW a device, so self-heating is negligible there.
+- **Fix:** every npn13G2 in hbt_stage has `selft=0`.
+
+## Second run-mode solution
+- **Failure:** even with self-heating off, a plain `op` in run mode at ff_cold landed on a second DC solution (`in` near 0 V, `outp` at vdd, `outn` at ground).
+- **Cause:** with the reset switch open the DC loop is closed only through R_F, and the solver can settle with the array cut off and the OTA saturated. The follower state (reset switch closed) converges every time.
+- **Fix:** the fe bench takes node sets for every run-mode analysis from the end of the calibration transient, when the channel has settled in run mode at its code, and checks `in` afterwards. The power and startup benches start in the follower state and release it in a transient.
+
+## Common-mode loop saturated
+- **Failure:** `outn` sat 0.4 to 0.9 V above its intended level (common mode 1.6 V at tt against 1.4 V), with the error amplifier fully steered.
+- **Cause:** the folding sinks run at about 0.35 V of drain voltage while their mirror diodes sit at 0.9 V, so the sinks carried less than their width ratio; the controlled share of the sink current (18x the error amplifier's diode) could not make up the shortfall.
+- **Fix:** fixed sinks reduced to 60x and the controlled part raised to 35x, so the error amplifier works near the middle of its range at every corner.
+
+## Comparator blind to ringing
+- **Failure:** the first comparator (three gain stages with mirror loads) never flagged a 30 % overshoot at code 0. Its last stage also rested at the tail voltage (1.2 V) instead of ground, so the set buffer sat near its threshold and drew current.
+- **Cause:** the slope pulse of a ringing code-0 step is about 1 to 4 mV above threshold for 5 to 10 ns, far shorter than the settling time of mirror-loaded stages at 10 uA. The large input pair also loaded the delay node with about 1 pF of gate capacitance, so the delay grew to about 18 ns and the slope signal shrank.
+- **Fix:** three resistor-loaded stages of 40 uA (pole near 100 MHz), a final pair whose mirror output is compared against a 10 uA sink so that the set signal swings rail to rail, a smaller input pair (40/1 um) and an explicit 1 pF delay capacitor.
+
+## Parked units fed outp back into cref
+- **Failure:** at codes above 0 the rise time grew to 165 ns (code 8) and 412 ns (code 15) at 5 nF, while code 0 was normal.
+- **Cause:** `vpark` and `cref` were taken from one replica transistor. Parked units hang between `outp` and `vpark`, so the output signal moved `vpark`, and with it `cref`, the OTA's inverting input. That local feedback cut the OTA gain. The benches at R_S = 2 ohm only used code 0 and did not show it.
+- **Fix:** `vpark` has its own replica transistor fed through 125 kohm from vdd. The fe bench now also runs the pulse at code 15, with rows on its peak ratio and rise time.
+
+## Logic outputs undefined at the operating point
+- **Failure:** the fe calibration started with `amp_rst` low for the first 25 ns.
+- **Cause:** d_cosim holds every output at 0 until the first time step, and the Verilated model applies its asynchronous reset only at the first clock edge when `rst_n` starts low.
+- **Fix:** the cosimulation top sends `clr` and `amp_rst` inverted (the deck inverts them back) and forces their reset values while `rst_n` is low.
+
+## Overshoot window past the record
+- **Failure:** the fe bench failed at 20 nF with a tail-fit window that ended after the transient.
+- **Cause:** the rise at 20 nF is 110 to 170 ns and the fit window runs from 10 to 40 rise times after the peak.
+- **Fix:** the pulse transient runs to 9 us.
+
+## Single-injection loop gain
+- **Failure:** the first loop-gain probe (voltage injection only) showed |T| rising again above 10 MHz.
+- **Cause:** the bank presents a low impedance at the break, so one injection is not enough.
+- **Fix:** Tian's method with a voltage and a current injection at `outp`.
+
+## lvl_dn with one inverter
+- **Failure:** a single inverter on vdd_dig driven from the 3.3 V latch tripped near 0.5 V and gave a negative delay.
+- **Cause:** the hv inverter's threshold on the low supply sits far below the mid-point of the 3.3 V input swing.
+- **Fix:** an hv inverter on vdd followed by one on vdd_dig.
