@@ -4,56 +4,26 @@
 set root [pwd]
 lappend auto_path [file join $root tcl]
 package require akari::measure
+package require akari::bench
 
 # SETTINGS
-proc setting {name default} {
-    if {[info exists ::env(SIGNOFF_$name)] && $::env(SIGNOFF_$name) ne ""} {
-        return $::env(SIGNOFF_$name)
-    }
-    if {$default eq "required"} {
-        error "fe: SIGNOFF_$name is not set"
-    }
-    return $default
-}
-
-proc value {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?$} $text -> number suffix]} {
-        error "fe: cannot read the value \"$text\""
-    }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    return [expr {$number*[dict get $scale [string tolower $suffix]]}]
-}
-
-set dir [setting DIR required]
-set header [setting HEADER required]
-set netlist [setting NETLIST required]
-set vdd [value [setting VDD required]]
-set vddDig [value [setting VDD_DIG required]]
-set capCorner [setting CAP typ]
 # The SiPM series resistance and inductance can be set on the command line
 # (-rs 0.5 -ls 10n) for the low-resistance cases.
-set cd [value [setting CD 10n]]
+set config [bench::setup fe]
+dict with config {}
+set cd [bench::value [bench::setting CD 10n]]
 set rs 2.0
 set ls 0.0
 foreach {option text} $argv {
     switch -- $option {
-        -rs {set rs [value $text]}
-        -ls {set ls [value $text]}
+        -rs {set rs [bench::value $text]}
+        -ls {set ls [bench::value $text]}
         default {error "fe: unknown option $option"}
     }
 }
-
-set pdk $::env(PDK_ROOT)/ihp-sg13g2
-set stdcells $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set cosim [file join $root build cosim akari_cosim_fast.so]
-set top [file join $root spice akari_fe.spice]
-foreach needed [list $header $netlist $stdcells $cosim $top] {
-    if {![file isfile $needed]} {
-        error "fe: missing $needed"
-    }
+if {![file isfile $cosim]} {
+    error "fe: missing $cosim"
 }
 
 # Test charge of the SiPM model and C_F of each code as drawn, scaled by the
@@ -62,48 +32,6 @@ set charge 0.4e-12
 set capScale [dict get {typ 1.0 bcs 0.9 wcs 1.1} $capCorner]
 proc feedback_cap {code} {
     return [expr {$::capScale*(8e-12 + (15 - $code)*2e-12)}]
-}
-
-file copy -force $pdk/libs.tech/ngspice/.spiceinit [file join $dir .spiceinit]
-set ::env(PDK) ihp-sg13g2
-cd $dir
-set cpuSeconds 0.0
-
-# NGSPICE RUN
-proc ngspice {name deck} {
-    set channel [open $name.sp w]
-    puts $channel $deck
-    close $channel
-    # bash's times reports the CPU time of the finished child
-    if {[catch {exec bash -c "ngspice -b $name.sp > $name.log 2>&1; status=\$?; times; exit \$status"} times]} {
-        error "fe: ngspice run $name failed: $times"
-    }
-    if {![regexp {\n(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s\s*$} $times -> um us sm ss]} {
-        error "fe: no CPU time for run $name"
-    }
-    set ::cpuSeconds [expr {$::cpuSeconds + 60*$um + $us + 60*$sm + $ss}]
-    set channel [open $name.log]
-    set log [read $channel]
-    close $channel
-    # A stop condition ends the transient with an interruption message, so that
-    # message counts only where no stop condition was met.
-    set patterns {{Error} {[Tt]imestep too small}}
-    if {![regexp {condition met: stop} $log]} {
-        lappend patterns {[Ss]imulation interrupted} {doAnalyses}
-    }
-    foreach pattern $patterns {
-        if {[regexp -line "^.*$pattern.*$" $log line]} {
-            error "fe: ngspice run $name: $line"
-        }
-    }
-    return $log
-}
-
-proc logged {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> number]} {
-        error "fe: no value of $name in the ngspice log"
-    }
-    return $number
 }
 
 # DECK PARTS
@@ -157,16 +85,8 @@ proc static_logic {code reset} {
 set deck [join [list "fe node names" [common] [static_logic 0 1] \
     "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe" \
     ".control" "set num_threads=1" "op" "print all" "quit" ".endc" ".end"] \n]
-set log [ngspice names $deck]
-set names {}
-foreach {- name -} [regexp -all -inline -line {^([a-z0-9_.]+) = (\S+)$} $log] {
-    if {$name ni {vdd vdd_dig clr_s inj_s rst_s code_s0 code_s1 code_s2 code_s3 vtest_src}} {
-        lappend names $name
-    }
-}
-if {[llength $names] < 50} {
-    error "fe: the follower operating point gave only [llength $names] nodes"
-}
+set log [bench::ngspice names $deck]
+set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
 # CALIBRATION WITH THE LOGIC ACTING
 # The logic starts in reset with amp_rst asserted, so the operating point is the
@@ -198,47 +118,26 @@ set deck [join [list "fe calibration" [common] \
     "meas tran release when v(rst_d)=[expr {$vddDig/2}] fall=1" \
     "meas tran outp_min min v(outp) from=release to=done_us*1e-6" \
     "print code done fail done_us outp_min" \
-    {*}[lmap name $names {string cat "print v($name)\[last\]"}] \
+    {*}[bench::print_last $names] \
     "quit" \
     ".endc" \
     ".end"] \n]
-set log [ngspice calibration $deck]
-set code [expr {int([logged $log code])}]
-if {[logged $log done] != 1} {
+set log [bench::ngspice calibration $deck 1]
+set code [expr {int([bench::logged $log code])}]
+if {[bench::logged $log done] != 1} {
     error "fe: the calibration did not finish within 90 us"
 }
-set failed [expr {int([logged $log fail])}]
-set outpMin [logged $log outp_min]
-set doneMicro [logged $log done_us]
+set failed [expr {int([bench::logged $log fail])}]
+set outpMin [bench::logged $log outp_min]
+set doneMicro [bench::logged $log done_us]
 
-set nodes {}
-foreach name $names {
-    set key "\nv($name)\[last\] = "
-    set at [string first $key $log]
-    if {$at < 0} {
-        error "fe: no end value of $name in the calibration log"
-    }
-    lappend nodes ".nodeset v($name)=[lindex [string range $log [expr {$at + [string length $key]}] end] 0]"
-}
 set channel [open nodeset.inc w]
-puts $channel [join $nodes \n]
+puts $channel [bench::nodesets $log $names]
 close $channel
 
 # RUN MODE AT A FIXED CODE
 # The bench copies the top with a Tian probe between outp and the bank.
-set channel [open $top]
-set text [read $channel]
-close $channel
-set probe [string map {
-    ".subckt akari_fe in outp outn" ".subckt akari_fe_probe fb in outp outn"
-    "xbank outp in" "xbank fb in"
-    ".ends akari_fe" ".ends akari_fe_probe"} $text]
-if {$probe eq $text || ![string match *akari_fe_probe*fb*in* $probe]} {
-    error "fe: the probe copy of akari_fe did not take"
-}
-set channel [open akari_fe_probe.spice w]
-puts $channel $probe
-close $channel
+set probe [bench::probe_copy $top]
 
 proc pulse_source {{start 1e-6}} {
     global charge
@@ -253,10 +152,10 @@ proc pulse_source {{start 1e-6}} {
 }
 
 proc run_mode {name c analyses} {
-    global dir
+    global dir probe
     set deck [join [list "fe run mode, code $c" [common] [static_logic $c 0] \
         [pulse_source] \
-        ".include [file join $dir akari_fe_probe.spice]" \
+        ".include $probe" \
         ".include [file join $dir nodeset.inc]" \
         "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe_probe" \
         "vi outp fb dc 0 ac 0" \
@@ -264,7 +163,7 @@ proc run_mode {name c analyses} {
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         {*}$analyses \
         "quit" ".endc" ".end"] \n]
-    return [ngspice $name $deck]
+    return [bench::ngspice $name $deck]
 }
 
 set transient {
@@ -302,11 +201,8 @@ set overshoot [measure::overshoot $t $y -baseline $base]
 set ratio [expr {$peakValue/(2*$charge/[feedback_cap $code])}]
 
 lassign [measure::read_wrdata loop.txt 9] f v1r v1i i1r i1i v2r v2i i2r i2i
-proc complex {re im} {
-    return [lmap r $re i $im {list $r $i}]
-}
-lassign [measure::tian_loop_gain [complex $v1r $v1i] [complex $i1r $i1i] \
-    [complex $v2r $v2i] [complex $i2r $i2i]] re im
+lassign [measure::tian_loop_gain [bench::complex $v1r $v1i] [bench::complex $i1r $i1i] \
+    [bench::complex $v2r $v2i] [bench::complex $i2r $i2i]] re im
 set margin [measure::phase_margin $f $re $im]
 
 lassign [measure::read_wrdata noise.txt 3] fn onoise inoise
@@ -341,10 +237,11 @@ set deck [join [list "fe code 15 from the follower state" [common] \
     "tran 0.5n 18u 0 2n" \
     "let out = v(outn) - v(outp)" \
     "meas tran in_run find v(in) at=9.9u" \
+    "print in_run" \
     "wrdata pulse.txt out" \
     "quit" ".endc" ".end"] \n]
-set log [ngspice pulse15 $deck]
-set inRun [logged $log in_run]
+set log [bench::ngspice pulse15 $deck]
+set inRun [bench::logged $log in_run]
 if {$inRun < 0.55 || $inRun > 0.95} {
     error "fe: code 15 did not reach run mode (in = $inRun V)"
 }
@@ -372,4 +269,4 @@ puts [format "en_nv = %.4f" $en]
 puts [format "snr = %.2f" $snr]
 puts [format "peak_ratio_code15 = %.4f" $ratio15]
 puts [format "rise_code15_ns = %.2f" [expr {$rise15*1e9}]]
-puts [format "cpu_s = %.1f" $cpuSeconds]
+puts [format "cpu_s = %.1f" [bench::cpu]]

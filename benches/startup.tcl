@@ -4,35 +4,12 @@
 set root [pwd]
 lappend auto_path [file join $root tcl]
 package require akari::measure
+package require akari::bench
 
 # SETTINGS
-proc setting {name default} {
-    if {[info exists ::env(SIGNOFF_$name)] && $::env(SIGNOFF_$name) ne ""} {
-        return $::env(SIGNOFF_$name)
-    }
-    if {$default eq "required"} {
-        error "startup: SIGNOFF_$name is not set"
-    }
-    return $default
-}
-
-proc value {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?$} $text -> number suffix]} {
-        error "startup: cannot read the value \"$text\""
-    }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    return [expr {$number*[dict get $scale [string tolower $suffix]]}]
-}
-
-set dir [setting DIR required]
-set header [setting HEADER required]
-set netlist [setting NETLIST required]
-set vdd [value [setting VDD required]]
-set vddDig [value [setting VDD_DIG required]]
-set cd [value [setting CD 20n]]
+set config [bench::setup startup]
+dict with config {}
+set cd [bench::value [bench::setting CD 20n]]
 set rs 2.0
 
 # Supply ramp and run lengths, in seconds
@@ -43,53 +20,16 @@ set tail 20e-6
 set release 1e-6
 set runLength 60e-6
 
-set clamp @n.x1.xhbt.xmcl.nsg13_hv_pmos\[ids\]
-
-set pdk $::env(PDK_ROOT)/ihp-sg13g2
-set stdcells $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-set top [file join $root spice akari_fe.spice]
-foreach needed [list $header $netlist $stdcells $top] {
-    if {![file isfile $needed]} {
-        error "startup: missing $needed"
+# Drain terminal currents of the two clamps (switched and always on). PSP's
+# ids is the channel current alone, which reads 0 with the gate at vdd, so
+# ide is read to include GIDL and the drain junction.
+set clamps [list @n.x1.xhbt.xmcl.nsg13_hv_pmos\[ide\] @n.x1.xhbt.xmpup.nsg13_hv_pmos\[ide\]]
+proc clamp_current {log} {
+    set sum 0.0
+    foreach name $::clamps {
+        set sum [expr {$sum + [bench::logged $log $name]}]
     }
-}
-
-file copy -force $pdk/libs.tech/ngspice/.spiceinit [file join $dir .spiceinit]
-set ::env(PDK) ihp-sg13g2
-cd $dir
-set cpuSeconds 0.0
-
-# NGSPICE RUN
-proc ngspice {name deck} {
-    set channel [open $name.sp w]
-    puts $channel $deck
-    close $channel
-    # bash's times reports the CPU time of the finished child
-    if {[catch {exec bash -c "ngspice -b $name.sp > $name.log 2>&1; status=\$?; times; exit \$status"} times]} {
-        error "startup: ngspice run $name failed: $times"
-    }
-    if {![regexp {\n(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s\s*$} $times -> um us sm ss]} {
-        error "startup: no CPU time for run $name"
-    }
-    set ::cpuSeconds [expr {$::cpuSeconds + 60*$um + $us + 60*$sm + $ss}]
-    set channel [open $name.log]
-    set log [read $channel]
-    close $channel
-    foreach pattern {{Error} {[Tt]imestep too small} {[Ss]imulation interrupted} {doAnalyses}} {
-        if {[regexp -line "^.*$pattern.*$" $log line]} {
-            error "startup: ngspice run $name: $line"
-        }
-    }
-    return $log
-}
-
-proc logged {log name} {
-    regsub -all {[][()\\.*+?^${}|]} $name {\\&} quoted
-    if {![regexp -line "^$quoted\\s*=\\s*(\\S+)" $log -> number]
-            || ![string is double -strict $number]} {
-        error "startup: no value of $name in the ngspice log"
-    }
-    return $number
+    return $sum
 }
 
 proc within {what number low high} {
@@ -138,7 +78,10 @@ proc logic {reset ramp} {
     switch -- $reset {
         high {lappend lines "vrst rst_s 0 [level $vddDig $ramp]"}
         low {lappend lines "vrst rst_s 0 0"}
-        release {lappend lines "vrst rst_s 0 pwl(0 $vddDig $release $vddDig [expr {$release + 10e-9}] 0)"}
+        release {
+            lappend lines [format "vrst rst_s 0 pwl(0 %g %g %g %g 0)" \
+                $vddDig $release $vddDig [expr {$release + 10e-9}]]
+        }
     }
     lappend lines "rrst rst_s rst_d 100" \
         "vclr clr_s 0 [level $vddDig $ramp]" "rclr clr_s clr_d 100" \
@@ -155,15 +98,17 @@ proc deck {title parts control} {
 set instance "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0"
 
 # SUPPLY RAMP
+# Steps of 50 ns at most have stopped on fast edges with 'timestep too
+# small', so the transients run at 20 ns at most.
 set ramped {v(in) v(outp) v(outn) v(x1.col) v(vdd) v(x1.rst_h)}
-set log [ngspice ramp [deck "startup supply ramp" \
+set log [bench::ngspice ramp [deck "startup supply ramp" \
     [list [common 1] [logic high 1] ".include $top" "$instance akari_fe"] \
     [list "save $ramped" \
-        "tran 10n $stop 0 50n" \
+        "tran 10n $stop 0 20n" \
         "print v(in)\[0\]" \
         "wrdata ramp.txt $ramped"]]]
-if {abs([logged $log v(in)\[0\]]) > 1e-3} {
-    error "startup: C_D starts at [logged $log v(in)\[0\]] V, not discharged"
+if {abs([bench::logged $log v(in)\[0\]]) > 1e-3} {
+    error "startup: C_D starts at [bench::logged $log v(in)\[0\]] V, not discharged"
 }
 lassign [measure::read_wrdata ramp.txt 7] t vin voutp voutn vcol vsupply vreset
 
@@ -217,27 +162,15 @@ foreach node {outp outn in} y [list $voutp $voutn $vin] {
 }
 
 # TIAN PROBE COPY
-set channel [open $top]
-set text [read $channel]
-close $channel
-set probe [string map {
-    ".subckt akari_fe in outp outn" ".subckt akari_fe_probe fb in outp outn"
-    "xbank outp in" "xbank fb in"
-    ".ends akari_fe" ".ends akari_fe_probe"} $text]
-if {$probe eq $text || ![string match *akari_fe_probe*fb*in* $probe]} {
-    error "startup: the probe copy of akari_fe did not take"
-}
-set channel [open akari_fe_probe.spice w]
-puts $channel $probe
-close $channel
+set probe [bench::probe_copy $top]
 
 # RESET-MODE LOOP
-set log [ngspice follower [deck "startup follower loop" \
-    [list [common 0] [logic high 0] ".include [file join $dir akari_fe_probe.spice]" \
+set log [bench::ngspice follower [deck "startup follower loop" \
+    [list [common 0] [logic high 0] ".include $probe" \
         "x1 fb [lrange $instance 1 end] akari_fe_probe" \
         "vi outp fb dc 0 ac 0" \
         "ii 0 outp dc 0 ac 0"] \
-    [list "op" "print all" "print $clamp" \
+    [list "op" "print all" {*}[lmap name $clamps {string cat "print " $name}] \
         "save v(outp) i(vi)" \
         "alter vi acmag=1" \
         "ac dec 40 1k 2g" \
@@ -245,60 +178,49 @@ set log [ngspice follower [deck "startup follower loop" \
         "alter ii acmag=1" \
         "ac dec 40 1k 2g" \
         "wrdata loop.txt ac1.v(outp) ac1.i(vi) ac2.v(outp) ac2.i(vi)"]]]
-within "v(in) in follower mode" [logged $log in] 0.6 0.9
+within "v(in) in follower mode" [bench::logged $log in] 0.6 0.9
 foreach node {outp outn in} {
-    set difference [expr {[logged $log $node] - [dict get $ends $node]}]
+    set difference [expr {[bench::logged $log $node] - [dict get $ends $node]}]
     if {abs($difference) > 5e-3} {
         error [format "startup: the follower operating point has %s %.4f V, the ramp ended at %.4f V" \
-            $node [logged $log $node] [dict get $ends $node]]
+            $node [bench::logged $log $node] [dict get $ends $node]]
     }
 }
-set clampReset [logged $log $clamp]
+set clampReset [clamp_current $log]
 
-set names {}
-foreach {- name -} [regexp -all -inline -line {^([a-z0-9_.]+) = (\S+)$} $log] {
-    if {$name ni {fb vdd vdd_dig clr_s inj_s rst_s code_s0 code_s1 code_s2 code_s3 vtest_src}} {
-        lappend names $name
-    }
-}
-if {[llength $names] < 50} {
-    error "startup: the follower operating point gave only [llength $names] nodes"
-}
+set names [bench::node_names $log {fb vdd vdd_dig clr_s inj_s rst_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
 lassign [measure::read_wrdata loop.txt 9] f v1r v1i i1r i1i v2r v2i i2r i2i
-proc complex {re im} {
-    return [lmap r $re i $im {list $r $i}]
-}
-lassign [measure::tian_loop_gain [complex $v1r $v1i] [complex $i1r $i1i] \
-    [complex $v2r $v2i] [complex $i2r $i2i]] re im
+lassign [measure::tian_loop_gain [bench::complex $v1r $v1i] [bench::complex $i1r $i1i] \
+    [bench::complex $v2r $v2i] [bench::complex $i2r $i2i]] re im
 set margin [measure::phase_margin $f $re $im]
 
 # RUN MODE
 # Plain op in run mode may find the solution with outp at the top rail, so the
 # channel starts as a follower, is released and settles, and the operating
 # point starts from node sets taken at the end of that transient.
-set log [ngspice release [deck "startup release to run mode" \
+set log [bench::ngspice release [deck "startup release to run mode" \
     [list [common 0] [logic release 0] ".include $top" "$instance akari_fe"] \
     [list "save all" \
-        "tran 10n [expr {$release + $runLength}] 0 50n" \
+        "tran 10n [expr {$release + $runLength}] 0 20n" \
         "let last = length(time) - 1" \
-        {*}[lmap name $names {string cat "print v($name)\[last\]"}]]]]
-set nodes {}
-foreach name $names {
-    lappend nodes ".nodeset v($name)=[logged $log "v($name)\[last\]"]"
+        {*}[bench::print_last $names]]]]
+set resetLevel [bench::logged $log "v(x1.rst_h)\[last\]"]
+if {$resetLevel > 0.1*$vdd} {
+    error "startup: rst_h is still at $resetLevel V after the release"
 }
 set channel [open nodeset.inc w]
-puts $channel [join $nodes \n]
+puts $channel [bench::nodesets $log $names]
 close $channel
 
-set log [ngspice run [deck "startup run mode" \
+set log [bench::ngspice run [deck "startup run mode" \
     [list [common 0] [logic low 0] ".include $top" "$instance akari_fe" \
         ".include [file join $dir nodeset.inc]"] \
-    [list "op" "print v(in) v(outp) v(outn) v(x1.col)" "print $clamp"]]]
-within "v(in) in run mode" [logged $log v(in)] 0.6 0.9
-within "outp in run mode" [logged $log v(outp)] 0.7 1.4
-set clampRun [logged $log $clamp]
-set vceRun [logged $log v(x1.col)]
+    [list "op" "print v(in) v(outp) v(outn) v(x1.col)" {*}[lmap name $clamps {string cat "print " $name}]]]]
+within "v(in) in run mode" [bench::logged $log v(in)] 0.6 0.9
+within "outp in run mode" [bench::logged $log v(outp)] 0.7 1.4
+set clampRun [clamp_current $log]
+set vceRun [bench::logged $log v(x1.col)]
 
 # FACTS
 set channel [open facts.txt w]
@@ -318,7 +240,7 @@ puts [format "settle_us = %.2f" [expr {($settleTime - $rampStart)*1e6}]]
 puts [format "reset_pm_deg = %.2f" [dict get $margin pm_deg]]
 puts [format "reset_pm_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]
 puts [format "reset_crossings = %d" [dict get $margin crossings]]
-puts [format "clamp_run_ua = %.6f" [expr {abs($clampRun)*1e6}]]
+puts [format "clamp_run_ua = %.4g" [expr {abs($clampRun)*1e6}]]
 puts [format "clamp_reset_ua = %.3f" [expr {abs($clampReset)*1e6}]]
 puts [format "vce_run_v = %.4f" $vceRun]
-puts [format "cpu_s = %.1f" $cpuSeconds]
+puts [format "cpu_s = %.1f" [bench::cpu]]

@@ -1,1 +1,2 @@
 package ifneeded akari::measure 1.0 [list source [file join $dir measure.tcl]]
+package ifneeded akari::bench 1.0 [list source [file join $dir bench.tcl]]
