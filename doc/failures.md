@@ -46,3 +46,13 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** a single inverter on vdd_dig driven from the 3.3 V latch tripped near 0.5 V and gave a negative delay.
 - **Cause:** the hv inverter's threshold on the low supply sits far below the mid-point of the 3.3 V input swing.
 - **Fix:** an hv inverter on vdd followed by one on vdd_dig.
+
+## Collector clamp late at power-up
+- **Failure:** in the startup bench V_CE of the array reached 1.73 V (ff_cold) to 2.24 V (ss_cold) during the supply ramp, against 1.5 V.
+- **Cause:** the clamp was enabled only by `amp_rst` through lvl_up, whose output stays low until vdd_dig reaches 0.6 to 0.8 V. Until then the array is off and `col` follows vdd through R_P.
+- **Fix:** a second, always-on clamp (400/0.45 um PMOS) whose gate sits 0.2 V above the switched clamp's replica voltage, so it starts to conduct 0.2 V above cref. It leaks 0.7 to 7.6 uA in run mode (limit 10 uA, 1 % of the array current).
+
+## Clamp gate charge kicked the replica
+- **Failure:** with the always-on clamp in place, V_CE still jumped to 1.75 V at ss_cold at the moment `amp_rst` reached the clamp.
+- **Cause:** the switched clamp's gate, parked at vdd, was connected to the weak replica node (272 kohm) and pulled it up by about 1 V for a microsecond, which turned both clamps off.
+- **Fix:** 4 pF on the replica node and 2 pF on the always-on clamp's gate. V_CE now peaks at 1.14 to 1.27 V.
