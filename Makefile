@@ -5,7 +5,7 @@ CELLS := hbt_stage ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 
-.PHONY: all netlists demo check test signoff calib-demo cfstep clean
+.PHONY: all netlists demo check test signoff calib-demo plots clean
 all: netlists cosim demo
 
 # NETLISTS
@@ -42,3 +42,7 @@ clean:
 # CALIBRATION DEMONSTRATION (outside CI): tt, 5 nF, R_S = 0.5 ohm
 calib-demo: netlists cosim
 	signoff sim benches/calib_demo.toml fe --corner tt --at cd=5n --samples 0 --out build/signoff/calib-demo
+
+# DATASHEET PLOTS from the tt, 10 nF point of the last sign-off run
+plots:
+	tclsh benches/plots.tcl build/signoff/akari/spec/fe/tt_cd_10n doc/plots

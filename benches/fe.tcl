@@ -168,7 +168,7 @@ proc run_mode {name c analyses} {
 
 set transient {
     "save v(outp) v(outn)"
-    "tran 0.5n 9u 0 1n"
+    "tran 0.5n 12u 0 1n"
     "let out = v(outn) - v(outp)"
     "wrdata pulse.txt out"
 }

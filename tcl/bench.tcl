@@ -108,14 +108,13 @@ proc ::bench::cpu {} {
     return $cpuSeconds
 }
 
-# Value of a line "key = number" printed by the deck.
+# Value of a line "key = number" printed by the deck (print, echo or meas).
 proc ::bench::logged {log key} {
     variable benchName
-    set at [string first "\n$key = " "\n$log"]
-    if {$at < 0} {
+    regsub -all {[][()\\.*+?^${}|]} $key {\\&} quoted
+    if {![regexp -line "^$quoted\\s*=\\s*(\\S+)" $log -> number]} {
         error "$benchName: no value of $key in the ngspice log"
     }
-    set number [lindex [string range $log [expr {$at + [string length $key] + 3}] end] 0]
     if {![string is double -strict $number]} {
         error "$benchName: $key is not a number: \"$number\""
     }

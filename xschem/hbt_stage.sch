@@ -115,62 +115,54 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.7p ad=0.7p ps=2.7u pd=2.7u}
 C {lab_pin.sym} 440 770 0 1 {name=l154 lab=cref}
 C {lab_pin.sym} 400 800 0 0 {name=l155 lab=gref}
-C {lab_pin.sym} 440 830 0 1 {name=l156 lab=grefhi}
+C {lab_pin.sym} 440 830 0 1 {name=l156 lab=gref}
 C {lab_pin.sym} 440 800 0 1 {name=l157 lab=cref}
 T {clamp replica, 1 uA} 510 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=ROFF w=0.5u l=74u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 770 0 1 {name=l158 lab=grefhi}
-C {lab_pin.sym} 840 830 0 1 {name=l159 lab=gref}
-T {200 kohm, puts grefhi 0.2 V above gref} 930 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 800 0 0 {name=RPD w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 770 0 1 {name=l160 lab=gref}
-C {lab_pin.sym} 1260 830 0 1 {name=l161 lab=vss}
-T {sets the replica current} 1350 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPUP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=RPD w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 770 0 1 {name=l158 lab=gref}
+C {lab_pin.sym} 840 830 0 1 {name=l159 lab=vss}
+T {sets the replica current} 930 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MPUP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=102p ad=100p ps=40.4u pd=20u}
-C {lab_pin.sym} 20 970 0 1 {name=l162 lab=col}
-C {lab_pin.sym} -20 1000 0 0 {name=l163 lab=grefhi}
-C {lab_pin.sym} 20 1030 0 1 {name=l164 lab=vss}
-C {lab_pin.sym} 20 1000 0 1 {name=l165 lab=col}
-T {always-on clamp 0.2 V higher, covers power-up} 90 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=CGREF model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l166 lab=gref}
-C {lab_pin.sym} 420 1030 0 1 {name=l167 lab=vss}
-T {4 pF, absorbs the clamp gate charge when clamp_en rises} 510 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1000 0 0 {name=CGHI model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 970 0 1 {name=l168 lab=grefhi}
-C {lab_pin.sym} 840 1030 0 1 {name=l169 lab=vss}
-T {2 pF, holds the always-on clamp gate} 930 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=MPASS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1280 770 0 1 {name=l160 lab=col}
+C {lab_pin.sym} 1240 800 0 0 {name=l161 lab=gref}
+C {lab_pin.sym} 1280 830 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 1280 800 0 1 {name=l163 lab=vdd}
+T {always-on clamp, well on vdd: strong while vdd ramps, off in run mode} 1350 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CGREF model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l164 lab=gref}
+C {lab_pin.sym} 0 1030 0 1 {name=l165 lab=vss}
+T {4 pF, absorbs the clamp gate charge when clamp_en rises} 90 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=MPASS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.7p ad=0.7p ps=2.7u pd=2.7u}
-C {lab_pin.sym} 1280 970 0 1 {name=l170 lab=gref}
-C {lab_pin.sym} 1240 1000 0 0 {name=l171 lab=clamp_en}
-C {lab_pin.sym} 1280 1030 0 1 {name=l172 lab=gcl}
-C {lab_pin.sym} 1280 1000 0 1 {name=l173 lab=vss}
-T {passes gref while clamp_en} 1350 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MOFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 440 970 0 1 {name=l166 lab=gref}
+C {lab_pin.sym} 400 1000 0 0 {name=l167 lab=clamp_en}
+C {lab_pin.sym} 440 1030 0 1 {name=l168 lab=gcl}
+C {lab_pin.sym} 440 1000 0 1 {name=l169 lab=vss}
+T {passes gref while clamp_en} 510 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=MOFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.7p ad=0.7p ps=2.7u pd=2.7u}
-C {lab_pin.sym} 20 1170 0 1 {name=l174 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l175 lab=clamp_en}
-C {lab_pin.sym} 20 1230 0 1 {name=l176 lab=gcl}
-C {lab_pin.sym} 20 1200 0 1 {name=l177 lab=vdd}
-T {parks the clamp gate at vdd in run mode} 90 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=MCL l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 860 970 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 820 1000 0 0 {name=l171 lab=clamp_en}
+C {lab_pin.sym} 860 1030 0 1 {name=l172 lab=gcl}
+C {lab_pin.sym} 860 1000 0 1 {name=l173 lab=vdd}
+T {parks the clamp gate at vdd in run mode} 930 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1000 0 0 {name=MCL l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=32p ad=30p ps=26.4u pd=6u}
-C {lab_pin.sym} 440 1170 0 1 {name=l178 lab=col}
-C {lab_pin.sym} 400 1200 0 0 {name=l179 lab=gcl}
-C {lab_pin.sym} 440 1230 0 1 {name=l180 lab=vss}
-C {lab_pin.sym} 440 1200 0 1 {name=l181 lab=col}
-T {60x replica, 1.1 mA below 1.45 V at ff_cold} 510 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CW1 model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 840 1170 0 1 {name=l182 lab=col}
-C {lab_pin.sym} 840 1230 0 1 {name=l183 lab=vss}
-T {col wiring to the OTA} 930 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1200 0 0 {name=CW2 model=cparasitic C=300f spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 1 {name=l184 lab=in}
-C {lab_pin.sym} 1260 1230 0 1 {name=l185 lab=vss}
-T {base strap and input pad route} 1350 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 970 0 1 {name=l174 lab=col}
+C {lab_pin.sym} 1240 1000 0 0 {name=l175 lab=gcl}
+C {lab_pin.sym} 1280 1030 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1280 1000 0 1 {name=l177 lab=col}
+T {60x replica, 1.1 mA below 1.45 V at ff_cold} 1350 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=150f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l178 lab=col}
+C {lab_pin.sym} 0 1230 0 1 {name=l179 lab=vss}
+T {col wiring to the OTA} 90 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1200 0 0 {name=CW2 model=cparasitic C=300f spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l180 lab=in}
+C {lab_pin.sym} 420 1230 0 1 {name=l181 lab=vss}
+T {base strap and input pad route} 510 1180 0 0 0.2 0.2 {}

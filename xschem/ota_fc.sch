@@ -203,38 +203,38 @@ C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RR2 w=1u l=103u model=rhigh body=vss
 C {lab_pin.sym} 1260 1170 0 1 {name=l194 lab=vcmref}
 C {lab_pin.sym} 1260 1230 0 1 {name=l195 lab=vss}
 T {divider bottom} 1350 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MCT l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MCT l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7p ad=5p ps=21.4u pd=1u}
+as=12p ad=10p ps=22.4u pd=2u}
 C {lab_pin.sym} 20 1370 0 1 {name=l196 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l197 lab=vbp}
 C {lab_pin.sym} 20 1430 0 1 {name=l198 lab=ctail}
 C {lab_pin.sym} 20 1400 0 1 {name=l199 lab=vdd}
-T {40 uA error amp tail} 90 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=MC3 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+T {80 uA error amp tail} 90 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=MC3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7p ad=5p ps=21.4u pd=1u}
+as=12p ad=10p ps=22.4u pd=2u}
 C {lab_pin.sym} 440 1370 0 1 {name=l200 lab=ctail}
 C {lab_pin.sym} 400 1400 0 0 {name=l201 lab=cm}
 C {lab_pin.sym} 440 1430 0 1 {name=l202 lab=vss}
-C {lab_pin.sym} 440 1400 0 1 {name=l203 lab=ctail}
-T {sense side of the error amp} 510 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=MC4 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 440 1400 0 1 {name=l203 lab=vdd}
+T {sense side, well on vdd to keep ctail's pole high} 510 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=MC4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7p ad=5p ps=21.4u pd=1u}
+as=12p ad=10p ps=22.4u pd=2u}
 C {lab_pin.sym} 860 1370 0 1 {name=l204 lab=ctail}
 C {lab_pin.sym} 820 1400 0 0 {name=l205 lab=vcmref}
 C {lab_pin.sym} 860 1430 0 1 {name=l206 lab=vcmfb}
-C {lab_pin.sym} 860 1400 0 1 {name=l207 lab=ctail}
+C {lab_pin.sym} 860 1400 0 1 {name=l207 lab=vdd}
 T {reference side drives the sinks} 930 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MCD l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MCD l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+as=7p ad=5p ps=21.4u pd=1u}
 C {lab_pin.sym} 1280 1370 0 1 {name=l208 lab=vcmfb}
 C {lab_pin.sym} 1240 1400 0 0 {name=l209 lab=vcmfb}
 C {lab_pin.sym} 1280 1430 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 1280 1400 0 1 {name=l211 lab=vss}
-T {35x mirror into the sinks} 1350 1380 0 0 0.2 0.2 {}
+T {17.5x mirror into the sinks} 1350 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CBAL model=cap_cmim w=159u l=159u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l212 lab=outn}
 C {lab_pin.sym} 0 1630 0 1 {name=l213 lab=vss}

@@ -1,0 +1,267 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh benches/ota.tcl, from the project root, under signoff.
+
+set root [pwd]
+lappend auto_path [file join $root tcl]
+package require akari::measure
+package require akari::bench
+
+# SETTINGS
+# The first run closes the channel's DC loop through a real hbt_stage and
+# cf_bank, so outp sits where it does in the channel. The later runs hold the
+# input node at that level, so C_F goes to AC ground and R_F to a fixed level.
+set config [bench::setup ota]
+dict with config {}
+
+# PROBE COPY OF OTA_FC
+# The gate of the error amplifier's transistor on the sense node cm is renamed
+# cmg, and both names become ports, so the bench puts the Tian probe between
+# them: cm stays with the sense resistors and capacitors, cmg with the gate.
+set channel [open $netlist]
+set text [read $channel]
+close $channel
+# continuation lines joined, then the lines from .subckt ota_fc to its .ends
+set lines {}
+set inside 0
+foreach line [split [string map {"\n+" " "} $text] \n] {
+    if {!$inside && [regexp -nocase {^\.subckt\s+ota_fc\s} $line]} {
+        set inside 1
+    }
+    if {$inside} {
+        lappend lines $line
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            break
+        }
+    }
+}
+if {![llength $lines] || ![regexp -nocase {^\.ends\M} [lindex $lines end]]} {
+    error "ota: no whole .subckt ota_fc in $netlist"
+}
+set first [lindex $lines 0]
+if {![regexp -nocase {^\.subckt\s+ota_fc\s+inp\s+inn\s+outp\s+outn\s+ibias\s+vdd\s+vss\s*$} $first]} {
+    error "ota: ota_fc has other ports than expected: $first"
+}
+set probe [list ".subckt ota_fc_probe inp inn outp outn ibias vdd vss cm cmg"]
+set gates 0
+foreach line [lrange $lines 1 end-1] {
+    set words [regexp -all -inline {\S+} $line]
+    # a MOS instance: name d g s b model ...
+    if {[regexp -nocase {^[xm]} [lindex $words 0]] && [llength $words] > 5
+            && [regexp -nocase {(nmos|pmos)} [lindex $words 5]]
+            && [string tolower [lindex $words 2]] eq "cm"} {
+        incr gates
+        set line [join [lreplace $words 2 2 cmg] " "]
+    }
+    lappend probe $line
+}
+lappend probe ".ends ota_fc_probe"
+if {$gates != 1} {
+    error "ota: $gates transistor gates on the sense node cm of ota_fc, expected 1; the probe copy did not take"
+}
+set probe [join $probe \n]
+if {![regexp -line {^\S+\s+\S+\s+cmg\s} $probe] || ![regexp -line {\scm\s} $probe]} {
+    error "ota: the probe copy of ota_fc did not take"
+}
+set channel [open ota_fc_probe.spice w]
+puts $channel $probe
+close $channel
+
+# DECK PARTS
+# The OTA has a supply of its own, so that its current is read alone. The
+# bias currents are the nominal outputs of bias_gen (1:1 mirrors of 20 uA).
+proc circuit {hold} {
+    global header netlist vdd
+    set lines [list \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join [pwd] ota_fc_probe.spice]" \
+        "vsup vdd 0 $vdd" \
+        "vota vdd_ota 0 $vdd" \
+        "ihbt 0 ib_hbt 20u" \
+        "iota 0 ib_ota 20u" \
+        "xhbt in col cref vpark 0 ib_hbt vdd 0 hbt_stage" \
+        "vcp inp col dc 0 ac 0" \
+        "vcn inn cref dc 0 ac 0" \
+        "xota inp inn opin outn ib_ota vdd_ota 0 cm cmg ota_fc_probe" \
+        "vmeas outp opin dc 0" \
+        "vi cm cmg dc 0 ac 0" \
+        "ii 0 cm dc 0 ac 0" \
+        "xbank outp in vpark 0 0 0 0 0 vdd 0 cf_bank" \
+        "cload_p outp 0 2p" \
+        "cload_n outn 0 2p"]
+    if {$hold ne ""} {
+        lappend lines "vhold in 0 dc $hold" ".include [file join [pwd] nodeset.inc]"
+    }
+    return [join $lines \n]
+}
+
+proc deck {title hold extra control} {
+    return [join [list "ota $title" [circuit $hold] {*}$extra ".control" "set num_threads=1" \
+        {*}$control "quit" ".endc" ".end"] \n]
+}
+
+set levels {v(in) v(col) v(cref) v(outp) v(outn) v(cm) v(xota.vcmfb) v(xota.f2)}
+
+# OPERATING POINT WITH THE DC LOOP CLOSED
+# The loop gain from the input node to outp is some 1e5, so the input level
+# is solved far below the usual tolerance before it is held in the other runs:
+# first at the usual tolerance, which at some corners takes source stepping,
+# then from there, by node sets, at the tight one.
+set log [bench::ngspice op0 [deck "operating point" "" {} {"op" "set numdgt=14" "print all"}]]
+set nodes {}
+foreach {- name number} [regexp -all -inline -line {^([a-z0-9_.]+) = (\S+)$} $log] {
+    if {$name ni {vdd vdd_ota} && [string is double -strict $number]} {
+        lappend nodes ".nodeset v($name)=$number"
+    }
+}
+if {[llength $nodes] < 40} {
+    error "ota: the operating point gave only [llength $nodes] nodes"
+}
+set channel [open nodeset.inc w]
+puts $channel [join $nodes \n]
+close $channel
+
+set log [bench::ngspice op [deck "operating point, tight" "" [list ".include [file join [pwd] nodeset.inc]"] [list \
+    "option reltol=1e-9 vntol=1e-12 abstol=1e-15" \
+    "op" \
+    "set numdgt=14" \
+    "let idd_ma = -1e3*i(vota)" \
+    "print [join $levels] idd_ma"]]]
+set level [dict create]
+foreach name $levels {
+    dict set level $name [bench::logged $log $name]
+}
+set idd [bench::logged $log idd_ma]
+set hold [dict get $level v(in)]
+set outp [dict get $level v(outp)]
+if {$outp < 0.5 || $outp > 1.5} {
+    error "ota: outp is at $outp V with the DC loop closed, out of the range of the output sweep"
+}
+
+proc held {log run} {
+    global outp
+    set seen [bench::logged $log v(outp)]
+    if {abs($seen - $outp) > 0.01} {
+        error "ota: run $run holds the input node, and outp is at $seen V, not at $outp V as with the loop closed"
+    }
+}
+
+# COMMON-MODE LOOP AND INPUT CAPACITANCE
+set log [bench::ngspice loop [deck "common-mode loop" $hold {} {
+    "op"
+    "print v(outp)"
+    "save v(cm) i(vi) v(inp) i(vcp)"
+    "alter vi acmag=1"
+    "ac dec 40 10 10g"
+    "alter vi acmag=0"
+    "alter ii acmag=1"
+    "ac dec 40 10 10g"
+    "set wr_singlescale"
+    "set wr_vecnames"
+    "wrdata loop.txt ac1.v(cm) ac1.i(vi) ac2.v(cm) ac2.i(vi)"
+    "alter ii acmag=0"
+    "alter vcp acmag=1"
+    "ac lin 1 1meg 1meg"
+    "let yin = -i(vcp)/v(inp)"
+    "let cin_pf = 1e12*imag(yin)/(2*pi*1e6)"
+    "print cin_pf"
+}]]
+held $log loop
+set cin [bench::logged $log cin_pf]
+
+lassign [measure::read_wrdata loop.txt 9] f v1r v1i i1r i1i v2r v2i i2r i2i
+lassign [measure::tian_loop_gain [bench::complex $v1r $v1i] [bench::complex $i1r $i1i] \
+    [bench::complex $v2r $v2i] [bench::complex $i2r $i2i]] re im
+set t0 [expr {20*log10(hypot([lindex $re 0], [lindex $im 0]))}]
+set phase0 [expr {atan2([lindex $im 0], [lindex $re 0])*180/acos(-1)}]
+if {$t0 < 20 || abs($phase0) > 20} {
+    error [format "ota: the common-mode loop gain at %g Hz is %.1f dB at %.1f deg, not large at about 0 deg: the probe is the wrong way round" [lindex $f 0] $t0 $phase0]
+}
+set margin [measure::phase_margin $f $re $im]
+
+# DIFFERENTIAL TRANSCONDUCTANCE INTO OUTP
+# outp at AC ground through a 1 F capacitor; the input is split +-0.5 V.
+set log [bench::ngspice gm [deck "transconductance" $hold {"vshort outp short 0" "cshort short 0 1"} {
+    "op"
+    "print v(outp)"
+    "alter vcp acmag=0.5"
+    "alter vcn acmag=0.5"
+    "alter vcn acphase=180"
+    "ac lin 1 100k 100k"
+    "let gmd = 1e3*mag(i(vshort)/(v(inp) - v(inn)))"
+    "print gmd"
+}]]
+held $log gm
+set gmd [bench::logged $log gmd]
+
+# OUTPUT FLOOR
+# A source forces outp, the input node and so the OTA's inputs stay at the
+# operating point, and the common-mode loop is closed. vmeas reads the current
+# into the OTA's outp pin alone, without R_F.
+set log [bench::ngspice floor [deck "output floor" $hold {"vforce outp 0 dc 1.0"} {
+    "dc vforce 1.6 0.1 -0.005"
+    "set wr_singlescale"
+    "wrdata floor.txt i(vmeas) i(vforce)"
+}]]
+lassign [measure::read_wrdata floor.txt 3] vf iout iforce
+# descending sweep: conductance by central differences
+set count [llength $vf]
+set volts {}
+set conductance {}
+for {set k 1} {$k < $count - 1} {incr k} {
+    lappend volts [lindex $vf $k]
+    lappend conductance [expr {([lindex $iout $k-1] - [lindex $iout $k+1])/([lindex $vf $k-1] - [lindex $vf $k+1])}]
+}
+set g1 ""
+foreach v $volts g $conductance {
+    if {$v <= 1.0} {
+        set g1 [expr {$last_g + ($g - $last_g)*($last_v - 1.0)/($last_v - $v)}]
+        break
+    }
+    set last_v $v
+    set last_g $g
+}
+if {$g1 eq "" || $g1 <= 0} {
+    error "ota: no positive output conductance at 1.0 V ($g1)"
+}
+set floor ""
+set last_v ""
+foreach v $volts g $conductance {
+    if {$v <= 1.0 && $g >= 10*$g1} {
+        set floor [expr {$last_v - ($last_v - $v)*(10*$g1 - $last_g)/($g - $last_g)}]
+        break
+    }
+    set last_v $v
+    set last_g $g
+}
+if {$floor eq ""} {
+    error "ota: the output conductance never reaches ten times its value at 1.0 V above [lindex $volts end] V"
+}
+
+# With the inputs at the operating point, the force source gives no current
+# at the level that the closed loop gave.
+foreach v $vf i $iforce {
+    if {$v <= $outp} {
+        set zero [expr {$last_i + ($i - $last_i)*($last_v - $outp)/($last_v - $v)}]
+        break
+    }
+    set last_v $v
+    set last_i $i
+}
+if {abs($zero) > 1e-7} {
+    error "ota: with outp forced to its level of $outp V, [format %.3g $zero] A flows into the OTA: the held input is not the operating point"
+}
+
+puts [format "outp_v = %.4f" $outp]
+puts [format "outn_v = %.4f" [dict get $level v(outn)]]
+puts [format "offset_mv = %.4f" [expr {1e3*([dict get $level v(col)] - [dict get $level v(cref)])}]]
+puts [format "cmfb_pm_deg = %.2f" [dict get $margin pm_deg]]
+puts [format "cmfb_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]
+puts [format "cmfb_crossings = %d" [dict get $margin crossings]]
+puts [format "cmfb_t0_db = %.2f" $t0]
+puts [format "cin_col_pf = %.4f" $cin]
+puts [format "gmd_ms = %.4f" $gmd]
+puts [format "gout_us = %.4f" [expr {1e6*$g1}]]
+puts [format "out_floor_v = %.4f" $floor]
+puts [format "idd_ma = %.4f" $idd]
+puts [format "cpu_s = %.1f" [bench::cpu]]
