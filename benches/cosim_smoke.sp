@@ -21,7 +21,8 @@ ain [clk rst_n flag] [d_clk d_rst_n d_flag] to_logic
 * The library is built by "make cosim" and the deck is run from the repository
 * root. Vector bits are listed MSB first, so the input list is din[2:0]
 * (flag, rst_n, clk) and the output list is dout[8:0] (cal_fail, done, amp_rst,
-* clr, inj, code[3] to code[0]).
+* clr, inj, code[3] to code[0]). amp_rst and clr leave the library inverted and
+* the tilde inverts them back, so both are high at the operating point.
 afsm [d_flag d_rst_n d_clk]
 + [d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0] calib
 .model calib d_cosim(simulation="build/cosim/akari_cosim_fast.so")

@@ -17,10 +17,20 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Cause:** the folding sinks run at about 0.35 V of drain voltage while their mirror diodes sit at 0.9 V, so the sinks carried less than their width ratio; the controlled share of the sink current (18x the error amplifier's diode) could not make up the shortfall.
 - **Fix:** fixed sinks reduced to 60x and the controlled part raised to 35x, so the error amplifier works near the middle of its range at every corner.
 
-## Comparator blind to ringing
+## Comparator blind to ringing (first cut)
 - **Failure:** the first comparator (three gain stages with mirror loads) never flagged a 30 % overshoot at code 0. Its last stage also rested at the tail voltage (1.2 V) instead of ground, so the set buffer sat near its threshold and drew current.
 - **Cause:** the slope pulse of a ringing code-0 step is about 1 to 4 mV above threshold for 5 to 10 ns, far shorter than the settling time of mirror-loaded stages at 10 uA. The large input pair also loaded the delay node with about 1 pF of gate capacitance, so the delay grew to about 18 ns and the slope signal shrank.
 - **Fix:** three resistor-loaded stages of 40 uA (pole near 100 MHz), a final pair whose mirror output is compared against a 10 uA sink so that the set signal swings rail to rail, a smaller input pair (40/1 um) and an explicit 1 pF delay capacitor.
+
+## Comparator offset walked the calibration to code 15
+- **Failure:** one of six mismatch samples of fe at tt, 10 nF flagged every code, ended at code 15 with `cal_fail`, and gave a 170 ns rise.
+- **Cause:** the 40/1 um input pair of cmp_os has an offset of about 2 mV (one sigma), against a 3 mV threshold. A large input pair had been avoided because its gate capacitance, multiplied by the first stage's gain, slowed the delay node.
+- **Fix:** a 100/2 um input pair with cascodes on its drains, so that only its gate-source capacitance loads the delay node (0.6 pF added as the delay capacitor), and a threshold of 2.2 mV. In 24 mismatch seeds at tt, the 10 % step and the code-15 tail never flagged and the 30 % step flagged in 17.
+
+## Common-mode loop margin below 45 degrees
+- **Failure:** the ota bench measured 40.3 to 47.5 degrees of common-mode phase margin (ff_cold worst).
+- **Cause:** the second pole sits at the error amplifier's tail and diode nodes, which were small and loaded by the pair's wells.
+- **Fix:** error amplifier doubled at the same mirror ratio, and its input pair's wells tied to vdd. The margin is now 53.7 to 59.0 degrees for 45 uA more supply current.
 
 ## Parked units fed outp back into cref
 - **Failure:** at codes above 0 the rise time grew to 165 ns (code 8) and 412 ns (code 15) at 5 nF, while code 0 was normal.
@@ -50,9 +60,9 @@ Each entry is a failure met while building the first cut of the channel, with it
 ## Collector clamp late at power-up
 - **Failure:** in the startup bench V_CE of the array reached 1.73 V (ff_cold) to 2.24 V (ss_cold) during the supply ramp, against 1.5 V.
 - **Cause:** the clamp was enabled only by `amp_rst` through lvl_up, whose output stays low until vdd_dig reaches 0.6 to 0.8 V. Until then the array is off and `col` follows vdd through R_P.
-- **Fix:** a second, always-on clamp (400/0.45 um PMOS) whose gate sits 0.2 V above the switched clamp's replica voltage, so it starts to conduct 0.2 V above cref. It leaks 0.7 to 7.6 uA in run mode (limit 10 uA, 1 % of the array current).
+- **Fix:** a second, always-on clamp (400/0.45 um PMOS) on the replica's gate voltage, with its well on vdd. While vdd ramps the body effect is small and the clamp is strong; at full supply the body effect raises its threshold, so it leaks at most 0.1 nA in run mode (limit 10 uA, 1 % of the array current). A first version with its well on `col` and a 0.2 V offset leaked up to 7.6 uA and added enough capacitance to `col` to push the rise at ss_hot, 10 nF to 106 ns.
 
 ## Clamp gate charge kicked the replica
 - **Failure:** with the always-on clamp in place, V_CE still jumped to 1.75 V at ss_cold at the moment `amp_rst` reached the clamp.
 - **Cause:** the switched clamp's gate, parked at vdd, was connected to the weak replica node (272 kohm) and pulled it up by about 1 V for a microsecond, which turned both clamps off.
-- **Fix:** 4 pF on the replica node and 2 pF on the always-on clamp's gate. V_CE now peaks at 1.14 to 1.27 V.
+- **Fix:** 4 pF on the replica node. V_CE now peaks at 1.26 to 1.38 V.
