@@ -5,7 +5,7 @@ CELLS := hbt_stage ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 
-.PHONY: all netlists demo check test signoff calib-demo plots clean
+.PHONY: all netlists demo check test signoff calib-demo plots cells-record clean
 all: netlists cosim demo
 
 # NETLISTS
@@ -46,3 +46,7 @@ calib-demo: netlists cosim
 # DATASHEET PLOTS from the tt, 10 nF point of the last sign-off run
 plots:
 	tclsh benches/plots.tcl build/signoff/akari/spec/fe/tt_cd_10n doc/plots
+
+# CELL RECORDS (outside CI, no row reads them)
+cells-record: netlists
+	signoff sim $(CONFIG) cfstep cmp lvl injector bias_gen --out build/signoff/cells-record

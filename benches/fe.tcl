@@ -35,13 +35,14 @@ proc feedback_cap {code} {
 }
 
 # DECK PARTS
-proc common {} {
-    global header netlist stdcells top vdd vddDig cd rs ls
+proc common {{charge 0} {start 1e-6}} {
+    global header netlist stdcells top root vdd vddDig cd rs ls
     set lines [list \
         ".include $header" \
         ".include $netlist" \
         ".include $stdcells" \
         ".include $top" \
+        ".include [file join $root spice sipm.spice]" \
         ".option method=gear reltol=1e-4" \
         "vsup vdd 0 $vdd" \
         "vdig vdd_dig 0 $vddDig" \
@@ -51,9 +52,7 @@ proc common {} {
         "rtest vtest_src vtest 10" \
         "cout_p outp 0 2p" \
         "cout_n outn 0 2p" \
-        "* SiPM: C_D with the pulse across it, behind R_S" \
-        "cdet det 0 $cd" \
-        "rser det ser $rs noisy=0"]
+        "xsipm ser sipm cd=$cd rs=$rs q=$charge t0=$start"]
     if {$ls > 0} {
         lappend lines "lser ser ser_l $ls" "vnin ser_l in 0"
     } else {
@@ -139,22 +138,9 @@ close $channel
 # The bench copies the top with a Tian probe between outp and the bank.
 set probe [bench::probe_copy $top]
 
-proc pulse_source {{start 1e-6}} {
-    global charge
-    set peak [expr {$charge/(0.5e-9 + 10e-9)}]
-    set points [list 0 0 $start 0 [expr {$start + 1e-9}] $peak]
-    for {set k 1} {$k <= 80} {incr k} {
-        set t [expr {$k*1e-9}]
-        lappend points [format %.8g [expr {$start + 1e-9 + $t}]] [format %.6g [expr {$peak*exp(-$t/10e-9)}]]
-    }
-    lappend points [format %.8g [expr {$start + 82e-9}]] 0
-    return "ipe 0 det pwl($points)"
-}
-
 proc run_mode {name c analyses} {
     global dir probe
-    set deck [join [list "fe run mode, code $c" [common] [static_logic $c 0] \
-        [pulse_source] \
+    set deck [join [list "fe run mode, code $c" [common $::charge] [static_logic $c 0] \
         ".include $probe" \
         ".include [file join $dir nodeset.inc]" \
         "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe_probe" \
@@ -228,9 +214,8 @@ if {$code != 0} {
 # Its run-mode operating point is reached from the follower state: the reset
 # is released at 0.5 us and the pulse arrives at 10 us, after more than five
 # times R_F C_F(15).
-set deck [join [list "fe code 15 from the follower state" [common] \
+set deck [join [list "fe code 15 from the follower state" [common $charge 10e-6] \
     [string map [list "vrst rst_s 0 0" "vrst rst_s 0 pwl(0 $vddDig 0.5u $vddDig 0.501u 0)"] [static_logic 15 0]] \
-    [pulse_source 10e-6] \
     "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe" \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
     "save v(outp) v(outn) v(in)" \

@@ -7,6 +7,7 @@ akari channel idle power after calibration, code 0
 * signoff supplies the models and the leaf cells; the top and the kit's
 * standard cells are included here.
 .include $ROOT/spice/akari_fe.spice
+.include $ROOT/spice/sipm.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Defaults for a run by hand; signoff's corner parameters come last and win.
@@ -23,8 +24,7 @@ rtest vtest_src vtest 10
 * LOADS AND THE SIPM TILE: C_D 20 nF behind R_S 2 ohm
 cout_p outp 0 2p
 cout_n outn 0 2p
-cdet det 0 20n
-rser det in 2
+xsipm in sipm cd=20n rs=2 q=0
 
 * LOGIC LEVELS: code 0, inj_d low, clr_d high, rst_d high until 0.5 us
 vcode3 code_s3 0 0

@@ -50,7 +50,7 @@ proc level {value ramp} {
 }
 
 proc common {ramp} {
-    global header netlist stdcells vdd vddDig cd rs
+    global header netlist stdcells root vdd vddDig cd rs
     return [join [list \
         ".include $header" \
         ".include $netlist" \
@@ -64,8 +64,8 @@ proc common {ramp} {
         "rtest vtest_src vtest 10" \
         "cout_p outp 0 2p" \
         "cout_n outn 0 2p" \
-        "cdet det 0 $cd" \
-        "rser det in $rs"] \n]
+        ".include [file join $root spice sipm.spice]" \
+        "xsipm in sipm cd=$cd rs=$rs q=0"] \n]
 }
 
 # Logic levels through 100 ohm, the high ones following vdd_dig
