@@ -5,7 +5,7 @@ CELLS := hbt_stage ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 
-.PHONY: all netlists demo check test signoff calib-demo plots cells-record clean
+.PHONY: all netlists demo check test signoff calib-demo plots cells-record crossings clean
 all: netlists cosim demo
 
 # NETLISTS
@@ -50,3 +50,7 @@ plots:
 # CELL RECORDS (outside CI, no row reads them)
 cells-record: netlists
 	signoff sim $(CONFIG) cfstep cmp lvl injector bias_gen --out build/signoff/cells-record
+
+# LEVEL-SHIFTER CROSSING (outside CI): 1.08 V logic against a 3.6 V supply
+crossings: netlists
+	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings

@@ -61,7 +61,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The level shifters are never simulated at 1.08 V in and 3.6 V out.
      - low
      - Crossing added to the lvl bench runs.
-     - Run: lvl_up at 1.08 V in, 3.6 V out, -40 and 85 C, ss and ff: delays 0.68 to 1.60 ns.
+     - Run: ``make crossings`` (lvl at ss_hot and ss_cold with vdd 3.6 V, vdd_dig 1.08 V): lvl_up delays 1.25 to 2.10 ns, lvl_dn 0.22 to 0.70 ns. The ff crossings at 1.08 V were run once in a scratch deck: 0.68 to 1.46 ns.
    * - R11
      - ``outp`` rests low and every signal drives it down, so the output cascode has little margin.
      - medium
