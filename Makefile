@@ -5,7 +5,7 @@ CELLS := hbt_stage ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 
-.PHONY: all netlists demo check test signoff calib-demo plots cells-record crossings clean
+.PHONY: all netlists demo check test signoff calib-demo plots cells-record crossings cosim-smoke clean
 all: netlists cosim demo
 
 # NETLISTS
@@ -54,3 +54,11 @@ cells-record: netlists
 # LEVEL-SHIFTER CROSSING (outside CI): 1.08 V logic against a 3.6 V supply
 crossings: netlists
 	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings
+
+# LOGIC UNDER D_COSIM ALONE (outside CI); the deck names the library relative to its folder
+cosim-smoke: cosim
+	mkdir -p build/smoke
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/smoke/
+	ln -sfn .. build/smoke/build
+	cd build/smoke && PDK=ihp-sg13g2 ngspice -b ../../benches/cosim_smoke.sp > cosim_smoke.log 2>&1
+	grep -E '^(low|high)_|^failures ' build/smoke/cosim_smoke.log

@@ -76,7 +76,7 @@ make          # netlists, cosimulation libraries and the single-photoelectron ru
 make check    # the project's tests (tests/all.tcl) and signoff run signoff/akari.toml
 ```
 
-`make check` is the test command. Other targets: `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias) and `make plots`.
+`make check` is the test command. Other targets: `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias) and `make plots`.
 
 ## Layout
 
