@@ -115,7 +115,8 @@ proc ::bench::logged {log key} {
     if {![regexp -line "^$quoted\\s*=\\s*(\\S+)" $log -> number]} {
         error "$benchName: no value of $key in the ngspice log"
     }
-    if {![string is double -strict $number]} {
+    # string is double takes nan and inf, which no figure may be
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $number]} {
         error "$benchName: $key is not a number: \"$number\""
     }
     return $number

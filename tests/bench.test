@@ -1,0 +1,84 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set testsDirectory [file dirname [file normalize [info script]]]
+set root [file dirname $testsDirectory]
+lappend auto_path [file join $root tcl]
+package require akari::bench 1.0
+
+set scratch [file join $testsDirectory cases scratch-bench-[pid]]
+configure -tmpdir $scratch
+
+# VALUES
+test value-1.1 {SPICE suffixes} -body {
+    lmap text {10n 1.5 2meg 20u 3K} {format %.6g [bench::value $text]}
+} -result {1e-08 1.5 2e+06 2e-05 3000}
+
+test value-1.2 {a garbled value fails} -body {
+    bench::value 10x
+} -returnCodes error -match glob -result {*cannot read the value "10x"}
+
+test value-1.3 {an empty value fails} -body {
+    bench::value ""
+} -returnCodes error -match glob -result {*cannot read*}
+
+# PRINTED FIGURES
+set log "code = 3.000000e+00\nrelease             =  1.678200e-06\nv(x1.col)\[last\] = 9.1e-01\nbad = nan\n"
+
+test logged-1.1 {print, meas and indexed names} -body {
+    list [bench::logged $log code] [bench::logged $log release] [bench::logged $log "v(x1.col)\[last\]"]
+} -result {3.000000e+00 1.678200e-06 9.1e-01}
+
+test logged-1.2 {a missing name fails} -body {
+    bench::logged $log done
+} -returnCodes error -match glob -result {*no value of done*}
+
+test logged-1.3 {a value that is no number fails} -body {
+    bench::logged $log bad
+} -returnCodes error -match glob -result {*bad is not a number*}
+
+test logged-1.4 {a name is matched whole, not as a prefix} -body {
+    bench::logged "code_d0 = 1.2\n" code
+} -returnCodes error -match glob -result {*no value of code*}
+
+test nodesets-1.1 {node sets from end values, in order} -body {
+    bench::nodesets "v(b)\[last\] = 2\nv(a)\[last\] = 1\n" {a b}
+} -result ".nodeset v(a)=1\n.nodeset v(b)=2"
+
+test names-1.1 {node names less the skipped ones, too few fails} -body {
+    bench::node_names "in = 0.7\nvdd = 3.3\n" vdd
+} -returnCodes error -match glob -result {*gave only 1 nodes*}
+
+# PROBE COPY
+test probe-1.1 {the bank input becomes the first port} -setup {
+    set directory [makeDirectory probe]
+    set top [makeFile [join {
+        ".subckt akari_fe in outp outn ibias vdd vss"
+        "xbank outp in vpark c3 c2 c1 c0 rst vdd vss cf_bank"
+        ".ends akari_fe"} \n] top.spice $directory]
+    set here [pwd]
+    cd $directory
+} -body {
+    set channel [open [bench::probe_copy $top]]
+    set text [read $channel]
+    close $channel
+    list [string match "*.subckt akari_fe_probe fb in outp outn*" $text] \
+        [string match "*xbank fb in vpark*" $text] [string match "*.ends akari_fe_probe*" $text]
+} -cleanup {
+    cd $here
+} -result {1 1 1}
+
+test probe-1.2 {a top without the bank line fails} -setup {
+    set directory [makeDirectory probe2]
+    set top [makeFile ".subckt akari_fe in outp outn\n.ends akari_fe" top.spice $directory]
+    set here [pwd]
+    cd $directory
+} -body {
+    bench::probe_copy $top
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*probe copy of akari_fe did not take*}
+
+cleanupTests
+file delete -force $scratch
