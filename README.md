@@ -33,13 +33,13 @@ This is the first whole channel. Every analog block is a transistor schematic, t
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with junction areas and estimated wire loads, no layout), taken from one whole `signoff run signoff/akari.toml` on the design machine, the same command that CI runs. "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm.
+Every figure below is from the schematic (leaf cells netlisted from xschem with junction areas and estimated wire loads, no layout), taken from one whole `signoff run signoff/akari.toml` through `.ci/run` in a fresh clone on the design machine (12 minutes on 8 cores). "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.87 nV/rtHz | ss_hot | met |
 | input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.62 nV/rtHz | tt | met |
-| S/N after 300 kHz low-pass, 20 nF | at least 4 | 37.7 | tt | met |
+| S/N after 300 kHz low-pass, 20 nF | at least 4 | 37.6 | tt | met |
 | phase margin, calibrated code | at least 45 deg | 89.0 deg | ss_hot, 5 nF | met |
 | rise time 10-90 %, 10 nF | at most 100 ns | 91.3 ns | ss_hot | met |
 | overshoot after calibration | at most 10 % | 2.8 % | ss_hot, 5 nF | met |
@@ -48,13 +48,13 @@ Every figure below is from the schematic (leaf cells netlisted from xschem with 
 | single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.99 | tt | met |
 | single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.96 | ss_hot, 20 nF | met |
 | overshoot over 6 mismatch samples, 5 nF | at most 10 % | 2.3 % | tt | met |
-| rise over 6 mismatch samples, 10 nF | at most 100 ns | 74.7 ns | tt | met |
+| rise over 6 mismatch samples, 10 nF | at most 100 ns | 74.8 ns | tt | met |
 | common-mode loop phase margin | at least 45 deg | 53.7 deg | ff_cold | met |
 | follower-mode loop phase margin, 20 nF | at least 45 deg | 79.6 deg | ss_hot | met |
 | start-up time, 20 nF | at most 200 us | 54.4 us | ss_cold | met |
 | model agreement, logic bench and reset, flow and slack | | | | not built, listed in `signoff/pending` |
 
-The calibration keeps code 0 in every one of these runs, because with R_S = 2 ohm the loop is well damped at code 0 (overshoot at the reset code at most 2.8 %). The project's own rows add a tile with R_S = 0.1 ohm at tt, 5 nF (code 0 kept, overshoot 8.7 %, phase margin 59.2 deg; the row that asks for a code above 0 is missed and listed) and the bank at its slowest code (code 15, 5 nF: peak ratio 0.92 to 0.96, rise at most 120 ns). The fe bench takes 132 to 162 CPU-seconds a point.
+The calibration keeps code 0 in every one of these runs, because with R_S = 2 ohm the loop is well damped at code 0 (overshoot at the reset code at most 2.8 %). The project's own rows add a tile with R_S = 0.1 ohm at tt, 5 nF (code 0 kept, overshoot 8.7 %, phase margin 59.2 deg; the row that asks for a code above 0 is missed and listed) and the bank at its slowest code (code 15, 5 nF: peak ratio 0.89 to 0.96, rise at most 121 ns). The fe bench takes 132 to 162 CPU-seconds a point.
 
 The calibration demonstration (`make calib-demo`: tt, 5 nF, R_S = 0.5 ohm, schematic, outside CI) was meant to show a ringing reset code and a higher code chosen. It does not: code 0 has 67 deg of margin there and overshoots by 6.3 %, so the logic keeps code 0 and the overshoot limit holds. No value of R_S alone makes code 0 ring enough for the comparator, which flags about 30 % at code 0; both facts are open items of the design review (C2, C3).
 
