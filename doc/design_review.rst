@@ -56,7 +56,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The calibration transient under d_cosim may take several CPU-minutes per fe point.
      - medium
      - fe starts in the follower state with a 32-cycle hold; the wait keeps its 1024 cycles.
-     - Run: fe prints ``cpu_s``: 132 to 162 CPU-s per point over every corner, C_D and sample, including the code-15 pulse.
+     - Run: fe prints ``cpu_s``: 123 to 173 CPU-s per point over every corner, C_D and sample, including the code-15 pulse (clean-clone CI run).
    * - R10
      - The level shifters are never simulated at 1.08 V in and 3.6 V out.
      - low

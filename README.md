@@ -54,7 +54,7 @@ Every figure below is from the schematic (leaf cells netlisted from xschem with 
 | start-up time, 20 nF | at most 200 us | 54.4 us | ss_cold | met |
 | model agreement, logic bench and reset, flow and slack | | | | not built, listed in `signoff/pending` |
 
-The calibration keeps code 0 in every one of these runs, because with R_S = 2 ohm the loop is well damped at code 0 (overshoot at the reset code at most 2.8 %). The project's own rows add a tile with R_S = 0.1 ohm at tt, 5 nF (code 0 kept, overshoot 8.7 %, phase margin 59.2 deg; the row that asks for a code above 0 is missed and listed) and the bank at its slowest code (code 15, 5 nF: peak ratio 0.89 to 0.96, rise at most 121 ns). The fe bench takes 132 to 162 CPU-seconds a point.
+The calibration keeps code 0 in every one of these runs, because with R_S = 2 ohm the loop is well damped at code 0 (overshoot at the reset code at most 2.8 %). The project's own rows add a tile with R_S = 0.1 ohm at tt, 5 nF (code 0 kept, overshoot 8.7 %, phase margin 59.2 deg; the row that asks for a code above 0 is missed and listed) and the bank at its slowest code (code 15, 5 nF: peak ratio 0.89 to 0.96, rise at most 121 ns). The fe bench takes 123 to 173 CPU-seconds a point.
 
 The calibration demonstration (`make calib-demo`: tt, 5 nF, R_S = 0.5 ohm, schematic, outside CI) was meant to show a ringing reset code and a higher code chosen. It does not: code 0 has 67 deg of margin there and overshoots by 6.3 %, so the logic keeps code 0 and the overshoot limit holds. No value of R_S alone makes code 0 ring enough for the comparator, which flags about 30 % at code 0; both facts are open items of the design review (C2, C3).
 
