@@ -1,7 +1,7 @@
 # akari front-end build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := hbt_stage ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
+CELLS := hbt_stage hbt_bias ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 

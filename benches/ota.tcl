@@ -79,7 +79,8 @@ proc circuit {hold} {
         "vota vdd_ota 0 $vdd" \
         "ihbt 0 ib_hbt 20u" \
         "iota 0 ib_ota 20u" \
-        "xhbt in col cref vpark 0 ib_hbt vdd 0 hbt_stage" \
+        "xhbt in col vdd 0 hbt_stage" \
+        "xref col cref vpark 0 ib_hbt vdd 0 hbt_bias" \
         "vcp inp col dc 0 ac 0" \
         "vcn inn cref dc 0 ac 0" \
         "xota inp inn opin outn ib_ota vdd_ota 0 cm cmg ota_fc_probe" \

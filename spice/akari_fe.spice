@@ -6,7 +6,8 @@
 xbias ibias ib_ota ib_hbt ib_cmp vdd vss bias_gen
 
 * INPUT STAGE, OTA AND FEEDBACK BANK
-xhbt in col cref vpark rst_h ib_hbt vdd vss hbt_stage
+xhbt in col vdd vss hbt_stage
+xref col cref vpark rst_h ib_hbt vdd vss hbt_bias
 xota col cref outp outn ib_ota vdd vss ota_fc
 xbank outp in vpark code_h3 code_h2 code_h1 code_h0 rst_h vdd vss cf_bank
 

@@ -14,10 +14,22 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=code0}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=rst}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l100 lab=out}
-C {lab_pin.sym} 0 30 0 1 {name=l101 lab=in}
-T {8 pF, C_F at code 15} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C0A model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -230 0 1 {name=l900 lab=out}
+C {lab_pin.sym} 0 -170 0 1 {name=l901 lab=in}
+T {C_0, four units: 8 pF, C_F at code 15} 90 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 -200 0 0 {name=C0B model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l910 lab=out}
+C {lab_pin.sym} 420 -170 0 1 {name=l911 lab=in}
+T {C_0 unit} 510 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 -200 0 0 {name=C0C model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 -230 0 1 {name=l920 lab=out}
+C {lab_pin.sym} 840 -170 0 1 {name=l921 lab=in}
+T {C_0 unit} 930 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 -200 0 0 {name=C0D model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 -230 0 1 {name=l930 lab=out}
+C {lab_pin.sym} 1260 -170 0 1 {name=l931 lab=in}
+T {C_0 unit} 1350 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RF w=0.5u l=384u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l102 lab=out}
 C {lab_pin.sym} 420 30 0 1 {name=l103 lab=in}

@@ -1,0 +1,99 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=col}
+C {opin.sym} -400 80 0 0 {name=p3 lab=cref}
+C {opin.sym} -400 120 0 0 {name=p4 lab=vpark}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=clamp_en}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RIN w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 370 0 1 {name=l134 lab=ibias}
+C {lab_pin.sym} 420 430 0 1 {name=l135 lab=cref}
+T {isolates cref from the mirror output} 510 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RREF w=2u l=75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 370 0 1 {name=l136 lab=cref}
+C {lab_pin.sym} 840 430 0 1 {name=l137 lab=vbe}
+T {10 kohm, cref 0.19 V above the replica base} 930 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1260 400 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=2 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 1280 370 0 1 {name=l138 lab=vbe}
+C {lab_pin.sym} 1240 400 0 0 {name=l139 lab=vbe}
+C {lab_pin.sym} 1280 430 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 1280 400 0 1 {name=l141 lab=vss}
+T {replica at the array density (10 uA per Nx)} 1350 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RPK w=0.5u l=240u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 0 630 0 1 {name=l143 lab=vpark}
+T {125 kohm, 20 uA into the park replica at 3.3 V} 90 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 600 0 0 {name=QPK model=npn13G2 spiceprefix=X Nx=2 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 440 570 0 1 {name=l144 lab=vpark}
+C {lab_pin.sym} 400 600 0 0 {name=l145 lab=vpark}
+C {lab_pin.sym} 440 630 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 440 600 0 1 {name=l147 lab=vss}
+T {park replica, kept apart from cref} 510 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 600 0 0 {name=CREF model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 570 0 1 {name=l148 lab=cref}
+C {lab_pin.sym} 840 630 0 1 {name=l149 lab=vss}
+T {2.4 pF, filters the replica noise} 930 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 600 0 0 {name=CPARK model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 570 0 1 {name=l150 lab=vpark}
+C {lab_pin.sym} 1260 630 0 1 {name=l151 lab=vss}
+T {5.4 pF, holds vpark during code steps} 1350 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CVBE model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 1 {name=l152 lab=vbe}
+C {lab_pin.sym} 0 830 0 1 {name=l153 lab=vss}
+T {0.6 pF, replica base} 90 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 800 0 0 {name=MREP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 440 770 0 1 {name=l154 lab=cref}
+C {lab_pin.sym} 400 800 0 0 {name=l155 lab=gref}
+C {lab_pin.sym} 440 830 0 1 {name=l156 lab=gref}
+C {lab_pin.sym} 440 800 0 1 {name=l157 lab=cref}
+T {clamp replica, 1 uA} 510 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=RPD w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 770 0 1 {name=l158 lab=gref}
+C {lab_pin.sym} 840 830 0 1 {name=l159 lab=vss}
+T {sets the replica current} 930 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MPUP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=102p ad=100p ps=40.4u pd=20u}
+C {lab_pin.sym} 1280 770 0 1 {name=l160 lab=col}
+C {lab_pin.sym} 1240 800 0 0 {name=l161 lab=gref}
+C {lab_pin.sym} 1280 830 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 1280 800 0 1 {name=l163 lab=vdd}
+T {always-on clamp, well on vdd: strong while vdd ramps, off in run mode} 1350 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CGREF model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l164 lab=gref}
+C {lab_pin.sym} 0 1030 0 1 {name=l165 lab=vss}
+T {4 pF, absorbs the clamp gate charge when clamp_en rises} 90 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=MPASS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 440 970 0 1 {name=l166 lab=gref}
+C {lab_pin.sym} 400 1000 0 0 {name=l167 lab=clamp_en}
+C {lab_pin.sym} 440 1030 0 1 {name=l168 lab=gcl}
+C {lab_pin.sym} 440 1000 0 1 {name=l169 lab=vss}
+T {passes gref while clamp_en} 510 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=MOFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 860 970 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 820 1000 0 0 {name=l171 lab=clamp_en}
+C {lab_pin.sym} 860 1030 0 1 {name=l172 lab=gcl}
+C {lab_pin.sym} 860 1000 0 1 {name=l173 lab=vdd}
+T {parks the clamp gate at vdd in run mode} 930 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1000 0 0 {name=MCL l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=32p ad=30p ps=26.4u pd=6u}
+C {lab_pin.sym} 1280 970 0 1 {name=l174 lab=col}
+C {lab_pin.sym} 1240 1000 0 0 {name=l175 lab=gcl}
+C {lab_pin.sym} 1280 1030 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1280 1000 0 1 {name=l177 lab=col}
+T {60x replica, 1.1 mA below 1.45 V at ff_cold} 1350 980 0 0 0.2 0.2 {}
