@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := hbt_stage hbt_bias ota_fc cf_bank injector cmp_os bias_gen lvl_up lvl_dn
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
+CORE := signoff/core.toml
 
 .PHONY: all netlists demo check test signoff calib-demo plots cells-record crossings cosim-smoke clean
 all: netlists cosim demo
@@ -21,6 +22,7 @@ build/netlist/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # SINGLE PHOTOELECTRON AT TYPICAL
 demo: netlists cosim
@@ -30,11 +32,15 @@ demo: netlists cosim
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
-check: netlists cosim
-	tclsh tests/all.tcl; status=$$?; signoff run $(CONFIG); exit $$(( status || $$? ))
+check: netlists cosim layout
+	tclsh tests/all.tcl; status=$$?; \
+	signoff run $(CONFIG); channel=$$?; \
+	signoff run $(CORE); core=$$?; \
+	exit $$(( status || channel || core ))
 
 clean:
 	rm -rf build
@@ -51,9 +57,20 @@ plots:
 cells-record: netlists
 	signoff sim $(CONFIG) cfstep cmp lvl injector bias_gen --out build/signoff/cells-record
 
-# LEVEL-SHIFTER CROSSING (outside CI): 1.08 V logic against a 3.6 V supply
-crossings: netlists
-	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings
+# CROSSINGS (outside CI): the level shifters with 1.08 V logic against a 3.6 V
+# supply, each block's shortest bench at the corners that the sign-off corners
+# do not pair, and the tile with 10 nH in series
+CROSSINGS := benches/crossings.toml
+crossings: netlists cosim layout
+	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings/lvl
+	signoff sim $(CROSSINGS) ota cmp startup power injector bias_gen cfstep lvl \
+	  --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0 --out build/signoff/crossings/blocks
+	signoff sim $(CROSSINGS) fe --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --at cd=10n \
+	  --samples 0 --out build/signoff/crossings/fe
+	signoff sim $(CROSSINGS) fe_ring --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --at cd=2n \
+	  --samples 0 --out build/signoff/crossings/fe_ring
+	signoff sim $(CROSSINGS) fe_inductance --corner tt,ff_cold --at cd=5n \
+	  --samples 0 --out build/signoff/crossings/fe_inductance
 
 # LOGIC UNDER D_COSIM ALONE (outside CI); the deck names the library relative to its folder
 cosim-smoke: cosim

@@ -61,7 +61,7 @@ proc common {{charge 0} {start 1e-6}} {
     return [join $lines \n]
 }
 
-proc static_logic {code reset} {
+proc static_logic {code reset {inject ""}} {
     global vddDig
     set lines {}
     foreach bit {3 2 1 0} {
@@ -71,7 +71,8 @@ proc static_logic {code reset} {
     set level [expr {$reset ? $vddDig : 0}]
     lappend lines "vrst rst_s 0 $level" "rrst rst_s rst_d 100" \
         "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
-        "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
+        "vinj inj_s 0 [expr {$inject eq "" ? 0 : "pwl(0 0 $inject 0 [expr {$inject + 1e-9}] $vddDig)"}]" \
+        "rinj inj_s inj_d 100" \
         "cflag flag_d 0 5f"
     return [join $lines \n]
 }
@@ -138,9 +139,12 @@ close $channel
 # The bench copies the top with a Tian probe between outp and the bank.
 set probe [bench::probe_copy $top]
 
-proc run_mode {name c analyses} {
+proc run_mode {name c analyses {charge ""} {inject ""}} {
     global dir probe
-    set deck [join [list "fe run mode, code $c" [common $::charge] [static_logic $c 0] \
+    if {$charge eq ""} {
+        set charge $::charge
+    }
+    set deck [join [list "fe run mode, code $c" [common $charge] [static_logic $c 0 $inject] \
         ".include $probe" \
         ".include [file join $dir nodeset.inc]" \
         "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe_probe" \
@@ -186,10 +190,13 @@ set rise [measure::rise_time $t $y $base]
 set overshoot [measure::overshoot $t $y -baseline $base]
 set ratio [expr {$peakValue/(2*$charge/[feedback_cap $code])}]
 
-lassign [measure::read_wrdata loop.txt 9] f v1r v1i i1r i1i v2r v2i i2r i2i
-lassign [measure::tian_loop_gain [bench::complex $v1r $v1i] [bench::complex $i1r $i1i] \
-    [bench::complex $v2r $v2i] [bench::complex $i2r $i2i]] re im
-set margin [measure::phase_margin $f $re $im]
+proc loop_margin {file} {
+    lassign [measure::read_wrdata $file 9] f v1r v1i i1r i1i v2r v2i i2r i2i
+    lassign [measure::tian_loop_gain [bench::complex $v1r $v1i] [bench::complex $i1r $i1i] \
+        [bench::complex $v2r $v2i] [bench::complex $i2r $i2i]] re im
+    return [measure::phase_margin $f $re $im]
+}
+set margin [loop_margin loop.txt]
 
 lassign [measure::read_wrdata noise.txt 3] fn onoise inoise
 set en ""
@@ -202,11 +209,28 @@ foreach frequency $fn density $inoise {
 set snr [measure::snr $t $y $fn $onoise 300e3 $base]
 
 set osReset $overshoot
+set crossing0 [dict get $margin f_hz]
 if {$code != 0} {
     run_mode pulse0 0 $transient
     lassign [measure::read_wrdata pulse.txt 2] t0 y0
     set osReset [measure::overshoot $t0 $y0 -baseline [measure::baseline $t0 $y0 0.9e-6]]
+    run_mode loop0 0 $loop
+    set crossing0 [dict get [loop_margin loop.txt] f_hz]
 }
+
+# TEST STEP AT THE RESET CODE
+# The injector's step, with no SiPM charge, as the comparator sees it during
+# the first trial, to set beside the pulse's overshoot at the same code.
+run_mode teststep 0 [string map {"tran 0.5n 12u 0 1n" "tran 0.5n 6u 0 1n"} $transient] 0 1e-6
+lassign [measure::read_wrdata pulse.txt 2] ts ys
+set baseTest [measure::baseline $ts $ys 0.9e-6]
+set osTest [measure::overshoot $ts $ys -baseline $baseTest]
+set stepTest [dict get [measure::peak $ts [lmap v $ys {expr {$v - $baseTest}}]] value]
+
+# CROSSOVER AT CODE 15
+# With vpark a low impedance, the crossover follows C_F across the bank.
+run_mode loop15 15 $loop
+set crossing15 [dict get [loop_margin loop.txt] f_hz]
 
 # SLOWEST CODE
 # The calibration keeps code 0 on most tiles, so the bank's other codes are
@@ -247,9 +271,14 @@ puts [format "peak_ratio = %.4f" $ratio]
 puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
 puts [format "overshoot_pct = %.3f" $overshoot]
 puts [format "os_reset_pct = %.3f" $osReset]
+puts [format "os_test_reset_pct = %.3f" $osTest]
+puts [format "test_step_mv = %.2f" [expr {1e3*$stepTest}]]
+puts [format "reset_ringing_kept = %d" [expr {$osReset > 10 && $code == 0}]]
 puts [format "pm_deg = %.2f" [dict get $margin pm_deg]]
 puts [format "pm_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]
 puts [format "crossings = %d" [dict get $margin crossings]]
+puts [format "f_code0_mhz = %.3f" [expr {$crossing0/1e6}]]
+puts [format "f_code15_ratio = %.3f" [expr {$crossing15/$crossing0}]]
 puts [format "en_nv = %.4f" $en]
 puts [format "snr = %.2f" $snr]
 puts [format "peak_ratio_code15 = %.4f" $ratio15]

@@ -11,19 +11,35 @@ set config [bench::setup startup]
 dict with config {}
 set cd [bench::value [bench::setting CD 20n]]
 set rs 2.0
+set cosim [file join $root build cosim akari_cosim.so]
+if {![file isfile $cosim]} {
+    error "startup: missing $cosim"
+}
 
-# Supply ramp and run lengths, in seconds
+# The hold of the library under test, from the rule that builds it
+set channel [open [file join $root rtl Makefile.inc]]
+set rules [read $channel]
+close $channel
+if {![regexp -line {akari_cosim\.so:\s*COSIM_HOLD\s*:=\s*(\d+)} $rules -> hold]} {
+    error "startup: no COSIM_HOLD for akari_cosim.so in rtl/Makefile.inc"
+}
+
+# Supply ramp, reset release and run lengths, in seconds. The logic sits in
+# reset through the ramp and is released 1 us after it. The run lasts until
+# one code past the first trial could have been judged, then 40 us more.
 set rampStart 1e-6
 set rampEnd 11e-6
-set stop 250e-6
+set resetEnd 12e-6
+set clock 50e-9
+set wait 1024
+set trial 33
+set stop [expr {$resetEnd + ($hold + $wait + 2*$trial + 4)*$clock + 40e-6}]
 set tail 20e-6
-set release 1e-6
-set runLength 60e-6
 
 # Drain terminal currents of the two clamps (switched and always on). PSP's
 # ids is the channel current alone, which reads 0 with the gate at vdd, so
 # ide is read to include GIDL and the drain junction.
-set clamps [list @n.x1.xhbt.xmcl.nsg13_hv_pmos\[ide\] @n.x1.xhbt.xmpup.nsg13_hv_pmos\[ide\]]
+set clamps [list @n.x1.xref.xmcl.nsg13_hv_pmos\[ide\] @n.x1.xref.xmpup.nsg13_hv_pmos\[ide\]]
 proc clamp_current {log} {
     set sum 0.0
     foreach name $::clamps {
@@ -68,26 +84,41 @@ proc common {ramp} {
         "xsipm in sipm cd=$cd rs=$rs q=0"] \n]
 }
 
-# Logic levels through 100 ohm, the high ones following vdd_dig
-proc logic {reset ramp} {
-    global vddDig release
+# Static logic levels through 100 ohm
+proc logic {reset {code 0}} {
+    global vddDig
     set lines {}
     foreach bit {3 2 1 0} {
-        lappend lines "vcode$bit code_s$bit 0 0" "rcode$bit code_s$bit code_d$bit 100"
+        set high [expr {($code >> $bit) & 1 ? $vddDig : 0}]
+        lappend lines "vcode$bit code_s$bit 0 $high" "rcode$bit code_s$bit code_d$bit 100"
     }
-    switch -- $reset {
-        high {lappend lines "vrst rst_s 0 [level $vddDig $ramp]"}
-        low {lappend lines "vrst rst_s 0 0"}
-        release {
-            lappend lines [format "vrst rst_s 0 pwl(0 %g %g %g %g 0)" \
-                $vddDig $release $vddDig [expr {$release + 10e-9}]]
-        }
-    }
-    lappend lines "rrst rst_s rst_d 100" \
-        "vclr clr_s 0 [level $vddDig $ramp]" "rclr clr_s clr_d 100" \
+    lappend lines "vrst rst_s 0 [expr {$reset ? $vddDig : 0}]" "rrst rst_s rst_d 100" \
+        "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
         "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
         "cflag flag_d 0 5f"
     return [join $lines \n]
+}
+
+# The calibration logic under d_cosim, wired as in the fe bench, with its
+# reset held low until resetEnd. The clock reaches nothing but the logic, so it
+# comes from a digital oscillator: an analog clock through a bridge gave the
+# same release time at six times the CPU time of the run.
+proc calibration {} {
+    global vddDig cosim resetEnd clock
+    return [join [list \
+        "vctl ctl 0 0.5" \
+        "aclk ctl d_clk clock" \
+        ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[[expr {1/$clock}] [expr {1/$clock}]\] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)" \
+        "vrstn rstn_s 0 pwl(0 0 $resetEnd 0 [expr {$resetEnd + 1e-9}] $vddDig)" \
+        "rrstn rstn_s rst_n 50" \
+        "ain \[rst_n flag_d\] \[d_rst_n d_flag\] to_logic" \
+        ".model to_logic adc_bridge(in_low=[expr {$vddDig/2}] in_high=[expr {$vddDig/2}])" \
+        "afsm \[d_flag d_rst_n d_clk\] \[d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
+        ".model calib d_cosim(simulation=\"$cosim\")" \
+        "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d done_a fail_a\] to_analog" \
+        ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=1n t_fall=1n)" \
+        "cdone done_a 0 5f" \
+        "cfail fail_a 0 5f"] \n]
 }
 
 proc deck {title parts control} {
@@ -97,20 +128,46 @@ proc deck {title parts control} {
 
 set instance "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0"
 
-# SUPPLY RAMP
-# Steps of 50 ns at most have stopped on fast edges with 'timestep too
-# small', so the transients run at 20 ns at most.
-set ramped {v(in) v(outp) v(outn) v(x1.col) v(vdd) v(x1.rst_h)}
-set log [bench::ngspice ramp [deck "startup supply ramp" \
-    [list [common 1] [logic high 1] ".include $top" "$instance akari_fe"] \
-    [list "save $ramped" \
-        "tran 10n $stop 0 20n" \
+# NODE NAMES
+# Names of the channel's nodes from an operating point in the follower state,
+# for the node sets of the run-mode operating point.
+set log [bench::ngspice names [deck "startup node names" \
+    [list [common 0] [logic 1] ".include $top" "$instance akari_fe"] {"op" "print all"}]]
+set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
+
+# SUPPLY RAMP WITH THE LOGIC ACTING
+# Steps of 20 ns at most have stopped on the first inj edge with 'timestep
+# too small' (ss_cold), so the transient runs at 10 ns at most.
+set half [expr {$vddDig/2}]
+set ramped {v(in) v(outp) v(outn) v(x1.col) v(vdd) v(x1.rst_h) v(done_a)}
+set log [bench::ngspice ramp [deck "startup supply ramp to done" \
+    [list [common 1] [calibration] ".include $top" "$instance akari_fe"] \
+    [list "save all" \
+        "tran 10n $stop 0 10n" \
+        "let last = length(time) - 1" \
         "print v(in)\[0\]" \
+        "let code = (v(code_d0)\[last\] gt $half) + 2*(v(code_d1)\[last\] gt $half) + 4*(v(code_d2)\[last\] gt $half) + 8*(v(code_d3)\[last\] gt $half)" \
+        "let done = v(done_a)\[last\] gt $half" \
+        "let fail = v(fail_a)\[last\] gt $half" \
+        "meas tran done_at when v(done_a)=$half rise=1" \
+        "meas tran release_at when v(x1.rst_h)=[expr {$vdd/2}] fall=1" \
+        "print code done fail" \
+        {*}[bench::print_last $names] \
         "wrdata ramp.txt $ramped"]]]
 if {abs([bench::logged $log v(in)\[0\]]) > 1e-3} {
     error "startup: C_D starts at [bench::logged $log v(in)\[0\]] V, not discharged"
 }
-lassign [measure::read_wrdata ramp.txt 7] t vin voutp voutn vcol vsupply vreset
+if {[bench::logged $log done] != 1} {
+    error "startup: done is not high at [format %.1f [expr {$stop*1e6}]] us"
+}
+set code [expr {int([bench::logged $log code])}]
+set failed [expr {int([bench::logged $log fail])}]
+set doneTime [bench::logged $log done_at]
+set releaseTime [bench::logged $log release_at]
+set channel [open nodeset.inc w]
+puts $channel [bench::nodesets $log $names]
+close $channel
+lassign [measure::read_wrdata ramp.txt 8] t vin voutp voutn vcol vsupply vreset vdone
 
 # Largest V_CE of the array, whose emitters are on vss
 set vceMax -Inf
@@ -123,12 +180,27 @@ foreach time $t v $vcol supply $vsupply reset $vreset {
     }
 }
 
-# Settling to 1 % of the end value, with the end checked for drift
-set settleTime $rampStart
-set settleNode ""
-set ends {}
+# RUN MODE AT THE CHOSEN CODE
+# Plain op in run mode may find the solution with outp at the top rail, so it
+# starts from node sets taken at the end of the ramp run.
+set log [bench::ngspice run [deck "startup run mode" \
+    [list [common 0] [logic 0 $code] ".include $top" "$instance akari_fe" \
+        ".include [file join $dir nodeset.inc]"] \
+    [list "op" "print v(in) v(outp) v(outn) v(x1.col)" {*}[lmap name $clamps {string cat "print " $name}]]]]
+within "v(in) in run mode" [bench::logged $log v(in)] 0.6 0.9
+within "outp in run mode" [bench::logged $log v(outp)] 0.7 1.4
+set clampRun [clamp_current $log]
+set vceRun [bench::logged $log v(x1.col)]
+set ends [dict create in [bench::logged $log v(in)] outp [bench::logged $log v(outp)] \
+    outn [bench::logged $log v(outn)]]
+
+# SETTLING
+# Each output must end within half its 1 % band of the run-mode value and must
+# not move by more than that over the last 20 us.
+set settleTime $doneTime
+set settleNode done
 foreach node {outp outn in} y [list $voutp $voutn $vin] {
-    set final [lindex $y end]
+    set final [dict get $ends $node]
     set band [expr {0.01*abs($final)}]
     set low Inf
     set high -Inf
@@ -138,9 +210,9 @@ foreach node {outp outn in} y [list $voutp $voutn $vin] {
             set high [expr {max($high, $v)}]
         }
     }
-    if {$high - $low > 0.002*abs($final)} {
-        error [format "startup: %s still drifts by %.3g V in the last %g us" \
-            $node [expr {$high - $low}] [expr {$tail*1e6}]]
+    if {abs([lindex $y end] - $final) > $band/2 || $high - $low > $band/2} {
+        error [format "startup: %s ends at %.4f V, run mode has %.4f V, and it moves by %.3g V in the last %g us" \
+            $node [lindex $y end] $final [expr {$high - $low}] [expr {$tail*1e6}]]
     }
     for {set index [expr {[llength $y] - 1}]} {$index >= 0} {incr index -1} {
         if {abs([lindex $y $index] - $final) > $band} {
@@ -158,7 +230,6 @@ foreach node {outp outn in} y [list $voutp $voutn $vin] {
             set settleNode $node
         }
     }
-    dict set ends $node $final
 }
 
 # TIAN PROBE COPY
@@ -166,11 +237,11 @@ set probe [bench::probe_copy $top]
 
 # RESET-MODE LOOP
 set log [bench::ngspice follower [deck "startup follower loop" \
-    [list [common 0] [logic high 0] ".include $probe" \
+    [list [common 0] [logic 1] ".include $probe" \
         "x1 fb [lrange $instance 1 end] akari_fe_probe" \
         "vi outp fb dc 0 ac 0" \
         "ii 0 outp dc 0 ac 0"] \
-    [list "op" "print all" {*}[lmap name $clamps {string cat "print " $name}] \
+    [list "op" "print v(in)" {*}[lmap name $clamps {string cat "print " $name}] \
         "save v(outp) i(vi)" \
         "alter vi acmag=1" \
         "ac dec 40 1k 2g" \
@@ -178,57 +249,23 @@ set log [bench::ngspice follower [deck "startup follower loop" \
         "alter ii acmag=1" \
         "ac dec 40 1k 2g" \
         "wrdata loop.txt ac1.v(outp) ac1.i(vi) ac2.v(outp) ac2.i(vi)"]]]
-within "v(in) in follower mode" [bench::logged $log in] 0.6 0.9
-foreach node {outp outn in} {
-    set difference [expr {[bench::logged $log $node] - [dict get $ends $node]}]
-    if {abs($difference) > 5e-3} {
-        error [format "startup: the follower operating point has %s %.4f V, the ramp ended at %.4f V" \
-            $node [bench::logged $log $node] [dict get $ends $node]]
-    }
-}
+within "v(in) in follower mode" [bench::logged $log v(in)] 0.6 0.9
 set clampReset [clamp_current $log]
-
-set names [bench::node_names $log {fb vdd vdd_dig clr_s inj_s rst_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
 lassign [measure::read_wrdata loop.txt 9] f v1r v1i i1r i1i v2r v2i i2r i2i
 lassign [measure::tian_loop_gain [bench::complex $v1r $v1i] [bench::complex $i1r $i1i] \
     [bench::complex $v2r $v2i] [bench::complex $i2r $i2i]] re im
 set margin [measure::phase_margin $f $re $im]
 
-# RUN MODE
-# Plain op in run mode may find the solution with outp at the top rail, so the
-# channel starts as a follower, is released and settles, and the operating
-# point starts from node sets taken at the end of that transient.
-set log [bench::ngspice release [deck "startup release to run mode" \
-    [list [common 0] [logic release 0] ".include $top" "$instance akari_fe"] \
-    [list "save all" \
-        "tran 10n [expr {$release + $runLength}] 0 20n" \
-        "let last = length(time) - 1" \
-        {*}[bench::print_last $names]]]]
-set resetLevel [bench::logged $log "v(x1.rst_h)\[last\]"]
-if {$resetLevel > 0.1*$vdd} {
-    error "startup: rst_h is still at $resetLevel V after the release"
-}
-set channel [open nodeset.inc w]
-puts $channel [bench::nodesets $log $names]
-close $channel
-
-set log [bench::ngspice run [deck "startup run mode" \
-    [list [common 0] [logic low 0] ".include $top" "$instance akari_fe" \
-        ".include [file join $dir nodeset.inc]"] \
-    [list "op" "print v(in) v(outp) v(outn) v(x1.col)" {*}[lmap name $clamps {string cat "print " $name}]]]]
-within "v(in) in run mode" [bench::logged $log v(in)] 0.6 0.9
-within "outp in run mode" [bench::logged $log v(outp)] 0.7 1.4
-set clampRun [clamp_current $log]
-set vceRun [bench::logged $log v(x1.col)]
-
 # FACTS
 set channel [open facts.txt w]
 puts $channel [format "V_CE peak %.4f V at %.3f us after the ramp start, vdd %.3f V, rst_h %.3f V" \
     $vceMax [expr {($vceTime - $rampStart)*1e6}] $vceSupply $vceReset]
-puts $channel [format "last node to settle: %s" [expr {$settleNode eq "" ? "none" : $settleNode}]]
+puts $channel [format "hold %d cycles, rst_h falls at %.3f us, done at %.3f us, code %d, cal_fail %d" \
+    $hold [expr {$releaseTime*1e6}] [expr {$doneTime*1e6}] $code $failed]
+puts $channel "last to settle: $settleNode"
 dict for {node final} $ends {
-    puts $channel [format "%s at the end of the ramp run: %.4f V" $node $final]
+    puts $channel [format "%s in run mode: %.4f V" $node $final]
 }
 puts $channel [format "run mode: col %.4f V, clamp %.4g A" $vceRun $clampRun]
 close $channel
@@ -237,6 +274,9 @@ close $channel
 puts [format "vce_max_v = %.4f" $vceMax]
 puts [format "vce_max_us = %.3f" [expr {($vceTime - $rampStart)*1e6}]]
 puts [format "settle_us = %.2f" [expr {($settleTime - $rampStart)*1e6}]]
+puts [format "done_us = %.2f" [expr {($doneTime - $rampStart)*1e6}]]
+puts [format "release_us = %.2f" [expr {($releaseTime - $rampStart)*1e6}]]
+puts [format "code = %d" $code]
 puts [format "reset_pm_deg = %.2f" [dict get $margin pm_deg]]
 puts [format "reset_pm_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]
 puts [format "reset_crossings = %d" [dict get $margin crossings]]

@@ -457,6 +457,8 @@ proc ::measure::snr {t y f density fc {baseline ""}} {
 
 # T is the return ratio, positive real at DC for negative feedback, so the
 # phase margin is 180 + arg(T) with arg(T) unwrapped from the lowest frequency.
+# The margin is folded into (-180, 180], so that a loop whose T is negative at
+# DC (positive feedback) reads as a negative margin instead of 180 too much.
 proc ::measure::Crossings {me f re im} {
     variable pi
     Axis $me f $f
@@ -496,7 +498,9 @@ proc ::measure::Crossings {me f re im} {
         set frequency [expr {10**($x0 + $share*($x1 - $x0))}]
         set p0 [lindex $phase $index-1]
         set p1 [lindex $phase $index]
-        lappend crossings [list $frequency [expr {180 + $p0 + $share*($p1 - $p0)}]]
+        set margin [expr {180 + $p0 + $share*($p1 - $p0)}]
+        set margin [expr {$margin - 360*ceil(($margin - 180)/360.0)}]
+        lappend crossings [list $frequency $margin]
     }
     return $crossings
 }

@@ -413,11 +413,24 @@ test pm-1.1 {two-pole loop gain against the closed form} -body {
         [dict get $result crossings]
 } -match within -result [list 1.0 0.005 $margin 0.1 1 0]
 
-test pm-1.2 {sign-flipped loop gain reads 180 degrees more} -body {
+test pm-1.2 {sign-flipped loop gain reads 180 degrees less, a negative margin} -body {
     set f [LogSpace 10 1e9 100]
     lassign [TwoPole $f -1] re im
     dict get [measure::phase_margin $f $re $im] pm_deg
-} -match within -result [list [expr {$margin + 180}] 0.1]
+} -match within -result [list [expr {$margin - 180}] 0.1]
+
+test pm-1.3 {one-pole loop negative at DC fails a 45 degree limit} -body {
+    set f [LogSpace 10 1e9 100]
+    set re {}
+    set im {}
+    foreach frequency $f {
+        set x [expr {$frequency/1e4}]
+        lappend re [expr {-300/(1 + $x*$x)}]
+        lappend im [expr {300*$x/(1 + $x*$x)}]
+    }
+    set pm [dict get [measure::phase_margin $f $re $im] pm_deg]
+    list [expr {$pm < 45}] $pm
+} -match within -result [list 1 0 [expr {-atan(sqrt(300.0*300 - 1))*180/$pi}] 0.01]
 
 test pm-2.1 {worse crossing first} -body {
     lassign [LoopGain {30 10 -10 -10 10} {-10 -100 -150 -120 -90}] re im

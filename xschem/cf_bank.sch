@@ -230,11 +230,3 @@ C {lab_pin.sym} 400 1600 0 0 {name=l199 lab=code3}
 C {lab_pin.sym} 440 1630 0 1 {name=l200 lab=vss}
 C {lab_pin.sym} 440 1600 0 1 {name=l201 lab=vss}
 T {bit inverter} 510 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1600 0 0 {name=CW1 model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 840 1570 0 1 {name=l202 lab=in}
-C {lab_pin.sym} 840 1630 0 1 {name=l203 lab=vss}
-T {bank side of the input route} 930 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1600 0 0 {name=CW2 model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 1260 1570 0 1 {name=l204 lab=out}
-C {lab_pin.sym} 1260 1630 0 1 {name=l205 lab=vss}
-T {top plates to outp} 1350 1580 0 0 0.2 0.2 {}

@@ -13,12 +13,12 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RIN w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 370 0 1 {name=l134 lab=ibias}
-C {lab_pin.sym} 420 430 0 1 {name=l135 lab=cref}
-T {isolates cref from the mirror output} 510 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 430 0 1 {name=l135 lab=vrep}
+T {isolates the replica from the mirror output} 510 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RREF w=2u l=75u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 370 0 1 {name=l136 lab=cref}
+C {lab_pin.sym} 840 370 0 1 {name=l136 lab=vrep}
 C {lab_pin.sym} 840 430 0 1 {name=l137 lab=vbe}
-T {10 kohm, cref 0.19 V above the replica base} 930 380 0 0 0.2 0.2 {}
+T {10 kohm, vrep 0.19 V above the replica base} 930 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1260 400 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=2 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1280 370 0 1 {name=l138 lab=vbe}
@@ -26,25 +26,25 @@ C {lab_pin.sym} 1240 400 0 0 {name=l139 lab=vbe}
 C {lab_pin.sym} 1280 430 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 1280 400 0 1 {name=l141 lab=vss}
 T {replica at the array density (10 uA per Nx)} 1350 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RPK w=0.5u l=240u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RPK w=2u l=186u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 0 630 0 1 {name=l143 lab=vpark}
-T {125 kohm, 20 uA into the park replica at 3.3 V} 90 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 600 0 0 {name=QPK model=npn13G2 spiceprefix=X Nx=2 selft=0
+T {24 kohm, 100 uA into the park replica at 3.3 V, tracks R_P} 90 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 600 0 0 {name=QPK model=npn13G2 spiceprefix=X Nx=8 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 440 570 0 1 {name=l144 lab=vpark}
 C {lab_pin.sym} 400 600 0 0 {name=l145 lab=vpark}
 C {lab_pin.sym} 440 630 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 440 600 0 1 {name=l147 lab=vss}
-T {park replica, kept apart from cref} 510 580 0 0 0.2 0.2 {}
+T {park replica at the array density, 0.26 kohm at 100 uA} 510 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 600 0 0 {name=CREF model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 570 0 1 {name=l148 lab=cref}
+C {lab_pin.sym} 840 570 0 1 {name=l148 lab=vrep}
 C {lab_pin.sym} 840 630 0 1 {name=l149 lab=vss}
-T {2.4 pF, filters the replica noise} 930 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 600 0 0 {name=CPARK model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+T {2.4 pF, steadies the replica for the clamp} 930 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 600 0 0 {name=CPARK model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 570 0 1 {name=l150 lab=vpark}
 C {lab_pin.sym} 1260 630 0 1 {name=l151 lab=vss}
-T {5.4 pF, holds vpark during code steps} 1350 580 0 0 0.2 0.2 {}
+T {20 pF, keeps the parked units at AC ground near the loop crossover} 1350 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CVBE model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l152 lab=vbe}
 C {lab_pin.sym} 0 830 0 1 {name=l153 lab=vss}
@@ -52,11 +52,11 @@ T {0.6 pF, replica base} 90 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 800 0 0 {name=MREP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.7p ad=0.7p ps=2.7u pd=2.7u}
-C {lab_pin.sym} 440 770 0 1 {name=l154 lab=cref}
+C {lab_pin.sym} 440 770 0 1 {name=l154 lab=vrep}
 C {lab_pin.sym} 400 800 0 0 {name=l155 lab=gref}
 C {lab_pin.sym} 440 830 0 1 {name=l156 lab=gref}
-C {lab_pin.sym} 440 800 0 1 {name=l157 lab=cref}
-T {clamp replica, 1 uA} 510 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 800 0 1 {name=l157 lab=vrep}
+T {clamp replica, 1 uA, on the unfiltered level} 510 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=RPD w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 770 0 1 {name=l158 lab=gref}
 C {lab_pin.sym} 840 830 0 1 {name=l159 lab=vss}
@@ -97,3 +97,23 @@ C {lab_pin.sym} 1240 1000 0 0 {name=l175 lab=gcl}
 C {lab_pin.sym} 1280 1030 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 1280 1000 0 1 {name=l177 lab=col}
 T {60x replica, 1.1 mA below 1.45 V at ff_cold} 1350 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RFLT w=0.5u l=850u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 1 {name=l178 lab=vrep}
+C {lab_pin.sym} 0 1230 0 1 {name=l179 lab=cref}
+T {2.3 Mohm with CFLT: 7 kHz corner, so the replica noise stays off inn} 90 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CFLT model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l180 lab=lag}
+C {lab_pin.sym} 420 1230 0 1 {name=l181 lab=cref}
+T {10 pF to vdd through RLAG, so inn follows vdd as col does} 510 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1200 0 0 {name=MSH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 860 1170 0 1 {name=l182 lab=cref}
+C {lab_pin.sym} 820 1200 0 0 {name=l183 lab=clamp_en}
+C {lab_pin.sym} 860 1230 0 1 {name=l184 lab=vrep}
+C {lab_pin.sym} 860 1200 0 1 {name=l185 lab=vss}
+T {shorts RFLT during reset: after the supply ramp CFLT would hold inn far above vrep} 930 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1200 0 0 {name=RLAG w=2u l=34.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1170 0 1 {name=l186 lab=vdd}
+C {lab_pin.sym} 1260 1230 0 1 {name=l187 lab=lag}
+T {4.5 kohm, no DC current: delays inn behind vdd as R_P and the col capacitance delay col} 1350 1180 0 0 0.2 0.2 {}

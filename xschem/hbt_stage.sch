@@ -68,11 +68,3 @@ C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RP w=6u l=52u model=rppd body=vss spicepr
 C {lab_pin.sym} 0 370 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 0 430 0 1 {name=l133 lab=col}
 T {2.3 kohm, 1 mA at tt, wide for current and noise} 90 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l178 lab=col}
-C {lab_pin.sym} 0 1230 0 1 {name=l179 lab=vss}
-T {col wiring to the OTA} 90 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1200 0 0 {name=CW2 model=cparasitic C=300f spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l180 lab=in}
-C {lab_pin.sym} 420 1230 0 1 {name=l181 lab=vss}
-T {base strap and input pad route} 510 1180 0 0 0.2 0.2 {}

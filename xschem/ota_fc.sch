@@ -22,7 +22,7 @@ T {20 uA reference diode} 90 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MB2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.5p ad=3.5p ps=10.7u pd=10.7u}
-C {lab_pin.sym} 440 -30 0 1 {name=l104 lab=vbp}
+C {lab_pin.sym} 440 -30 0 1 {name=l104 lab=vbp0}
 C {lab_pin.sym} 400 0 0 0 {name=l105 lab=ibias}
 C {lab_pin.sym} 440 30 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l107 lab=vss}
@@ -31,8 +31,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MB3 l=1u w=10u ng=1 m=1 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.5p ad=3.5p ps=10.7u pd=10.7u}
 C {lab_pin.sym} 860 -30 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l109 lab=vbp}
-C {lab_pin.sym} 860 30 0 1 {name=l110 lab=vbp}
+C {lab_pin.sym} 820 0 0 0 {name=l109 lab=vbp0}
+C {lab_pin.sym} 860 30 0 1 {name=l110 lab=vbp0}
 C {lab_pin.sym} 860 0 0 1 {name=l111 lab=vdd}
 T {pmos reference diode} 930 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MB4 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -59,7 +59,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=MB6 l=1u w=10u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.5p ad=3.5p ps=10.7u pd=10.7u}
 C {lab_pin.sym} 860 170 0 1 {name=l122 lab=vbpc}
-C {lab_pin.sym} 820 200 0 0 {name=l123 lab=ibias}
+C {lab_pin.sym} 820 200 0 0 {name=l123 lab=vbn}
 C {lab_pin.sym} 860 230 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 860 200 0 1 {name=l125 lab=vss}
 T {20 uA out of the pmos cascode bias} 930 180 0 0 0.2 0.2 {}
@@ -103,7 +103,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN1A l=1u w=600u ng=60 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=152p ad=150p ps=50.4u pd=30u}
 C {lab_pin.sym} 20 570 0 1 {name=l144 lab=f1}
-C {lab_pin.sym} -20 600 0 0 {name=l145 lab=ibias}
+C {lab_pin.sym} -20 600 0 0 {name=l145 lab=vbn}
 C {lab_pin.sym} 20 630 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l147 lab=vss}
 T {fixed part of the folding sink} 90 580 0 0 0.2 0.2 {}
@@ -111,7 +111,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MN2A l=1u w=600u ng=60 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=152p ad=150p ps=50.4u pd=30u}
 C {lab_pin.sym} 440 570 0 1 {name=l148 lab=f2}
-C {lab_pin.sym} 400 600 0 0 {name=l149 lab=ibias}
+C {lab_pin.sym} 400 600 0 0 {name=l149 lab=vbn}
 C {lab_pin.sym} 440 630 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 440 600 0 1 {name=l151 lab=vss}
 T {fixed part of the folding sink} 510 580 0 0 0.2 0.2 {}
@@ -179,27 +179,27 @@ C {lab_pin.sym} 400 1000 0 0 {name=l181 lab=vbpc}
 C {lab_pin.sym} 440 1030 0 1 {name=l182 lab=outp}
 C {lab_pin.sym} 440 1000 0 1 {name=l183 lab=vdd}
 T {pmos cascode} 510 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 840 1000 0 0 {name=RS1 w=1u l=300u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 840 1000 0 0 {name=RS1 w=1u l=600u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 970 0 1 {name=l184 lab=outp}
 C {lab_pin.sym} 840 1030 0 1 {name=l185 lab=cm}
-T {400 kohm sense, light load on outp} 930 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 1000 0 0 {name=RS2 w=1u l=300u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {800 kohm sense, light load on outp} 930 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 1000 0 0 {name=RS2 w=1u l=600u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 970 0 1 {name=l186 lab=outn}
 C {lab_pin.sym} 1260 1030 0 1 {name=l187 lab=cm}
-T {400 kohm sense} 1350 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CS1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {800 kohm sense} 1350 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CS1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l188 lab=outp}
 C {lab_pin.sym} 0 1230 0 1 {name=l189 lab=cm}
-T {0.3 pF, cancels the sense pole} 90 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CS2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {1.5 pF, shunts the sense resistor noise above 130 kHz} 90 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CS2 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l190 lab=outn}
 C {lab_pin.sym} 420 1230 0 1 {name=l191 lab=cm}
-T {0.3 pF, cancels the sense pole} 510 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RR1 w=1u l=140u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.5 pF, shunts the sense resistor noise above 130 kHz} 510 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RR1 w=0.5u l=350u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1170 0 1 {name=l192 lab=vdd}
 C {lab_pin.sym} 840 1230 0 1 {name=l193 lab=vcmref}
-T {common mode at 0.42 vdd} 930 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RR2 w=1u l=103u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {common mode at 0.42 vdd, 2 uA} 930 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RR2 w=0.5u l=257.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 1 {name=l194 lab=vcmref}
 C {lab_pin.sym} 1260 1230 0 1 {name=l195 lab=vss}
 T {divider bottom} 1350 1180 0 0 0.2 0.2 {}
@@ -211,30 +211,30 @@ C {lab_pin.sym} -20 1400 0 0 {name=l197 lab=vbp}
 C {lab_pin.sym} 20 1430 0 1 {name=l198 lab=ctail}
 C {lab_pin.sym} 20 1400 0 1 {name=l199 lab=vdd}
 T {80 uA error amp tail} 90 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=MC3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=MC3 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12p ad=10p ps=22.4u pd=2u}
+as=22p ad=20p ps=24.4u pd=4u}
 C {lab_pin.sym} 440 1370 0 1 {name=l200 lab=ctail}
 C {lab_pin.sym} 400 1400 0 0 {name=l201 lab=cm}
 C {lab_pin.sym} 440 1430 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 440 1400 0 1 {name=l203 lab=vdd}
-T {sense side, well on vdd to keep ctail's pole high} 510 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=MC4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+T {sense side, wide for gm over the diode's, well on vdd to keep ctail's pole high} 510 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=MC4 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12p ad=10p ps=22.4u pd=2u}
+as=22p ad=20p ps=24.4u pd=4u}
 C {lab_pin.sym} 860 1370 0 1 {name=l204 lab=ctail}
 C {lab_pin.sym} 820 1400 0 0 {name=l205 lab=vcmref}
 C {lab_pin.sym} 860 1430 0 1 {name=l206 lab=vcmfb}
 C {lab_pin.sym} 860 1400 0 1 {name=l207 lab=vdd}
 T {reference side drives the sinks} 930 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MCD l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MCD l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7p ad=5p ps=21.4u pd=1u}
+as=12p ad=10p ps=22.4u pd=2u}
 C {lab_pin.sym} 1280 1370 0 1 {name=l208 lab=vcmfb}
 C {lab_pin.sym} 1240 1400 0 0 {name=l209 lab=vcmfb}
 C {lab_pin.sym} 1280 1430 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 1280 1400 0 1 {name=l211 lab=vss}
-T {17.5x mirror into the sinks} 1350 1380 0 0 0.2 0.2 {}
+T {mirror into the sinks, long for low flicker noise: its noise reaches outn undivided} 1350 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CBAL model=cap_cmim w=159u l=159u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l212 lab=outn}
 C {lab_pin.sym} 0 1630 0 1 {name=l213 lab=vss}
@@ -259,3 +259,31 @@ C {sg13g2_pr/cap_cpara.sym} 420 1800 0 0 {name=CW5 model=cparasitic C=100f spice
 C {lab_pin.sym} 420 1770 0 1 {name=l222 lab=f2}
 C {lab_pin.sym} 420 1830 0 1 {name=l223 lab=vss}
 T {folding node} 510 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1800 0 0 {name=CCM model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1770 0 1 {name=l224 lab=vcmref}
+C {lab_pin.sym} 840 1830 0 1 {name=l225 lab=vss}
+T {10 pF, 40 kHz with the divider: outn carries twice any vcmref noise or supply ripple, and a slower corner delays start-up} 930 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 1800 0 0 {name=RBP w=0.5u l=92.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1770 0 1 {name=l226 lab=vbp0}
+C {lab_pin.sym} 1260 1830 0 1 {name=l227 lab=vbp}
+T {250 kohm bias filter, 6 us at power-up} 1350 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CBP model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 1 {name=l228 lab=vdd}
+C {lab_pin.sym} 0 2030 0 1 {name=l229 lab=vbp}
+T {20 pF to vdd, the pmos sources hold their current when vdd moves} 90 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 420 2000 0 0 {name=RBN w=0.5u l=92.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1970 0 1 {name=l230 lab=ibias}
+C {lab_pin.sym} 420 2030 0 1 {name=l231 lab=vbn}
+T {250 kohm bias filter, 6 us at power-up} 510 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 2000 0 0 {name=CBN model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1970 0 1 {name=l232 lab=vbn}
+C {lab_pin.sym} 840 2030 0 1 {name=l233 lab=vss}
+T {20 pF: the resistor noise falls with the capacitance} 930 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2000 0 0 {name=CBNC model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1970 0 1 {name=l234 lab=vbnc}
+C {lab_pin.sym} 1260 2030 0 1 {name=l235 lab=vss}
+T {2 pF} 1350 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CBPC model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2170 0 1 {name=l236 lab=vdd}
+C {lab_pin.sym} 0 2230 0 1 {name=l237 lab=vbpc}
+T {2 pF to vdd} 90 2180 0 0 0.2 0.2 {}
