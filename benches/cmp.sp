@@ -1,37 +1,88 @@
-cmp_os against known steps on outn
-* Each source is a second-order step on a slow exponential tail, as outn
-* shows after the test charge: 39 mV at code 0 with 30 % and 10 % overshoot,
-* and a clean 0.19 V step on the 1.6 us tail of code 15.
-.param t0=1u
+cmp_os against known test steps at every bank code
+* Each source is a second-order step on the exponential tail that outn shows
+* after the 1.5 pC test charge: A = 1.5 pC / C_F, tail tau_F = R_F C_F, and the
+* ring frequency follows C_F as the loop crossover does.
+.param code=0
+.param cf={38 - 2*code}
+.param amp={1.5/cf}
+.param k={cf/38}
+.param tauf={200e3*cf*1e-12}
+.param bit3={floor(code/8)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit0={code - 2*floor(code/2)}
+.param t0=120n
 .func ring(a, z, fn, tau) {a*(1 - exp(-z*2*pi*fn*max(time-t0,0))*(cos(2*pi*fn*sqrt(1-z*z)*max(time-t0,0)) + z/sqrt(1-z*z)*sin(2*pi*fn*sqrt(1-z*z)*max(time-t0,0))))*exp(-max(time-t0,0)/tau)}
+.func crit(a, fn, tau) {a*(1 - (1 + 2*pi*fn*max(time-t0,0))*exp(-2*pi*fn*max(time-t0,0)))*exp(-max(time-t0,0)/tau)}
 
 vsup vdd 0 {vdd}
-vclr clr_s 0 pwl(0 {vdd} 0.95u {vdd} 0.951u 0)
-rclr clr_s clr 100
+vclr clr 0 pwl(0 {vdd} 69.5n {vdd} 70.5n 0)
+vc3 c3 0 {vdd*bit3}
+vc2 c2 0 {vdd*bit2}
+vc1 c1 0 {vdd*bit1}
+vc0 c0 0 {vdd*bit0}
 
-.subckt channel src vdd clr
+.subckt channel src clr c3 c2 c1 c0 flag vdd
 rsrc src sig 50
 ibias 0 ib 20u
-x1 sig clr flag ib vdd 0 cmp_os
+x1 sig clr c3 c2 c1 c0 flag ib vdd 0 cmp_os
 cflag flag 0 10f
 .ends
 
-b30 s30 0 v = 1.8 + ring(0.039, 0.358, 20e6, 7.6e-6)
-b10 s10 0 v = 1.8 + ring(0.039, 0.591, 15e6, 7.6e-6)
-b15 s15 0 v = 1.8 + ring(0.19, 0.99, 8e6, 1.6e-6)
-xa s30 vdd clr channel
-xb s10 vdd clr channel
-xc s15 vdd clr channel
+* RING AND CLEAN CASES
+* 10 % at the slowest ring with a long tail must flag; 3 % at the fastest ring
+* and the critically damped step, both on a short tail, must not.
+bring sring 0 v = 1.77 + ring(amp, 0.591, 16e6*k/sqrt(1 - 0.591*0.591), 1.2*tauf)
+bover sover 0 v = 1.77 + ring(amp, 0.745, 32e6*k/sqrt(1 - 0.745*0.745), 0.8*tauf)
+bclean sclean 0 v = 1.77 + crit(amp, 32e6*k, 0.8*tauf)
+xring sring clr c3 c2 c1 c0 fring vdd channel
+xover sover clr c3 c2 c1 c0 fover vdd channel
+xclean sclean clr c3 c2 c1 c0 fclean vdd channel
+
+* At the default truncation tolerance one mismatch sample stopped with
+* 'timestep too small' on sig during the ring; a stopped run counts as failed.
+.option trtol=3
 
 .control
 set num_threads=1
-tran 0.2n 2u 0 0.2n
-meas tran f30 max v(xa.flag) from=1u to=2u
-meas tran f10 max v(xb.flag) from=1u to=2u
-meas tran f15 max v(xc.flag) from=1u to=2u
-let flag_30pct = f30 gt 1.5
-let flag_10pct = f10 gt 1.5
-let flag_code15_tail = f15 gt 1.5
-print flag_30pct flag_10pct flag_code15_tail
+save v(fring) v(fover) v(fclean) v(vdd)
+let top = 15
+let missed = 0
+let false_flags = 0
+let first_missed = 16
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $c
+  reset
+  tran 5n 920n
+  let ring = 0
+  let over = 3.6
+  let clean = 3.6
+  let half = 1.5
+  if time[length(time) - 1] ge 919n
+    meas tran half find v(vdd) at=920n
+    meas tran ring find v(fring) at=920n
+    meas tran over find v(fover) at=920n
+    meas tran clean find v(fclean) at=920n
+    let half = half/2
+  end
+  if ring < half
+    if $c <= top
+      let missed = missed + 1
+      if first_missed > $c
+        let first_missed = $c
+      end
+    end
+  end
+  if over > half
+    let false_flags = false_flags + 1
+  end
+  if clean > half
+    let false_flags = false_flags + 1
+  end
+  echo "code $c: ring $&ring over $&over clean $&clean"
+end
+echo "missed = $&missed"
+echo "false_flags = $&false_flags"
+echo "first_missed = $&first_missed"
 .endc
 .end

@@ -37,13 +37,16 @@ proc feedback_cap {code} {
 # DECK PARTS
 proc common {{charge 0} {start 1e-6}} {
     global header netlist stdcells top root vdd vddDig cd rs ls
+    # rshunt puts 1 Tohm from every node to ground: with the comparator's
+    # switched threshold stacks the channel's operating point found no
+    # solution by gmin or source stepping without it.
     set lines [list \
         ".include $header" \
         ".include $netlist" \
         ".include $stdcells" \
         ".include $top" \
         ".include [file join $root spice sipm.spice]" \
-        ".option method=gear reltol=1e-4" \
+        ".option method=gear reltol=1e-4 rshunt=1e12" \
         "vsup vdd 0 $vdd" \
         "vdig vdd_dig 0 $vddDig" \
         "ibias 0 ibias 20u" \
@@ -224,7 +227,11 @@ if {$code != 0} {
 run_mode teststep 0 [string map {"tran 0.5n 12u 0 1n" "tran 0.5n 6u 0 1n"} $transient] 0 1e-6
 lassign [measure::read_wrdata pulse.txt 2] ts ys
 set baseTest [measure::baseline $ts $ys 0.9e-6]
-set osTest [measure::overshoot $ts $ys -baseline $baseTest]
+# The record ends 5 us after the step, so the tail window stops 4.5 us after it
+# on slow tiles.
+set riseTest [measure::rise_time $ts $ys $baseTest]
+set osTest [measure::overshoot $ts $ys -baseline $baseTest -from [expr {10*$riseTest}] \
+    -to [expr {min(40*$riseTest, 4.5e-6)}]]
 set stepTest [dict get [measure::peak $ts [lmap v $ys {expr {$v - $baseTest}}]] value]
 
 # CROSSOVER AT CODE 15
@@ -234,34 +241,37 @@ set crossing15 [dict get [loop_margin loop.txt] f_hz]
 
 # SLOWEST CODE
 # The calibration keeps code 0 on most tiles, so the bank's other codes are
-# exercised here with the same node set (every unit parked).
-# Its run-mode operating point is reached from the follower state: the reset
-# is released at 0.5 us and the pulse arrives at 10 us, after more than five
-# times R_F C_F(15).
-set deck [join [list "fe code 15 from the follower state" [common $charge 10e-6] \
-    [string map [list "vrst rst_s 0 0" "vrst rst_s 0 pwl(0 $vddDig 0.5u $vddDig 0.501u 0)"] [static_logic 15 0]] \
-    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe" \
-    ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-    "save v(outp) v(outn) v(in)" \
-    "tran 0.5n 18u 0 2n" \
-    "let out = v(outn) - v(outp)" \
-    "meas tran in_run find v(in) at=9.9u" \
-    "print in_run" \
-    "wrdata pulse.txt out" \
-    "quit" ".endc" ".end"] \n]
-set log [bench::ngspice pulse15 $deck]
-set inRun [bench::logged $log in_run]
-if {$inRun < 0.55 || $inRun > 0.95} {
-    error "fe: code 15 did not reach run mode (in = $inRun V)"
+# exercised here with every unit parked. The run-mode operating point is
+# reached from the follower state: the reset is released at 0.5 us and the
+# pulse arrives at 10 us, after more than five times R_F C_F(15). Its rows are
+# set at 5 nF, so the run is made there alone to save CPU time.
+set slowest [expr {abs($cd - 5e-9) < 1e-12}]
+if {$slowest} {
+    set deck [join [list "fe code 15 from the follower state" [common $charge 10e-6] \
+        [string map [list "vrst rst_s 0 0" "vrst rst_s 0 pwl(0 $vddDig 0.5u $vddDig 0.501u 0)"] [static_logic 15 0]] \
+        "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save v(outp) v(outn) v(in)" \
+        "tran 0.5n 18u 0 2n" \
+        "let out = v(outn) - v(outp)" \
+        "meas tran in_run find v(in) at=9.9u" \
+        "print in_run" \
+        "wrdata pulse.txt out" \
+        "quit" ".endc" ".end"] \n]
+    set log [bench::ngspice pulse15 $deck]
+    set inRun [bench::logged $log in_run]
+    if {$inRun < 0.55 || $inRun > 0.95} {
+        error "fe: code 15 did not reach run mode (in = $inRun V)"
+    }
+    lassign [measure::read_wrdata pulse.txt 2] t15 y15
+    set first [lsearch -bisect -real $t15 9.5e-6]
+    set t15 [lrange $t15 $first end]
+    set y15 [lrange $y15 $first end]
+    set base15 [measure::baseline $t15 $y15 9.99e-6]
+    set peak15 [dict get [measure::peak $t15 [lmap v $y15 {expr {$v - $base15}}]] value]
+    set ratio15 [expr {$peak15/(2*$charge/[feedback_cap 15])}]
+    set rise15 [measure::rise_time $t15 $y15 $base15]
 }
-lassign [measure::read_wrdata pulse.txt 2] t15 y15
-set first [lsearch -bisect -real $t15 9.5e-6]
-set t15 [lrange $t15 $first end]
-set y15 [lrange $y15 $first end]
-set base15 [measure::baseline $t15 $y15 9.99e-6]
-set peak15 [dict get [measure::peak $t15 [lmap v $y15 {expr {$v - $base15}}]] value]
-set ratio15 [expr {$peak15/(2*$charge/[feedback_cap 15])}]
-set rise15 [measure::rise_time $t15 $y15 $base15]
 
 puts [format "code = %d" $code]
 puts [format "cal_fail = %d" $failed]
@@ -281,6 +291,8 @@ puts [format "f_code0_mhz = %.3f" [expr {$crossing0/1e6}]]
 puts [format "f_code15_ratio = %.3f" [expr {$crossing15/$crossing0}]]
 puts [format "en_nv = %.4f" $en]
 puts [format "snr = %.2f" $snr]
-puts [format "peak_ratio_code15 = %.4f" $ratio15]
-puts [format "rise_code15_ns = %.2f" [expr {$rise15*1e9}]]
+if {$slowest} {
+    puts [format "peak_ratio_code15 = %.4f" $ratio15]
+    puts [format "rise_code15_ns = %.2f" [expr {$rise15*1e9}]]
+}
 puts [format "cpu_s = %.1f" [bench::cpu]]

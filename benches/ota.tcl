@@ -13,7 +13,7 @@ package require akari::bench
 set config [bench::setup ota]
 dict with config {}
 
-# PROBE COPY OF OTA_FC
+# BROKEN COMMON-MODE LOOP
 # The common-mode loop is broken at the gates of the current sinks that it
 # drives: those gates become the port cmg, which the bench holds with a source,
 # and the error amplifier's output vcmfb is the return. Each broken gate gets a
@@ -43,7 +43,7 @@ set first [lindex $lines 0]
 if {![regexp -nocase {^\.subckt\s+ota_fc\s+inp\s+inn\s+outp\s+outn\s+ibias\s+vdd\s+vss\s*$} $first]} {
     error "ota: ota_fc has other ports than expected: $first"
 }
-set probe [list ".subckt ota_fc_probe inp inn outp outn ibias vdd vss vcmfb cmg fl"]
+set probe [list ".subckt ota_fc_broken inp inn outp outn ibias vdd vss vcmfb cmg fl"]
 set gates 0
 foreach line [lrange $lines 1 end-1] {
     set words [regexp -all -inline {\S+} $line]
@@ -58,11 +58,157 @@ foreach line [lrange $lines 1 end-1] {
     }
     lappend probe $line
 }
-lappend probe ".ends ota_fc_probe"
+lappend probe ".ends ota_fc_broken"
 if {$gates < 1} {
     error "ota: no transistor gate on vcmfb in ota_fc; the probe copy did not take"
 }
 set probe [join $probe \n]
+set channel [open ota_fc_broken.spice w]
+puts $channel $probe
+close $channel
+
+proc open_circuit {gate drain extra} {
+    global header netlist vdd
+    return [join [list \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join [pwd] ota_fc_broken.spice]" \
+        "vsup vdd 0 $vdd" \
+        "vota vdd_ota 0 $vdd" \
+        "ihbt 0 ib_hbt 20u" \
+        "iota 0 ib_ota 20u" \
+        "xhbt in col vdd 0 hbt_stage" \
+        "xref col cref vpark 0 ib_hbt vdd 0 hbt_bias" \
+        "vcp inp col dc 0 ac 0" \
+        "vcn inn cref dc 0 ac 0" \
+        "xota inp inn outp outn ib_ota vdd_ota 0 vcmfb cmg fl ota_fc_broken" \
+        "vfl fl 0 dc $drain" \
+        "vg cmg 0 dc $gate ac 0" \
+        "xbank outp in vpark 0 0 0 0 0 vdd 0 cf_bank" \
+        "cload_p outp 0 2p" \
+        "cload_n outn 0 2p" {*}$extra] \n]
+}
+
+proc open_deck {title gate drain extra control} {
+    return [join [list "ota $title" [open_circuit $gate $drain $extra] ".control" \
+        "set num_threads=1" {*}$control "quit" ".endc" ".end"] \n]
+}
+
+# The loop can meet the held level more than once where the outputs rail, so
+# the crossing kept is the one where the return is steepest: the active one.
+proc fixed_point {log file low high} {
+    lassign [measure::read_wrdata $file 3] sweep back -
+    set best ""
+    set steepest 0.0
+    set last ""
+    foreach x $sweep y $back {
+        set difference [expr {$y - $x}]
+        if {$last ne "" && ($difference > 0) != ($last > 0)} {
+            set slope [expr {abs(($y - $lastY)/($x - $lastX))}]
+            if {$slope > $steepest} {
+                set steepest $slope
+                set best [expr {$lastX + ($x - $lastX)*$last/($last - $difference)}]
+            }
+        }
+        set last $difference
+        set lastX $x
+        set lastY $y
+    }
+    if {$best eq ""} {
+        error "ota: the common-mode return never meets the held gate level from $low to $high V"
+    }
+    return $best
+}
+# The sinks' gate is swept with the channel's DC loop closed, and the run value
+# is where the error amplifier returns the level that it is given. A loop with
+# the wrong sense has the same fixed point, which it would not hold if closed,
+# so the common-mode loop gain is taken there with the loop broken, and the
+# input node carries 10 nF in place of the tile, at AC ground as in the channel.
+bench::ngspice sweep [open_deck "common-mode sweep" 0.9 0.6 {} {
+    "dc vg 0.2 1.8 0.0005"
+    "set wr_singlescale"
+    "wrdata sweep.txt v(vcmfb) v(xota.f1)"
+}]
+set gate [fixed_point "" sweep.txt 0.2 1.8]
+lassign [measure::read_wrdata sweep.txt 3] sweep - sinkDrain
+set drain [lindex $sinkDrain [lsearch -bisect -real $sweep $gate]]
+
+set log [bench::ngspice loop_broken [open_deck "common-mode loop" $gate $drain {"ctile in 0 10n"} {
+    "op"
+    "print v(outp) v(outn)"
+    "save v(vcmfb) v(cmg)"
+    "alter vg acmag=1"
+    "ac dec 40 10 10g"
+    "let loop_gain = -v(vcmfb)/v(cmg)"
+    "set wr_singlescale"
+    "wrdata loop_broken.txt real(loop_gain) imag(loop_gain)"
+}]]
+lassign [measure::read_wrdata loop_broken.txt 3] f re im
+set t0 [expr {20*log10(hypot([lindex $re 0], [lindex $im 0]))}]
+set phase0 [expr {atan2([lindex $im 0], [lindex $re 0])*180/acos(-1)}]
+set margin [measure::phase_margin $f $re $im]
+
+# A loop with positive feedback at DC has no stable operating point when
+# closed, so the runs below, which close it, are not made.
+if {[dict get $margin pm_deg] <= 0} {
+    puts [format "ota: the common-mode loop has %.1f deg (%.1f dB at %.1f deg at %g Hz), positive feedback; the closed-loop runs are not made" \
+        [dict get $margin pm_deg] $t0 $phase0 [lindex $f 0]]
+    puts [format "cmfb_pm_deg = %.2f" [dict get $margin pm_deg]]
+    puts [format "cmfb_t0_db = %.2f" $t0]
+    puts [format "cmfb_phase0_deg = %.2f" $phase0]
+    puts [format "cpu_s = %.1f" [bench::cpu]]
+    exit 0
+}
+
+# PROBE COPY OF OTA_FC
+# The gate of the error amplifier's transistor on the sense node cm is renamed
+# cmg, and both names become ports, so the bench puts the Tian probe between
+# them: cm stays with the sense resistors and capacitors, cmg with the gate.
+set channel [open $netlist]
+set text [read $channel]
+close $channel
+# continuation lines joined, then the lines from .subckt ota_fc to its .ends
+set lines {}
+set inside 0
+foreach line [split [string map {"\n+" " "} $text] \n] {
+    if {!$inside && [regexp -nocase {^\.subckt\s+ota_fc\s} $line]} {
+        set inside 1
+    }
+    if {$inside} {
+        lappend lines $line
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            break
+        }
+    }
+}
+if {![llength $lines] || ![regexp -nocase {^\.ends\M} [lindex $lines end]]} {
+    error "ota: no whole .subckt ota_fc in $netlist"
+}
+set first [lindex $lines 0]
+if {![regexp -nocase {^\.subckt\s+ota_fc\s+inp\s+inn\s+outp\s+outn\s+ibias\s+vdd\s+vss\s*$} $first]} {
+    error "ota: ota_fc has other ports than expected: $first"
+}
+set probe [list ".subckt ota_fc_probe inp inn outp outn ibias vdd vss cm cmg"]
+set gates 0
+foreach line [lrange $lines 1 end-1] {
+    set words [regexp -all -inline {\S+} $line]
+    # a MOS instance: name d g s b model ...
+    if {[regexp -nocase {^[xm]} [lindex $words 0]] && [llength $words] > 5
+            && [regexp -nocase {(nmos|pmos)} [lindex $words 5]]
+            && [string tolower [lindex $words 2]] eq "cm"} {
+        incr gates
+        set line [join [lreplace $words 2 2 cmg] " "]
+    }
+    lappend probe $line
+}
+lappend probe ".ends ota_fc_probe"
+if {$gates != 1} {
+    error "ota: $gates transistor gates on the sense node cm of ota_fc, expected 1; the probe copy did not take"
+}
+set probe [join $probe \n]
+if {![regexp -line {^\S+\s+\S+\s+cmg\s} $probe] || ![regexp -line {\scm\s} $probe]} {
+    error "ota: the probe copy of ota_fc did not take"
+}
 set channel [open ota_fc_probe.spice w]
 puts $channel $probe
 close $channel
@@ -70,8 +216,8 @@ close $channel
 # DECK PARTS
 # The OTA has a supply of its own, so that its current is read alone. The
 # bias currents are the nominal outputs of bias_gen (1:1 mirrors of 20 uA).
-proc circuit {hold {loop closed}} {
-    global header netlist vdd gate drain
+proc circuit {hold} {
+    global header netlist vdd
     set lines [list \
         ".include $header" \
         ".include $netlist" \
@@ -84,74 +230,35 @@ proc circuit {hold {loop closed}} {
         "xref col cref vpark 0 ib_hbt vdd 0 hbt_bias" \
         "vcp inp col dc 0 ac 0" \
         "vcn inn cref dc 0 ac 0" \
-        "xota inp inn opin outn ib_ota vdd_ota 0 vcmfb cmg fl ota_fc_probe" \
+        "xota inp inn opin outn ib_ota vdd_ota 0 cm cmg ota_fc_probe" \
         "vmeas outp opin dc 0" \
-        "vfl fl 0 dc $drain" \
+        "vi cm cmg dc 0 ac 0" \
+        "ii 0 cm dc 0 ac 0" \
         "xbank outp in vpark 0 0 0 0 0 vdd 0 cf_bank" \
         "cload_p outp 0 2p" \
         "cload_n outn 0 2p"]
-    if {$loop eq "closed"} {
-        lappend lines "vi vcmfb cmg dc 0"
-    } else {
-        lappend lines "vg cmg 0 dc $gate ac 0"
-    }
     if {$hold ne ""} {
         lappend lines "vhold in 0 dc $hold" ".include [file join [pwd] nodeset.inc]"
     }
     return [join $lines \n]
 }
 
-proc deck {title hold extra control {loop closed}} {
-    return [join [list "ota $title" [circuit $hold $loop] {*}$extra ".control" "set num_threads=1" \
+proc deck {title hold extra control} {
+    return [join [list "ota $title" [circuit $hold] {*}$extra ".control" "set num_threads=1" \
         {*}$control "quit" ".endc" ".end"] \n]
 }
 
-set levels {v(in) v(col) v(cref) v(outp) v(outn) v(vcmfb) v(xota.f1) v(xota.f2)}
-
-# COMMON-MODE OPERATING POINT, LOOP BROKEN
-# The sinks' gate is swept with the channel's DC loop closed, and the run value
-# is where the error amplifier returns the level that it is given. A loop with
-# the wrong sense has the same fixed point, which it would not hold if closed,
-# so every later run of the common-mode loop keeps it broken there.
-proc fixed_point {log file low high} {
-    lassign [measure::read_wrdata $file 3] sweep back -
-    set last ""
-    foreach x $sweep y $back {
-        set difference [expr {$y - $x}]
-        if {$last ne "" && ($difference > 0) != ($last > 0)} {
-            return [expr {$lastX + ($x - $lastX)*$last/($last - $difference)}]
-        }
-        set last $difference
-        set lastX $x
-    }
-    error "ota: the common-mode return never meets the held gate level from $low to $high V"
-}
-set gate 0.9
-set drain 0.6
-set log [bench::ngspice sweep [deck "common-mode sweep" "" {} {
-    "dc vg 0.2 1.8 0.002"
-    "set wr_singlescale"
-    "wrdata sweep.txt v(vcmfb) v(xota.f1)"
-} open]]
-set gate [fixed_point $log sweep.txt 0.2 1.8]
-set low [expr {$gate - 0.004}]
-set high [expr {$gate + 0.004}]
-set log [bench::ngspice sweep_fine [deck "common-mode sweep, fine" "" {} [list \
-    "option reltol=1e-7 vntol=1e-10" \
-    "dc vg $low $high 0.00002" \
-    "set wr_singlescale" \
-    "wrdata sweep_fine.txt v(vcmfb) v(xota.f1)"] open]]
-set gate [fixed_point $log sweep_fine.txt $low $high]
+set levels {v(in) v(col) v(cref) v(outp) v(outn) v(cm) v(xota.vcmfb) v(xota.f2)}
 
 # OPERATING POINT WITH THE DC LOOP CLOSED
 # The loop gain from the input node to outp is some 1e5, so the input level
 # is solved far below the usual tolerance before it is held in the other runs:
 # first at the usual tolerance, which at some corners takes source stepping,
 # then from there, by node sets, at the tight one.
-set log [bench::ngspice op0 [deck "operating point" "" {} {"op" "set numdgt=14" "print all"} open]]
+set log [bench::ngspice op0 [deck "operating point" "" {} {"op" "set numdgt=14" "print all"}]]
 set nodes {}
 foreach {- name number} [regexp -all -inline -line {^([a-z0-9_.]+) = (\S+)$} $log] {
-    if {$name ni {vdd vdd_ota fl cmg} && [string is double -strict $number]} {
+    if {$name ni {vdd vdd_ota} && [string is double -strict $number]} {
         lappend nodes ".nodeset v($name)=$number"
     }
 }
@@ -161,14 +268,13 @@ if {[llength $nodes] < 40} {
 set channel [open nodeset.inc w]
 puts $channel [join $nodes \n]
 close $channel
-set drain [bench::logged $log xota.f1]
 
 set log [bench::ngspice op [deck "operating point, tight" "" [list ".include [file join [pwd] nodeset.inc]"] [list \
     "option reltol=1e-9 vntol=1e-12 abstol=1e-15" \
     "op" \
     "set numdgt=14" \
     "let idd_ma = -1e3*i(vota)" \
-    "print [join $levels] idd_ma"] open]]
+    "print [join $levels] idd_ma"]]]
 set level [dict create]
 foreach name $levels {
     dict set level $name [bench::logged $log $name]
@@ -188,44 +294,35 @@ proc held {log run} {
     }
 }
 
-# COMMON-MODE LOOP AND INPUT CAPACITANCE
-# T = -v(vcmfb)/v(cmg) with the gate held at the run value.
+# CLOSED COMMON-MODE LOOP AND INPUT CAPACITANCE
+# Tian probe at the error amplifier's sense gate, printed beside the broken
+# loop's margin for the record.
 set log [bench::ngspice loop [deck "common-mode loop" $hold {} {
     "op"
     "print v(outp)"
-    "save v(vcmfb) v(cmg) v(inp) i(vcp)"
-    "alter vg acmag=1"
+    "save v(cm) i(vi) v(inp) i(vcp)"
+    "alter vi acmag=1"
     "ac dec 40 10 10g"
-    "let loop_gain = -v(vcmfb)/v(cmg)"
+    "alter vi acmag=0"
+    "alter ii acmag=1"
+    "ac dec 40 10 10g"
     "set wr_singlescale"
     "set wr_vecnames"
-    "wrdata loop.txt real(loop_gain) imag(loop_gain)"
-    "alter vg acmag=0"
+    "wrdata loop.txt ac1.v(cm) ac1.i(vi) ac2.v(cm) ac2.i(vi)"
+    "alter ii acmag=0"
     "alter vcp acmag=1"
     "ac lin 1 1meg 1meg"
     "let yin = -i(vcp)/v(inp)"
     "let cin_pf = 1e12*imag(yin)/(2*pi*1e6)"
     "print cin_pf"
-} open]]
+}]]
 held $log loop
 set cin [bench::logged $log cin_pf]
 
-lassign [measure::read_wrdata loop.txt 3] f re im
-set t0 [expr {20*log10(hypot([lindex $re 0], [lindex $im 0]))}]
-set phase0 [expr {atan2([lindex $im 0], [lindex $re 0])*180/acos(-1)}]
-set margin [measure::phase_margin $f $re $im]
-
-# A loop with positive feedback at DC has no stable operating point when
-# closed, so the runs below, which close it, are not made.
-if {[dict get $margin pm_deg] <= 0} {
-    puts [format "ota: the common-mode loop has %.1f deg (%.1f dB at %.1f deg at %g Hz), positive feedback; transconductance and output floor not measured" \
-        [dict get $margin pm_deg] $t0 $phase0 [lindex $f 0]]
-    puts [format "cmfb_pm_deg = %.2f" [dict get $margin pm_deg]]
-    puts [format "cmfb_t0_db = %.2f" $t0]
-    puts [format "cmfb_phase0_deg = %.2f" $phase0]
-    puts [format "cpu_s = %.1f" [bench::cpu]]
-    exit 0
-}
+lassign [measure::read_wrdata loop.txt 9] ft v1r v1i i1r i1i v2r v2i i2r i2i
+lassign [measure::tian_loop_gain [bench::complex $v1r $v1i] [bench::complex $i1r $i1i] \
+    [bench::complex $v2r $v2i] [bench::complex $i2r $i2i]] ret imt
+set tian [measure::phase_margin $ft $ret $imt]
 
 # DIFFERENTIAL TRANSCONDUCTANCE INTO OUTP
 # outp at AC ground through a 1 F capacitor; the input is split +-0.5 V.
@@ -308,6 +405,7 @@ puts [format "cmfb_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]
 puts [format "cmfb_crossings = %d" [dict get $margin crossings]]
 puts [format "cmfb_t0_db = %.2f" $t0]
 puts [format "cmfb_phase0_deg = %.2f" $phase0]
+puts [format "cmfb_tian_pm_deg = %.2f" [dict get $tian pm_deg]]
 puts [format "cin_col_pf = %.4f" $cin]
 puts [format "gmd_ms = %.4f" $gmd]
 puts [format "gout_us = %.4f" [expr {1e6*$g1}]]

@@ -13,6 +13,9 @@ akari channel idle power after calibration, code 0
 * Defaults for a run by hand; signoff's corner parameters come last and win.
 .param vdd=3.3 vdd_dig=1.2
 
+* 1 Tohm from every node to ground, for the comparator's operating point
+.option rshunt=1e12
+
 * SUPPLIES, BIAS AND TEST LEVEL
 vsup vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}

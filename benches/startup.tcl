@@ -71,7 +71,7 @@ proc common {ramp} {
         ".include $header" \
         ".include $netlist" \
         ".include $stdcells" \
-        ".option method=gear reltol=1e-4" \
+        ".option method=gear reltol=1e-4 rshunt=1e12" \
         "vsup vdd 0 [level $vdd $ramp]" \
         "vdig vdd_dig 0 [level $vddDig $ramp]" \
         "ibias 0 ibias [level 20u $ramp]" \
@@ -103,6 +103,9 @@ proc logic {reset {code 0}} {
 # reset held low until resetEnd. The clock reaches nothing but the logic, so it
 # comes from a digital oscillator: an analog clock through a bridge gave the
 # same release time at six times the CPU time of the run.
+# Bridge edges of 1 ns stopped the run with 'timestep too small' at the release
+# (ff_cold) and at the first inj edge (ss_hot), so the bridges drive the
+# buffers with 5 ns edges.
 proc calibration {} {
     global vddDig cosim resetEnd clock
     return [join [list \
@@ -116,7 +119,7 @@ proc calibration {} {
         "afsm \[d_flag d_rst_n d_clk\] \[d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
         ".model calib d_cosim(simulation=\"$cosim\")" \
         "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d done_a fail_a\] to_analog" \
-        ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=1n t_fall=1n)" \
+        ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
         "cdone done_a 0 5f" \
         "cfail fail_a 0 5f"] \n]
 }
@@ -186,11 +189,12 @@ foreach time $t v $vcol supply $vsupply reset $vreset {
 set log [bench::ngspice run [deck "startup run mode" \
     [list [common 0] [logic 0 $code] ".include $top" "$instance akari_fe" \
         ".include [file join $dir nodeset.inc]"] \
-    [list "op" "print v(in) v(outp) v(outn) v(x1.col)" {*}[lmap name $clamps {string cat "print " $name}]]]]
+    [list "op" "print v(in) v(outp) v(outn) v(x1.col) v(x1.vpark)" {*}[lmap name $clamps {string cat "print " $name}]]]]
 within "v(in) in run mode" [bench::logged $log v(in)] 0.6 0.9
 within "outp in run mode" [bench::logged $log v(outp)] 0.7 1.4
 set clampRun [clamp_current $log]
 set vceRun [bench::logged $log v(x1.col)]
+set vparkError [expr {[bench::logged $log v(x1.vpark)] - [bench::logged $log v(in)]}]
 set ends [dict create in [bench::logged $log v(in)] outp [bench::logged $log v(outp)] \
     outn [bench::logged $log v(outn)]]
 
@@ -283,4 +287,5 @@ puts [format "reset_crossings = %d" [dict get $margin crossings]]
 puts [format "clamp_run_ua = %.4g" [expr {abs($clampRun)*1e6}]]
 puts [format "clamp_reset_ua = %.3f" [expr {abs($clampReset)*1e6}]]
 puts [format "vce_run_v = %.4f" $vceRun]
+puts [format "vpark_err_mv = %.2f" [expr {1e3*$vparkError}]]
 puts [format "cpu_s = %.1f" [bench::cpu]]

@@ -31,7 +31,7 @@ proc common {{supply ""}} {
         ".include $stdcells" \
         ".include $top" \
         ".include [file join $root spice sipm.spice]" \
-        ".option method=gear reltol=1e-4" \
+        ".option method=gear reltol=1e-4 rshunt=1e12" \
         "vsup vdd 0 $supply" \
         "vdig vdd_dig 0 $vddDig" \
         "ibias 0 ibias 20u" \

@@ -12,7 +12,7 @@ VLNGGEN       ?= $(NGSPICE_SHARE)/scripts/vlnggen
 # COSIM LIBRARIES
 cosim: $(COSIM_DIR)/akari_cosim.so $(COSIM_DIR)/akari_cosim_fast.so
 
-$(COSIM_DIR)/akari_cosim.so: COSIM_HOLD := 2048
+$(COSIM_DIR)/akari_cosim.so: COSIM_HOLD := 1800
 $(COSIM_DIR)/akari_cosim_fast.so: COSIM_HOLD := 32
 
 # vlnggen names its output after the first argument ending in .v, so with .sv

@@ -1,6 +1,6 @@
 // Cosimulation top that puts calib_fsm behind one input and one output vector.
 module akari_cosim #(
-  parameter int HOLD = 2048
+  parameter int HOLD = 1800
 ) (
   input  logic [2:0] din,
   output logic [8:0] dout

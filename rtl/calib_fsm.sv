@@ -1,6 +1,6 @@
 // Start-up calibration of the feedback capacitor code.
 module calib_fsm #(
-  parameter int HOLD   = 2048,
+  parameter int HOLD   = 1800,
   parameter int WAIT   = 1024,
   parameter int GAP    = 16,
   parameter int WINDOW = 16

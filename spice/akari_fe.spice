@@ -13,7 +13,7 @@ xbank outp in vpark code_h3 code_h2 code_h1 code_h0 rst_h vdd vss cf_bank
 
 * TEST CHARGE AND OVERSHOOT FLAG
 xinj in inj_h vtest vdd vss injector
-xcmp outn clr_h flag_h ib_cmp vdd vss cmp_os
+xcmp outn clr_h code_h3 code_h2 code_h1 code_h0 flag_h ib_cmp vdd vss cmp_os
 
 * LOGIC INTERFACE
 xbuf3 code_b3 code_d3 vdd_dig vss sg13g2_buf_1

@@ -113,7 +113,11 @@ C {lab_pin.sym} 820 1200 0 0 {name=l183 lab=clamp_en}
 C {lab_pin.sym} 860 1230 0 1 {name=l184 lab=vrep}
 C {lab_pin.sym} 860 1200 0 1 {name=l185 lab=vss}
 T {shorts RFLT during reset: after the supply ramp CFLT would hold inn far above vrep} 930 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1200 0 0 {name=RLAG w=2u l=34.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 1200 0 0 {name=RLAG w=2u l=8.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 1 {name=l186 lab=vdd}
 C {lab_pin.sym} 1260 1230 0 1 {name=l187 lab=lag}
-T {4.5 kohm, no DC current: delays inn behind vdd as R_P and the col capacitance delay col} 1350 1180 0 0 0.2 0.2 {}
+T {1.1 kohm with CLAG, no DC current: delays inn behind vdd as R_P and the col capacitance delay col} 1350 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CLAG model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 1 {name=l188 lab=lag}
+C {lab_pin.sym} 0 1430 0 1 {name=l189 lab=vss}
+T {1 pF sets the delay, so RLAG can be small and quiet} 90 1380 0 0 0.2 0.2 {}

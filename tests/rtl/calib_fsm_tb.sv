@@ -2,7 +2,7 @@
 
 module calib_fsm_tb;
 
-  localparam int HOLD       = 2048;
+  localparam int HOLD       = 1800;
   localparam int WAIT       = 1024;
   localparam int GAP        = 16;
   localparam int WINDOW     = 16;

@@ -66,3 +66,23 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** with the always-on clamp in place, V_CE still jumped to 1.75 V at ss_cold at the moment `amp_rst` reached the clamp.
 - **Cause:** the switched clamp's gate, parked at vdd, was connected to the weak replica node (272 kohm) and pulled it up by about 1 V for a microsecond, which turned both clamps off.
 - **Fix:** 4 pF on the replica node. V_CE now peaks at 1.26 to 1.38 V.
+
+## Poly contact enclosure in the bank's switches
+- **Failure:** the first cf_bank layout had 136 DRC markers of rule Cnt.d in the kit's deck.
+- **Cause:** Magic's poly contact leaves 0.05 um of poly around the cut, and the kit asks for 0.07 um.
+- **Fix:** the poly is drawn 0.1 um beyond each gate contact.
+
+## Notch in the bank's vss rail
+- **Failure:** one DRC marker of rule M1.b in cf_bank.
+- **Cause:** the vss Metal1 line was thinner than the 1 um substrate tap tiles it joins, which left a notch.
+- **Fix:** the line is drawn at the tiles' full height.
+
+## Bank deck parameters
+- **Failure:** the bank deck stopped with "Undefined parameter", and later lost its figures.
+- **Cause:** `alterparam` does not evaluate an expression, and `destroy all` also removed the vectors made inside the transient plot.
+- **Fix:** the code bits are computed as vectors before `alterparam`, and the figures are created before the loop over codes.
+
+## Ringing tile that did not ring
+- **Failure:** the tile chosen for the calibration's case, 2 nF behind 0.1 ohm, has 40.6 deg of margin at code 0 (tt) but its SiPM pulse overshoots by only 1.2 %, and the test step, now shaped like the pulse, by 0.6 %. No comparator can flag it without flagging a clean step.
+- **Cause:** the pulse's 10 ns decay filters the 27 MHz ring, so a loop with 40 deg shows little overshoot on this pulse.
+- **Fix:** the tile is 1 nF behind 0.1 ohm, where code 0 overshoots by 16.1 % (pulse) and 13.7 % (test step) at tt.
