@@ -63,7 +63,7 @@ cells-record: netlists
 CROSSINGS := benches/crossings.toml
 crossings: netlists cosim layout
 	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings/lvl
-	signoff sim $(CROSSINGS) ota cmp startup power injector bias_gen cfstep lvl \
+	signoff sim $(CROSSINGS) ota cmp startup supply power injector bias_gen cfstep lvl \
 	  --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0 --out build/signoff/crossings/blocks
 	signoff sim $(CROSSINGS) fe --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --at cd=10n \
 	  --samples 0 --out build/signoff/crossings/fe

@@ -30,6 +30,7 @@ if {![file isfile $cosim]} {
 # corner of the MIM capacitors.
 set charge 0.4e-12
 set capScale [dict get {typ 1.0 bcs 0.9 wcs 1.1} $capCorner]
+set resScale [dict get {typ 1.0 bcs 0.9 wcs 1.1} [bench::setting RES typ]]
 proc feedback_cap {code} {
     return [expr {$::capScale*(8e-12 + (15 - $code)*2e-12)}]
 }
@@ -159,6 +160,42 @@ proc run_mode {name c analyses {charge ""} {inject ""}} {
     return [bench::ngspice $name $deck]
 }
 
+# The first few hundred nanoseconds of a run-mode transient still move by some
+# 20 mV at 20 nF while the node sets relax, so the records are read from
+# 0.5 us on, well before the charge at 1 us.
+# What is left of that start decays with R_F C_F of the code, so a term
+# A exp(-t/(R_F C_F)) fitted to 0.5 to 0.95 us, before the charge, is taken
+# off the whole record.
+proc settled {record code} {
+    lassign $record t y
+    set first [lsearch -bisect -real $t 0.5e-6]
+    set t [lrange $t $first end]
+    set y [lrange $y $first end]
+    set tau [expr {200e3*$::resScale*[feedback_cap $code]}]
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach time $t value $y {
+        if {$time > 0.95e-6} {
+            break
+        }
+        set x [expr {exp(-$time/$tau)}]
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $value}]
+        set sxx [expr {$sxx + $x*$x}]
+        set sxy [expr {$sxy + $x*$value}]
+    }
+    if {$n < 10} {
+        error "fe: only $n samples before the charge to fit the start"
+    }
+    set amplitude [expr {($n*$sxy - $sx*$sy)/($n*$sxx - $sx*$sx)}]
+    set y [lmap time $t value $y {expr {$value - $amplitude*exp(-$time/$tau)}}]
+    return [list $t $y]
+}
+
 set transient {
     "save v(outp) v(outn)"
     "tran 0.5n 12u 0 1n"
@@ -183,7 +220,7 @@ set noise {
 run_mode pulse$code $code $transient
 run_mode loop $code $loop
 run_mode noise $code $noise
-lassign [measure::read_wrdata pulse.txt 2] t y
+lassign [settled [measure::read_wrdata pulse.txt 2] $code] t y
 file rename -force pulse.txt pulse$code.txt
 
 # FIGURES
@@ -215,7 +252,7 @@ set osReset $overshoot
 set crossing0 [dict get $margin f_hz]
 if {$code != 0} {
     run_mode pulse0 0 $transient
-    lassign [measure::read_wrdata pulse.txt 2] t0 y0
+    lassign [settled [measure::read_wrdata pulse.txt 2] 0] t0 y0
     set osReset [measure::overshoot $t0 $y0 -baseline [measure::baseline $t0 $y0 0.9e-6]]
     run_mode loop0 0 $loop
     set crossing0 [dict get [loop_margin loop.txt] f_hz]
@@ -225,7 +262,7 @@ if {$code != 0} {
 # The injector's step, with no SiPM charge, as the comparator sees it during
 # the first trial, to set beside the pulse's overshoot at the same code.
 run_mode teststep 0 [string map {"tran 0.5n 12u 0 1n" "tran 0.5n 6u 0 1n"} $transient] 0 1e-6
-lassign [measure::read_wrdata pulse.txt 2] ts ys
+lassign [settled [measure::read_wrdata pulse.txt 2] 0] ts ys
 set baseTest [measure::baseline $ts $ys 0.9e-6]
 # The record ends 5 us after the step, so the tail window stops 4.5 us after it
 # on slow tiles.

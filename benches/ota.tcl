@@ -269,12 +269,26 @@ set channel [open nodeset.inc w]
 puts $channel [join $nodes \n]
 close $channel
 
-set log [bench::ngspice op [deck "operating point, tight" "" [list ".include [file join [pwd] nodeset.inc]"] [list \
-    "option reltol=1e-9 vntol=1e-12 abstol=1e-15" \
-    "op" \
-    "set numdgt=14" \
-    "let idd_ma = -1e3*i(vota)" \
-    "print [join $levels] idd_ma"]]]
+# At some corners Newton stalls at the tightest tolerance, so a looser one is
+# tried next; the held runs check that outp stays where this run put it.
+foreach tolerance {
+    "reltol=1e-9 vntol=1e-12 abstol=1e-15"
+    "reltol=1e-7 vntol=1e-10 abstol=1e-14"
+} {
+    set failed [catch {bench::ngspice op [deck "operating point, tight" "" \
+        [list ".include [file join [pwd] nodeset.inc]"] [list \
+        "option $tolerance" \
+        "op" \
+        "set numdgt=14" \
+        "let idd_ma = -1e3*i(vota)" \
+        "print [join $levels] idd_ma"]]} log]
+    if {!$failed} {
+        break
+    }
+}
+if {$failed} {
+    error $log
+}
 set level [dict create]
 foreach name $levels {
     dict set level $name [bench::logged $log $name]

@@ -82,3 +82,90 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - medium
      - None yet. A test charge that scales with C_F, or a threshold that follows the code, would remove the conflict.
      - Run: cmp bench (known steps on ``outn``, ``signoff sim``): 30 % flags at the four corners and in 17 of 24 mismatch seeds at tt; 10 % and the clean code-15 step never flag. Listed as open.
+
+Review of the first channel
+---------------------------
+
+The first channel was read as built, with its sign-off run, its waveforms and short runs of copies of its decks. The second table keeps those findings (F) and those of a reading of the revised plan (V). Figures marked "CI" come from the clean-clone run of ``.ci/run`` recorded in the README, with ``hbt_stage`` and ``cf_bank`` extracted from their layouts and every other block from its schematic. The others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - F1
+     - The comparator could not see 10 % ringing: 0.045 mV of slope signal at code 0 against a 1.8 to 2.4 mV threshold and 0.7 mV of offset.
+     - high
+     - New cmp_os. The slope detector's delay and its threshold current both run through a resistor bank that copies the feedback bank's weights, so the delay follows the ring period and the threshold follows the step (1/C_F). Three extra threshold steps for codes 12 to 15 follow the clean tail. The first two gain stages are auto-zeroed while ``clr`` is high.
+     - Run: cmp bench in ``signoff run`` (CI): no code of 0 to 15 misses the 10 % ring and no 3 % or clean step flags, at the four corners. Over 24 mismatch samples at tt, no clean step flags, and sample 16 misses the code-0 ring. That row is listed.
+   * - F2
+     - The test step's 1 ns edge overshot 13 % where the SiPM pulse overshot 8.7 %.
+     - medium
+     - The injector's edge resistor is 10 kohm, so the test charge arrives with 10 ns as the pulse does (bottom-plate 10-90 % of 22.3 ns, injector bench, tt).
+     - Run: fe prints the test step's and the pulse's overshoot at the reset code (``os_test_reset_pct``, ``os_reset_pct``): 3.8 and 3.6 % at tt, 1 nF; 4.9 and 4.7 % at 0.5 nF; 6.8 and 6.0 % at 0.25 nF (``signoff sim``, R_S = 0.1 ohm).
+   * - F3
+     - On every tile of the specification code 0 is the right code, so the row asking for a code above 0 asked the calibration to slow a loop within the limits.
+     - high
+     - Row ``low_rs_code`` removed, ``fe_lowrs`` keeps its margin and overshoot rows. The ringing tile (2 nF behind 0.1 ohm) runs at every corner with rows on overshoot, margin and the code. With the test step shaped like the pulse, no C_D from 2 nF down to 0.25 nF makes the pulse overshoot by more than 10 % at code 0, while the margin falls to 5.6 deg, so an overshoot criterion cannot guard the margin on such tiles.
+     - Run: fe_ring in CI (figures in the README). The calibration moves to code 1 at 0.25 nF, tt (test step 6.8 %). ``ring_phase_margin`` is listed as missed.
+   * - F4
+     - No CI run exercised the comparator, so a flag stuck low passed every row.
+     - high
+     - cmp bench in ``signoff run``. Fault ``flag_stuck_low`` (latch set input on vss).
+     - Run: the fault is caught by ``cmp_flags_ring``. The ringing tile's overshoot row cannot catch it, because its pulse stays within 10 % at code 0 (F3).
+   * - F5
+     - 9.6 mV/V of input-referred supply signal.
+     - high
+     - ``cref`` reaches ``inn`` through 2.3 Mohm and 10 pF (about 7 kHz) returned to a node that follows VDD with the lag of ``col``. ``vcmref`` from a high-resistance divider with 10 pF.
+     - Run: supply bench in CI, at most 1 mV/V at 1 MHz and 2 mV/V from 100 kHz to 10 MHz at every corner.
+   * - F6
+     - The startup bench held reset for the whole run, so it measured only the follower charge-up.
+     - high
+     - The bench ramps the supply with the full-hold logic acting and reports the time to ``done`` with every output within 1 %. Hold cut to 1800 cycles, sized at ss_cold with the filter in place (``in`` settles to 0.1 % in 1552 cycles there).
+     - Run: startup in CI, 153.9 us at every corner (set by ``done``).
+   * - F7
+     - ``cref`` and the common-mode path added 0.3 to 0.47 nV/rtHz, and more at small C_D.
+     - medium
+     - The ``cref`` filter. OTA bias lines filtered (250 kohm with 20 pF), cascode lines decoupled, CMFB sense resistors 800 kohm, error amplifier pair 80/1 um over a 40/2 um diode.
+     - Run: fe in CI, input noise at 20 and 5 nF at every corner. Row ``input_noise_5n`` (at most 1.0 nV/rtHz at every corner).
+   * - F8
+     - 10 nH in series with the tile made code 0 ring by 21 % and the walk end at code 15 with ``cal_fail``.
+     - medium
+     - None yet. Damping at the input is not built.
+     - Run: ``make crossings`` (fe with 10 nH at tt and ff_cold, 5 nF, R_S = 0.1 ohm), recorded in the README. Listed.
+   * - V1
+     - The filter on VDD holds ``inn`` above ``cref`` after the ramp and delays start-up.
+     - high
+     - A 2/0.45 um switch shorts the filter resistor while ``amp_rst`` is asserted.
+     - Run: startup in CI (``settle_us``, ``vce_max_v``, ``reset_pm_deg`` at every corner).
+   * - V2
+     - 1 mV/V from 10 kHz cannot be met with a filter of 30 kHz.
+     - medium
+     - Rows at 1 mV/V at 1 MHz and 2 mV/V from 100 kHz to 10 MHz. The bench also prints 10 and 100 kHz for the record.
+     - Run: supply in CI.
+   * - V3
+     - The margin was 180 deg plus the unwrapped phase, so a loop negative at DC read 233.7 deg and passed.
+     - medium
+     - The margin is folded into (-180, 180] deg. The ota bench breaks the common-mode loop at the sinks' gate, held at the level that the error amplifier returns, and takes the loop gain there.
+     - Run: tcltest ``pm-1.2`` and ``pm-1.3`` (a loop negative at DC reads -89.8 deg and fails 45 deg). Fault ``cmfb_polarity`` in CI, caught by ``cmfb_phase_margin`` (-104.6 deg at ff_cold, ``signoff sim`` on a patched copy).
+   * - V4
+     - "R_P at half length" moves neither G1 nor the rise.
+     - medium
+     - To be replaced by "OTA tail at half width" with the model.
+     - Listed with the model.
+   * - V5
+     - A slope threshold that trips at 10 % at the slowest ring trips at 5.5 % at the fastest.
+     - medium
+     - The cmp bench's 10 % case is at the slowest ring (16 MHz times C_F/38 pF) and its 3 % case at the fastest (32 MHz times C_F/38 pF).
+     - Run: cmp in CI.
+   * - V6
+     - ``vpark`` was soft (5.4 pF behind 125 kohm), so the crossover at code 15 was 0.51 of code 0's.
+     - medium
+     - ``vpark`` replica at 100 uA (24 kohm, Nx = 8 at the array's density) with 20 pF.
+     - Run: fe prints ``f_code15_ratio``: 0.18 to 0.21 at 5 nF (``signoff sim``, every corner).
+
+Changes to the partition found on the way: the array and R_P (``hbt_stage``) are apart from their references and clamps (``hbt_bias``), so the drawn core holds only the matched devices, and C_0 is drawn as four bank units for the common centroid.

@@ -2,13 +2,13 @@
 
 akari is a low-noise front-end IP for SiPM readout in noble-liquid detectors, built on transistors in IHP SG13G2 for 3.0 to 3.6 V and -40 to 85 C. One channel reads a ganged SiPM tile of 5 to 20 nF and resolves single photoelectrons. An array of eight npn13G2 transistors in common emitter amplifies the tile, a fully differential folded-cascode OTA on sg13_hv devices closes the loop through R_F and a switched C_F bank from one output only, and a start-up calibration sets the bank code by injecting a test charge and watching an overshoot comparator.
 
-This is the first whole channel. Every analog block is a transistor schematic, the calibration logic runs under ngspice's d_cosim, and nothing is drawn yet.
+The input core (the HBT array with its load, and the feedback bank) is drawn in Magic and every channel bench simulates it extracted. The other analog blocks are transistor schematics, and the calibration logic runs under ngspice's d_cosim. The Verilog-A model, the logic's own bench and its OpenROAD flow are not built yet.
 
 ## Block diagram
 
 ```
  vdd -- R_P --+-- col ------------> inp  +--------+  outp --+------------> out pair
-              |  clamp  cref ----> inn  | ota_fc |  outn --+---> cmp_os (sig)
+              |  clamp  cref -RC-> inn  | ota_fc |  outn --+---> cmp_os (sig, code)
   in --+------+-- Q1..Q8 npn13G2        +--------+          |
        |                                                    |
        +---- cf_bank: R_F || C_F(code), reset switch -------+  (feedback from outp only)
@@ -21,11 +21,12 @@ This is the first whole channel. Every analog block is a transistor schematic, t
 
 | cell | kind | ports |
 |---|---|---|
-| hbt_stage | xschem | in col cref vpark clamp_en ibias vdd vss |
+| hbt_stage | xschem, drawn | in col vdd vss |
+| hbt_bias | xschem | col cref vpark clamp_en ibias vdd vss |
 | ota_fc | xschem | inp inn outp outn ibias vdd vss |
-| cf_bank | xschem | out in vpark code3 code2 code1 code0 rst vdd vss |
+| cf_bank | xschem, drawn | out in vpark code3 code2 code1 code0 rst vdd vss |
 | injector | xschem | in inj vtest vdd vss |
-| cmp_os | xschem | sig clr flag ibias vdd vss |
+| cmp_os | xschem | sig clr code3 code2 code1 code0 flag ibias vdd vss |
 | bias_gen | xschem | ibias ib_ota ib_hbt ib_cmp vdd vss |
 | lvl_up, lvl_dn | xschem | a y vdd vdd_dig vss |
 | akari_fe | SPICE top | in outp outn ibias vtest code_d3..0 inj_d clr_d rst_d flag_d vdd vdd_dig vss |

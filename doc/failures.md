@@ -86,3 +86,48 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the tile chosen for the calibration's case, 2 nF behind 0.1 ohm, has 40.6 deg of margin at code 0 (tt) but its SiPM pulse overshoots by only 1.2 %, and the test step, now shaped like the pulse, by 0.6 %. No comparator can flag it without flagging a clean step.
 - **Cause:** the pulse's 10 ns decay filters the 27 MHz ring, so a loop with 40 deg shows little overshoot on this pulse.
 - **Fix:** the tile is 1 nF behind 0.1 ohm, where code 0 overshoots by 16.1 % (pulse) and 13.7 % (test step) at tt.
+
+## Supply rejection flat at 1.5 mV/V after the cref filter
+- **Failure:** with `cref` filtered onto VDD, the supply bench still read about 1.5 mV/V across the band.
+- **Cause:** the OTA's `vcmref` divider followed VDD, so `outn` moved by twice 0.42 V per volt of supply.
+- **Fix:** a high-resistance divider (rhigh, 2 uA) with 10 pF to vss on `vcmref`.
+
+## Supply band limit missed at 10 MHz
+- **Failure:** 2.10 mV/V at 10 MHz at ss_hot.
+- **Cause:** the filter capacitor made `inn` follow VDD at once, while `col` follows it through R_P and its own capacitance.
+- **Fix:** the filter capacitor returns to a node that lags VDD as `col` does (1.1 kohm and 1 pF). A first try with 4.5 kohm alone became the largest noise term after the array (about 0.15 nV/rtHz at ss_hot), so the same delay is set with a smaller resistor.
+
+## Slow follower charge-up with filtered bias lines
+- **Failure:** at ss_cold the follower charge-up ended at 106 us against 55 us before.
+- **Cause:** 1 Mohm filters on the OTA's bias lines held the PMOS sources off after the ramp, and the 1.6 Mohm `vcmref` source was slow.
+- **Fix:** 250 kohm with 20 pF on the bias lines and a 0.4 Mohm `vcmref` source (89.6 us).
+
+## Startup bench too slow with an analog clock
+- **Failure:** the start-up run with the logic acting over the whole hold took more than 10 minutes, and stopped on "timestep too small" at the first `inj` edge (ss_cold) and at the release (ff_cold).
+- **Cause:** every 20 MHz clock edge through an analog source and a bridge forces small steps, and 1 ns bridge edges into the buffer cells were sharper than needed.
+- **Fix:** the clock comes from a digital oscillator straight into the logic, which is the only block that sees it, the bridges drive the buffers with 5 ns edges, and the steps are 10 ns at most.
+
+## Comparator blind at code 0 over the chain's speed
+- **Failure:** the redesigned comparator did not flag the code-0 ring with 0.37 mV of overdrive.
+- **Cause:** the amplifier chain was too slow and its gain (about 226) too low for the 10 ns lobe.
+- **Fix:** the third stage's load raised from 30 to 60 kohm, and the last stage given a 40 uA tail with a 20 uA pull-down.
+
+## Long-channel threshold sinks
+- **Failure:** the threshold sinks gave about a quarter of their design current.
+- **Cause:** scaling the current by the length from a 1 um reference does not hold for these long devices.
+- **Fix:** sinks of equal length, sized by simulation.
+
+## Threshold linear in the code
+- **Failure:** a threshold that grows linearly with the code flagged clean steps at codes 12 to 15.
+- **Cause:** the clean step's tail slope grows as 1/C_F squared.
+- **Fix:** three extra threshold steps switched by the code bits, for codes 12 to 15, 14 to 15 and 15.
+
+## Channel operating point lost with the new comparator
+- **Failure:** with the new comparator in the channel, the follower-state operating point failed in gmin stepping, source stepping and the transient operating point (tt, C_D 1 nF).
+- **Cause:** the comparator's threshold stacks leave nodes between series switches that are off, held only by leakage.
+- **Fix:** the channel decks set `rshunt=1e12` (1 Tohm from every node to ground). The option is kept out of the common options, because it broke the ota bench's operating point at the tight tolerance that it needs.
+
+## CMFB margin read with the loop broken
+- **Failure:** the first broken-loop ota bench, with the input node held by a source, lost its operating point or found another one when the common-mode sense was reversed, and at some corners with the correct sense too.
+- **Cause:** with the common-mode loop broken the output common mode moves by volts per millivolt at the sinks' gate, and the fixed point of a reversed loop sits next to railed solutions that also meet the held level.
+- **Fix:** the gate is swept with the channel's DC loop closed, the crossing where the return is steepest is kept, and the loop gain is taken there with 10 nF on the input node in place of the tile. The transconductance and output floor runs keep the closed common-mode loop and run only when the margin is positive.
