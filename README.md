@@ -34,60 +34,98 @@ The input core (the HBT array with its load, and the feedback bank) is drawn in 
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with junction areas and estimated wire loads, no layout), taken from one whole `signoff run signoff/akari.toml` through `.ci/run` in a fresh clone on the design machine (12 minutes on 8 cores). "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm.
+The figures below come from one whole run of `.ci/run` in a fresh clone on the design machine (this revision; named "CI" elsewhere in the documents). `hbt_stage` and `cf_bank` are simulated from their extracted layouts in every channel bench, and every other block from its schematic with junction areas and estimated wire loads. "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm unless stated.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.87 nV/rtHz | ss_hot | met |
-| input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.62 nV/rtHz | tt | met |
-| S/N after 300 kHz low-pass, 20 nF | at least 4 | 37.6 | tt | met |
-| phase margin, calibrated code | at least 45 deg | 89.0 deg | ss_hot, 5 nF | met |
-| rise time 10-90 %, 10 nF | at most 100 ns | 91.3 ns | ss_hot | met |
-| overshoot after calibration | at most 10 % | 2.8 % | ss_hot, 5 nF | met |
-| supply power at 3.3 V | at most 18 mW | 17.1 mW | tt | met |
-| V_CE of the array, ramp to steady state | at most 1.5 V | 1.38 V | ss_cold | met |
-| single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.99 | tt | met |
-| single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.96 | ss_hot, 20 nF | met |
-| overshoot over 6 mismatch samples, 5 nF | at most 10 % | 2.3 % | tt | met |
-| rise over 6 mismatch samples, 10 nF | at most 100 ns | 74.8 ns | tt | met |
-| common-mode loop phase margin | at least 45 deg | 53.7 deg | ff_cold | met |
-| follower-mode loop phase margin, 20 nF | at least 45 deg | 79.6 deg | ss_hot | met |
-| start-up time, 20 nF | at most 200 us | 54.4 us | ss_cold | met |
+| input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.687 nV/rtHz | ss_hot | met |
+| input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.517 nV/rtHz | tt | met |
+| input noise at 1 MHz, 5 nF (project row) | at most 1.0 nV/rtHz | 0.725 nV/rtHz | ss_hot | met |
+| S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.5 | tt | met |
+| phase margin, calibrated code | at least 45 deg | 89.4 deg | ss_cold, 5 nF | met |
+| rise time 10-90 %, 10 nF | at most 100 ns | 95.1 ns | ss_hot | met |
+| overshoot after calibration | at most 10 % | 1.36 % | ss_hot, 20 nF | met |
+| supply power at 3.3 V | at most 18 mW | 17.38 mW | tt | met |
+| V_CE of the array, ramp to steady state | at most 1.5 V | 1.387 V | ss_cold | met |
+| single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.964 | tt | met |
+| single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.938 | tt, 20 nF | met |
+| overshoot over 6 mismatch samples, 5 nF | at most 10 % | 0.1 % | tt | met |
+| rise over 6 mismatch samples, 10 nF | at most 100 ns | 78.4 ns | tt | met |
+| common-mode loop phase margin, loop broken | at least 45 deg | 69.8 deg | tt | met |
+| follower-mode loop phase margin, 20 nF | at least 45 deg | 95.9 deg | ss_hot | met |
+| start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 153.9 us | ss_hot | met |
+| supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.598 mV/V | ss_hot | met |
+| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.602 mV/V | ss_hot | met |
+| comparator: 10 % ring flagged at codes 0 to 15 (project row) | none missed | 0 | every corner | met |
+| comparator: 3 % and clean steps never flagged (project row) | none flagged | 0 | every corner | met |
+| comparator over 24 mismatch samples at tt (project rows) | none missed, none flagged | 1 missed (sample 16, code 0), 0 flagged | tt | missed, listed |
+| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 8.9 % | ss_hot | met |
+| ringing tile: phase margin after calibration (project row) | at least 45 deg | 28.5 deg | ff_cold | missed, listed |
+| ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | no corner overshoots by 10 % at code 0 | | met |
+| low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 55.2 deg, 4.4 % | tt | met |
+| code 15 at 5 nF (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.859, 130.4 ns | tt sample 2, ss_hot | met |
+| array noise alone, extracted (core) | at most 1.5 nV/rtHz | 0.694 nV/rtHz | ss_hot | met |
+| C_F against design, 16 codes, extracted (core) | at most 20 % | 1.12 % | ff_cold | met |
 | model agreement, logic bench and reset, flow and slack | | | | not built, listed in `signoff/pending` |
 
-The calibration keeps code 0 in every one of these runs, because with R_S = 2 ohm the loop is well damped at code 0 (overshoot at the reset code at most 2.8 %). The project's own rows add a tile with R_S = 0.1 ohm at tt, 5 nF (code 0 kept, overshoot 8.7 %, phase margin 59.2 deg; the row that asks for a code above 0 is missed and listed) and the bank at its slowest code (code 15, 5 nF: peak ratio 0.89 to 0.96, rise at most 121 ns). The fe bench takes 123 to 173 CPU-seconds a point.
+The calibration keeps code 0 at every corner on the tiles of the specification and on the ringing tile, where the SiPM pulse overshoots by 1.7 to 8.9 % at code 0 with 28.5 to 42.1 deg of margin. On smaller tiles the margin falls faster than the overshoot grows (tt, R_S = 0.1 ohm, `signoff sim`: 1 nF, 0.5 nF and 0.25 nF give 3.6, 4.7 and 6.0 % with 22.8, 12.5 and 5.6 deg), and at 0.25 nF the comparator flags the 6.8 % test step at code 0 and the calibration keeps code 1. An overshoot criterion with a test step shaped like the pulse cannot hold 45 deg on such tiles, so the margin row of the ringing tile is listed with these figures. The bank spans its range now that `vpark` is stiff: the crossover at code 15 is 0.18 to 0.21 of code 0's at 5 nF. The comparator also runs at the fe points in the channel, where it never flags on the tiles of the specification. The CMFB margin is read with the loop broken at the sinks' gate; the closed-loop Tian probe, printed beside it, gives 62.5 to 69.2 deg.
 
-The calibration demonstration (`make calib-demo`: tt, 5 nF, R_S = 0.5 ohm, schematic, outside CI) was meant to show a ringing reset code and a higher code chosen. It does not: code 0 has 67 deg of margin there and overshoots by 6.3 %, so the logic keeps code 0 and the overshoot limit holds. No value of R_S alone makes code 0 ring enough for the comparator, which flags about 30 % at code 0; both facts are open items of the design review (C2, C3).
+Each fe point takes 340 to 450 CPU-seconds (against the plan's 3 CPU-minutes): the calibration transient with the new comparator takes about twice as long as before, and the test step and the code-15 loop were added. The whole of `.ci/run` takes longer than the 30 minutes aimed at (see the closing figures of the run).
 
 ![Single photoelectron at tt, 10 nF](doc/plots/pulse.png)
 ![Loop gain at tt, 10 nF](doc/plots/loop.png)
 
-The two plots come from the tt, 10 nF point of that run (schematic) and are drawn by `make plots` (benches/plots.tcl, with gnuplot).
+The two plots come from the tt, 10 nF point of the first channel's CI run (schematic, before this revision) and are drawn by `make plots` (benches/plots.tcl, with gnuplot); they were not redrawn for the extracted core.
+
+![hbt_stage layout](doc/plots/hbt_stage_layout.png)
+![cf_bank layout](doc/plots/cf_bank_layout.png)
+
+The layout pictures are drawn from the built GDS by `make layout-plots` (layout/plot.py with KLayout). hbt_stage is 295 by 15.2 um: ten npn13G2 with Nx = 10 in one row, the two at the ends dummies on vss, one base, one emitter and one collector strap, R_P in line with the row. cf_bank is 390 by 276 um: a 3 by 7 core of 2 pF units in common centroid (C_0 as four units and the binary units), a ring of 24 dummy units with two more inside, the switches, inverters, reset switch and R_F in a row below.
+
+## Crossings
+
+Before the corners count as closed, each block's shortest bench was run once at corners that the specification's ranges allow but the sign-off corners do not pair (`make crossings`, configuration `benches/crossings.toml`, outside CI): ff_hot_low (ff, 3.0 V, 85 C, passives and HBT bcs), ss_passive_bcs (ss, 3.0 V, 85 C, passives and HBT bcs) and ff_passive_wcs (ff, 3.6 V, -40 C, passives and HBT wcs). `hbt_stage` and `cf_bank` are extracted in these runs, the rest is schematic.
+
+| bench | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|
+| cmp: missed rings, false flags | 0, 0 | 0, 0 | 0, 0 |
+| ota: CMFB margin (broken loop), deg | 68.1 | 69.1 | 71.6 |
+| startup: time to `done` with outputs settled, us | 153.9 | 153.9 | 153.9 |
+| startup: largest V_CE, V | 1.216 | 1.265 | 1.397 |
+| supply: at 1 MHz, largest 0.1 to 10 MHz, mV/V | 0.76, 0.80 | 0.73, 0.77 | 0.43, 0.45 |
+| power (supply of the corner), mW | 15.7 | 15.4 | 19.7 at 3.6 V |
+| injector: charge, pC | 1.35 | 1.35 | 1.65 |
+| fe at 10 nF: code, rise, margin, noise | 0, 93.1 ns, 111.5 deg, 0.62 nV/rtHz | 0, 97.3 ns, 111.0 deg, 0.62 nV/rtHz | not run |
+
+Every block works at these corners. The ota bench first lost its tight operating point at ss_passive_bcs; it now retries at a looser tolerance, and the figure above is from that rerun. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical). The level shifters' own crossing (1.08 V logic against a 3.6 V supply, the first line of `make crossings`) was not rerun, because lvl_up and lvl_dn did not change; lvl ran at the three corners above with their own logic supply. The fe runs at ff_passive_wcs and the ringing tile at the three crossing corners were stopped unfinished to leave the machine to the last CI run, so they are not recorded here.
+
+The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) still rings: at tt code 0 overshoots by 13.5 % and the loop crosses unity at 807 MHz with 24.2 deg, and the calibration keeps code 0, because the comparator does not see a ring at that frequency. The ff_cold run was stopped unfinished. Damping at the input is not built, so the case stays listed (`crossing_series_inductance`).
 
 ## Sign-off and open items
 
-The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml`, an unchanged copy of the locked file; `signoff/akari.toml` adds the cells, benches and the project's own rows.
+The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows and three planted faults (collector clamps off `col`, CMFB sense reversed, comparator flag stuck low). `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
 
 ## Setting up and running
 
-The design machines carry ngspice 45 (with OSDI and d_cosim), xschem, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the flow uses and then runs the test command.
+The design machines carry ngspice 45 (with OSDI and d_cosim), xschem, Magic, KLayout, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the flow uses and then runs the test command.
 
 ```
 make          # netlists, cosimulation libraries and the single-photoelectron run at typical
-make check    # the project's tests (tests/all.tcl) and signoff run signoff/akari.toml
+make check    # the project's tests (tests/all.tcl), then signoff run on signoff/akari.toml and signoff/core.toml
 ```
 
-`make check` is the test command. Other targets: `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias) and `make plots`.
+`make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias) and `make plots`.
 
 ## Layout
 
 | folder | content |
 |---|---|
 | xschem/ | leaf cells |
+| layout/ | Magic scripts of hbt_stage and cf_bank, the PCell generator and the picture script |
 | spice/ | the top `akari_fe` |
 | rtl/ | calibration logic, cosimulation top and their make rules |
-| benches/ | fe, startup, power, ota and cell benches |
+| benches/ | fe, startup, supply, power, ota, cmp, hbt and bank benches, cell benches, crossings configuration |
 | tcl/ | measurement library (package akari::measure) |
-| tests/ | tcltest cases and the Icarus testbench |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | tcltest cases, the Icarus testbench and the planted faults |
+| signoff/ | sign-off configurations (akari: the channel, core: the drawn input core), locked limits and the pending list |
 | doc/ | design review table and design failures |

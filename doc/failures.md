@@ -131,3 +131,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the first broken-loop ota bench, with the input node held by a source, lost its operating point or found another one when the common-mode sense was reversed, and at some corners with the correct sense too.
 - **Cause:** with the common-mode loop broken the output common mode moves by volts per millivolt at the sinks' gate, and the fixed point of a reversed loop sits next to railed solutions that also meet the held level.
 - **Fix:** the gate is swept with the channel's DC loop closed, the crossing where the return is steepest is kept, and the loop gain is taken there with 10 nF on the input node in place of the tile. The transconductance and output floor runs keep the closed common-mode loop and run only when the margin is positive.
+
+## Run-mode records that start off their level
+- **Failure:** fe stopped at tt, 20 nF with "record starts above 10 % of the peak": the differential output moved by about 20 mV in the first 300 ns of the run-mode transient and then drifted down by 2.4 mV/us before the charge arrived, so the pulse's tail crossed the baseline.
+- **Cause:** the transient does not start exactly at the operating point found from the node sets, and what is left decays with R_F C_F of the code (7.6 us at code 0). The 21 mV pulse of 20 nF is no larger than that start. The cause of the start itself was not found.
+- **Fix:** the records are read from 0.5 us, and a term A exp(-t/(R_F C_F)) fitted to 0.5 to 0.95 us, before the charge, is taken off the whole record. On runs without the drift (ss_cold, 20 nF) the figures stay as they were (rise 138.5 ns both ways).
