@@ -70,7 +70,7 @@ The figures below come from one whole run of `.ci/run` in a fresh clone on the d
 
 The calibration keeps code 0 at every corner on the tiles of the specification and on the ringing tile, where the SiPM pulse overshoots by 1.7 to 8.9 % at code 0 with 28.5 to 42.1 deg of margin. On smaller tiles the margin falls faster than the overshoot grows (tt, R_S = 0.1 ohm, `signoff sim`: 1 nF, 0.5 nF and 0.25 nF give 3.6, 4.7 and 6.0 % with 22.8, 12.5 and 5.6 deg), and at 0.25 nF the comparator flags the 6.8 % test step at code 0 and the calibration keeps code 1. An overshoot criterion with a test step shaped like the pulse cannot hold 45 deg on such tiles, so the margin row of the ringing tile is listed with these figures. The bank spans its range now that `vpark` is stiff: the crossover at code 15 is 0.18 to 0.21 of code 0's at 5 nF. The comparator also runs at the fe points in the channel, where it never flags on the tiles of the specification. The CMFB margin is read with the loop broken at the sinks' gate; the closed-loop Tian probe, printed beside it, gives 62.5 to 69.2 deg.
 
-Each fe point takes 340 to 450 CPU-seconds (against the plan's 3 CPU-minutes): the calibration transient with the new comparator takes about twice as long as before, and the test step and the code-15 loop were added. The channel's sign-off alone took 42 minutes on 8 cores in that run (the spec group 2508 s), longer than the 30 minutes aimed at. In it 4 of the 24 comparator mismatch runs hit the bench's 5-minute limit and gave no value, so the limit is now 15 minutes; the 24 samples quoted above are from the clean-clone run before it, on the same comparator, which was stopped after all of its comparator runs had finished (its fe bench was then mended, see doc/failures.md).
+Each fe point takes 340 to 450 CPU-seconds (against the plan's 3 CPU-minutes): the calibration transient with the new comparator takes about twice as long as before, and the test step and the code-15 loop were added. That run of `.ci/run` took 52 minutes on 8 cores (the channel's rows 2508 s, its faults 454 s, the core 1 to 2 minutes), longer than the 30 minutes aimed at. All four planted faults were caught and the core signed off with `SIGNOFF PASS`. Its channel verdict was `SIGNOFF FAIL`: 4 of the 24 comparator mismatch runs hit the bench's 5-minute limit and gave no value, which is no listed item. The limit is now 15 minutes, and the next CI run is the first with it; the 24 samples quoted above are from the clean-clone run before it, on the same comparator, which was stopped after all of its comparator runs had finished (its fe bench was then mended, see doc/failures.md).
 
 ![Single photoelectron at tt, 10 nF](doc/plots/pulse.png)
 ![Loop gain at tt, 10 nF](doc/plots/loop.png)
