@@ -57,7 +57,8 @@ ccode0    code0    0 5f
 set num_threads=1
 save done cal_fail code3 code2 code1 code0
 
-* First rising clock edge after reset release, and one calibration step in cycles
+* First rising clock edge after reset release, and one calibration step in
+* cycles. done rises two cycles after the last window, once the kept code is loaded.
 let first_edge = 125.5n
 let period = 50n
 let code_step = 16 + 1 + 16
@@ -75,7 +76,7 @@ meas tran b3 find v(code3) at=69.9u
 meas tran fail_v find v(cal_fail) at=69.9u
 let code = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6) + 8 * (b3 gt 0.6)
 let cal_fail = fail_v gt 0.6
-let expected = first_edge + period * (settle + code_step - 1)
+let expected = first_edge + period * (settle + code_step + 1)
 let late = done_t - expected
 let ok = (code eq 0) * (cal_fail eq 0) * (late gt 0) * (late lt period / 2)
 let done_us = done_t * 1e6
@@ -101,7 +102,7 @@ meas tran b3 find v(code3) at=84.9u
 meas tran fail_v find v(cal_fail) at=84.9u
 let code = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6) + 8 * (b3 gt 0.6)
 let cal_fail = fail_v gt 0.6
-let expected = first_edge + period * (settle + 16 * code_step - 1)
+let expected = first_edge + period * (settle + 16 * code_step + 1)
 let late = done_t - expected
 let ok = (code eq 15) * (cal_fail eq 1) * (late gt 0) * (late lt period / 2)
 let done_us = done_t * 1e6

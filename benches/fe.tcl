@@ -95,17 +95,22 @@ set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s code_s0 code_s1
 # CALIBRATION WITH THE LOGIC ACTING
 # The logic starts in reset with amp_rst asserted, so the operating point is the
 # follower state with C_D charged; the fast library shortens only the hold.
+# The clock reaches nothing but the logic, so it comes from a digital
+# oscillator: an analog clock through a bridge cost most of the run's CPU time.
+# As in the startup bench, the bridges drive the buffers with 5 ns edges and
+# the transient runs at 10 ns at most.
 set deck [join [list "fe calibration" [common] \
-    "vclk clk_s 0 pulse(0 $vddDig 25n 1n 1n 24n 50n)" \
-    "rclk clk_s clk 50" \
+    "vctl ctl 0 0.5" \
+    "aclk ctl d_clk clock" \
+    ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[20e6 20e6\] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)" \
     "vrstn rstn_s 0 pwl(0 0 100n 0 101n $vddDig)" \
     "rrstn rstn_s rst_n 50" \
-    "ain \[clk rst_n flag_d\] \[d_clk d_rst_n d_flag\] to_logic" \
+    "ain \[rst_n flag_d\] \[d_rst_n d_flag\] to_logic" \
     ".model to_logic adc_bridge(in_low=[expr {$vddDig/2}] in_high=[expr {$vddDig/2}])" \
     "afsm \[d_flag d_rst_n d_clk\] \[d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
     ".model calib d_cosim(simulation=\"$cosim\")" \
     "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d done_a fail_a\] to_analog" \
-    ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=1n t_fall=1n)" \
+    ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
     "cdone done_a 0 5f" \
     "cfail fail_a 0 5f" \
     "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe" \
@@ -113,7 +118,7 @@ set deck [join [list "fe calibration" [common] \
     "set num_threads=1" \
     "save all" \
     "stop when v(done_a) > [expr {$vddDig/2}]" \
-    "tran 5n 90u 0 5n" \
+    "tran 10n 90u 0 10n" \
     "let last = length(time) - 1" \
     "let code = (v(code_d0)\[last\] gt [expr {$vddDig/2}]) + 2*(v(code_d1)\[last\] gt [expr {$vddDig/2}]) + 4*(v(code_d2)\[last\] gt [expr {$vddDig/2}]) + 8*(v(code_d3)\[last\] gt [expr {$vddDig/2}])" \
     "let done = v(done_a)\[last\] gt [expr {$vddDig/2}]" \
@@ -157,7 +162,21 @@ proc run_mode {name c analyses {charge ""} {inject ""}} {
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         {*}$analyses \
         "quit" ".endc" ".end"] \n]
-    return [bench::ngspice $name $deck]
+    if {![catch {bench::ngspice $name $deck} log]} {
+        return $log
+    }
+
+    # With 10 nH in series the operating point at code 15 failed from node sets
+    # taken at code 14 (tt), and passed at a looser tolerance with the same loop
+    # gain, so a small-signal run that loses its operating point is tried once
+    # more that way. Transients are not retried.
+    if {[string match "*ac dec*" $analyses] || [string match "*noise *" $analyses]} {
+        if {[string match "*op failed*" $log] || [string match "*operating point*" $log]} {
+            set loose [string map {"reltol=1e-4 rshunt=1e12" "reltol=1e-3 rshunt=1e10"} $deck]
+            return [bench::ngspice ${name}_loose $loose]
+        }
+    }
+    error $log
 }
 
 # The first few hundred nanoseconds of a run-mode transient still move by some
@@ -218,8 +237,6 @@ set noise {
     "wrdata noise.txt onoise_spectrum inoise_spectrum"
 }
 run_mode pulse$code $code $transient
-run_mode loop $code $loop
-run_mode noise $code $noise
 lassign [settled [measure::read_wrdata pulse.txt 2] $code] t y
 file rename -force pulse.txt pulse$code.txt
 
@@ -229,6 +246,23 @@ set peakValue [dict get [measure::peak $t [lmap v $y {expr {$v - $base}}]] value
 set rise [measure::rise_time $t $y $base]
 set overshoot [measure::overshoot $t $y -baseline $base]
 set ratio [expr {$peakValue/(2*$charge/[feedback_cap $code])}]
+
+# MISMATCH SAMPLES
+# The mismatch rows read only the calibrated pulse, so a sample run stops here
+# and leaves the loop, noise and code-15 runs to the nominal point.
+if {[bench::setting SEED ""] ne ""} {
+    puts [format "code = %d" $code]
+    puts [format "cal_fail = %d" $failed]
+    puts [format "done_us = %.3f" $doneMicro]
+    puts [format "peak_ratio = %.4f" $ratio]
+    puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
+    puts [format "overshoot_pct = %.3f" $overshoot]
+    puts [format "cpu_s = %.1f" [bench::cpu]]
+    exit 0
+}
+
+run_mode loop $code $loop
+run_mode noise $code $noise
 
 proc loop_margin {file} {
     lassign [measure::read_wrdata $file 9] f v1r v1i i1r i1i v2r v2i i2r i2i

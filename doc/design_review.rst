@@ -101,22 +101,22 @@ The first channel was read as built, with its sign-off run, its waveforms and sh
      - The comparator could not see 10 % ringing: 0.045 mV of slope signal at code 0 against a 1.8 to 2.4 mV threshold and 0.7 mV of offset.
      - high
      - New cmp_os. The slope detector's delay and its threshold current both run through a resistor bank that copies the feedback bank's weights, so the delay follows the ring period and the threshold follows the step (1/C_F). Three extra threshold steps for codes 12 to 15 follow the clean tail. The first two gain stages are auto-zeroed while ``clr`` is high.
-     - Run: cmp bench in ``signoff run`` (CI): no code of 0 to 15 misses the 10 % ring and no 3 % or clean step flags, at the four corners. Over 24 mismatch samples at tt, no clean step flags, and sample 16 misses the code-0 ring. That row is listed.
+     - Run: cmp bench in ``signoff run`` (CI): no code of 0 to 15 misses the 10 % ring and no 3 % or clean step flags, at the four corners. Over 24 mismatch samples at tt nothing is missed or flagged, once the third gain stage is auto-zeroed as well (sample 16 had missed the code-0 ring).
    * - F2
      - The test step's 1 ns edge overshot 13 % where the SiPM pulse overshot 8.7 %.
      - medium
-     - The injector's edge resistor is 10 kohm, so the test charge arrives with 10 ns as the pulse does (bottom-plate 10-90 % of 22.3 ns, injector bench, tt).
-     - Run: fe prints the test step's and the pulse's overshoot at the reset code (``os_test_reset_pct``, ``os_reset_pct``): 3.8 and 3.6 % at tt, 1 nF; 4.9 and 4.7 % at 0.5 nF; 6.8 and 6.0 % at 0.25 nF (``signoff sim``, R_S = 0.1 ohm).
+     - The edge was first made 10 kohm (10 ns, like the pulse). That left the ringing tile at code 0 with 28.5 to 42.1 deg, because a 10 ns edge hardly excites the 18 to 35 MHz ring (F3), so the edge resistor is 1.1 kohm again (10-90 % of 2.8 to 3.8 ns at the bottom plate, injector bench at the crossing corners). The calibration then judges the step's ring, which follows the loop's margin, and moves a tile whose step rings by more than 10 % up by several codes, within every row (5 nF, R_S = 0.1 ohm, tt: code 0 has 55 to 59 deg, the walk keeps code 9 with 72.0 deg and 0.96 %).
+     - Run: fe prints the test step's and the pulse's overshoot at the reset code (``os_test_reset_pct``, ``os_reset_pct``). On the ringing tile the step rings by 24.7 to 37.5 % where the pulse overshoots by 1.7 to 8.9 % (fe_ring, every corner). The tiles of the specification keep code 0 at every corner (fe in CI).
    * - F3
      - On every tile of the specification code 0 is the right code, so the row asking for a code above 0 asked the calibration to slow a loop within the limits.
      - high
-     - Row ``low_rs_code`` removed, ``fe_lowrs`` keeps its margin and overshoot rows. The ringing tile (2 nF behind 0.1 ohm) runs at every corner with rows on overshoot, margin and the code. With the test step shaped like the pulse, no C_D from 2 nF down to 0.25 nF makes the pulse overshoot by more than 10 % at code 0, while the margin falls to 5.6 deg, so an overshoot criterion cannot guard the margin on such tiles.
-     - Run: fe_ring in CI (figures in the README). The calibration moves to code 1 at 0.25 nF, tt (test step 6.8 %). ``ring_phase_margin`` is listed as missed.
+     - Row ``low_rs_code`` removed, ``fe_lowrs`` keeps its margin and overshoot rows. The ringing tile (2 nF behind 0.1 ohm) runs at every corner with rows on overshoot, margin and the code. Its margin at code 0 (28.5 to 42.1 deg) is set by the collector pole near 24 MHz. A walk that stops at the first code whose step rings by less than 10 % still left 42.1 deg at ss_cold, so a walk that has flagged keeps two codes above its first clean one.
+     - Run: fe_ring in CI (figures in the README). ``signoff sim`` on this revision: codes 9, 7, 8 and 15 with 55.9, 56.8, 47.6 and 69.3 deg at tt, ss_hot, ss_cold and ff_cold.
    * - F4
      - No CI run exercised the comparator, so a flag stuck low passed every row.
      - high
      - cmp bench in ``signoff run``. Fault ``flag_stuck_low`` (latch set input on vss).
-     - Run: the fault is caught by ``cmp_flags_ring``. The ringing tile's overshoot row cannot catch it, because its pulse stays within 10 % at code 0 (F3).
+     - Run: the fault is caught by the ringing tile's ``ring_phase_margin``: the tile keeps code 0. Its overshoot row cannot catch it, because its pulse stays within 10 % at code 0 (F3).
    * - F5
      - 9.6 mV/V of input-referred supply signal.
      - high
@@ -135,8 +135,8 @@ The first channel was read as built, with its sign-off run, its waveforms and sh
    * - F8
      - 10 nH in series with the tile made code 0 ring by 21 % and the walk end at code 15 with ``cal_fail``.
      - medium
-     - None yet. Damping at the input is not built.
-     - Run: ``make crossings`` (fe with 10 nH at tt and ff_cold, 5 nF, R_S = 0.1 ohm), recorded in the README. Listed.
+     - No damping at the input: 1.5 ohm in series with the bases slows the 10 nF pulse past 100 ns. With the fast test step (F2) the comparator sees the ring, and the walk moves off code 0.
+     - Run: ``make crossings`` (fe with 10 nH at tt and ff_cold, 5 nF, R_S = 0.1 ohm): the step rings by 181 and 274 % at code 0, and the walk keeps code 14 (tt) and 15 (ff_cold) with 0.13 and 0 % overshoot and 82.4 and 79.5 deg.
    * - V1
      - The filter on VDD holds ``inn`` above ``cref`` after the ramp and delays start-up.
      - high

@@ -3,7 +3,8 @@ module calib_fsm #(
   parameter int HOLD   = 1800,
   parameter int WAIT   = 1024,
   parameter int GAP    = 16,
-  parameter int WINDOW = 16
+  parameter int WINDOW = 16,
+  parameter int GUARD  = 2
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -30,6 +31,7 @@ module calib_fsm #(
     ST_GAP,
     ST_ARM,
     ST_WINDOW,
+    ST_KEEP,
     ST_DONE
   } state_t;
 
@@ -79,12 +81,17 @@ module calib_fsm #(
           count_next = count_t'(WINDOW - 1);
         end
 
+        // A walk that has flagged keeps GUARD codes above its first clean
+        // one, because a test step that rings by just under 10 % still leaves
+        // the loop below 45 deg at the slow corners.
         ST_WINDOW: begin
           if (!flag_sync) begin
-            state_next = ST_DONE;
+            state_next = ST_KEEP;
             count_next = '0;
+            if (trial != 4'd0)
+              trial_next = (trial > 4'(15 - GUARD)) ? 4'd15 : trial + 4'(GUARD);
           end else if (trial == 4'd15) begin
-            state_next = ST_DONE;
+            state_next = ST_KEEP;
             count_next = '0;
             fail_next  = 1'b1;
           end else begin
@@ -92,6 +99,11 @@ module calib_fsm #(
             count_next = count_t'(GAP - 1);
             trial_next = trial + 4'd1;
           end
+        end
+
+        ST_KEEP: begin
+          state_next = ST_DONE;
+          count_next = '0;
         end
 
         ST_DONE: begin
@@ -111,6 +123,8 @@ module calib_fsm #(
   // the bank from switching on the inj edge. GAP cycles then pass (the rest of
   // ST_GAP and ST_ARM) before the next inj. clr is released in ST_ARM, one cycle
   // ahead of inj, because the overshoot comes 25 to 40 ns after the inj edge.
+  // The kept code is loaded in ST_KEEP, one cycle after the last inj, and done
+  // follows one cycle later, so done never rises with a code change.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= ST_HOLD;
@@ -126,11 +140,11 @@ module calib_fsm #(
       state    <= state_next;
       count    <= count_next;
       trial    <= trial_next;
-      code     <= (state == ST_GAP) ? trial : code;
+      code     <= (state == ST_GAP || state == ST_KEEP) ? trial : code;
       amp_rst  <= (state_next == ST_HOLD);
       inj      <= (state_next == ST_WINDOW);
       clr      <= !(state_next == ST_ARM || state_next == ST_WINDOW);
-      done     <= (state_next == ST_DONE);
+      done     <= (state == ST_DONE);
       cal_fail <= fail_next;
     end
   end

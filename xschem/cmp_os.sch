@@ -226,17 +226,17 @@ C {lab_pin.sym} 820 1400 0 0 {name=l203 lab=ibias}
 C {lab_pin.sym} 860 1430 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 860 1400 0 1 {name=l205 lab=vss}
 T {40 uA preamp tail} 930 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MA1 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MA1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7p ad=7p ps=20.7u pd=20.7u}
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
 C {lab_pin.sym} 1280 1370 0 1 {name=l206 lab=a1}
 C {lab_pin.sym} 1240 1400 0 0 {name=l207 lab=sig}
 C {lab_pin.sym} 1280 1430 0 1 {name=l208 lab=ta}
 C {lab_pin.sym} 1280 1400 0 1 {name=l209 lab=vss}
-T {gain 9, offset stored on CA1 and CA2} 1350 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MA2 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {short and narrow for a fast first pole, offset stored on CA1 and CA2} 1350 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MA2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7p ad=7p ps=20.7u pd=20.7u}
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
 C {lab_pin.sym} 20 1570 0 1 {name=l210 lab=a2}
 C {lab_pin.sym} -20 1600 0 0 {name=l211 lab=sd}
 C {lab_pin.sym} 20 1630 0 1 {name=l212 lab=ta}
@@ -374,7 +374,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 840 2600 0 0 {name=MD1 l=0.5u w=10u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.5p ad=3.5p ps=10.7u pd=10.7u}
 C {lab_pin.sym} 860 2570 0 1 {name=l278 lab=vdd}
-C {lab_pin.sym} 820 2600 0 0 {name=l279 lab=c1}
+C {lab_pin.sym} 820 2600 0 0 {name=l279 lab=k1}
 C {lab_pin.sym} 860 2630 0 1 {name=l280 lab=td}
 C {lab_pin.sym} 860 2600 0 1 {name=l281 lab=vss}
 T {dummy side of the last pair} 930 2580 0 0 0.2 0.2 {}
@@ -382,7 +382,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2600 0 0 {name=MD2 l=0.5u w=10u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.5p ad=3.5p ps=10.7u pd=10.7u}
 C {lab_pin.sym} 1280 2570 0 1 {name=l282 lab=d2}
-C {lab_pin.sym} 1240 2600 0 0 {name=l283 lab=c2}
+C {lab_pin.sym} 1240 2600 0 0 {name=l283 lab=k2}
 C {lab_pin.sym} 1280 2630 0 1 {name=l284 lab=td}
 C {lab_pin.sym} 1280 2600 0 1 {name=l285 lab=vss}
 T {flag side of the last pair} 1350 2580 0 0 0.2 0.2 {}
@@ -666,3 +666,27 @@ C {sg13g2_pr/cap_cpara.sym} 840 4600 0 0 {name=CW6 model=cparasitic C=10f spicep
 C {lab_pin.sym} 840 4570 0 1 {name=l424 lab=ith}
 C {lab_pin.sym} 840 4630 0 1 {name=l425 lab=vss}
 T {threshold route} 930 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 4600 0 0 {name=CC1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 4570 0 1 {name=l426 lab=c1}
+C {lab_pin.sym} 1260 4630 0 1 {name=l427 lab=k1}
+T {0.2 pF offset store, keeps the third stage's offset off the last pair} 1350 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CC2 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4770 0 1 {name=l428 lab=c2}
+C {lab_pin.sym} 0 4830 0 1 {name=l429 lab=k2}
+T {0.2 pF offset store, keeps the third stage's offset off the last pair} 90 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4800 0 0 {name=MZ5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 440 4770 0 1 {name=l430 lab=k1}
+C {lab_pin.sym} 400 4800 0 0 {name=l431 lab=clr}
+C {lab_pin.sym} 440 4830 0 1 {name=l432 lab=vb}
+C {lab_pin.sym} 440 4800 0 1 {name=l433 lab=vss}
+T {auto-zero switch, small for little charge} 510 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4800 0 0 {name=MZ6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 860 4770 0 1 {name=l434 lab=k2}
+C {lab_pin.sym} 820 4800 0 0 {name=l435 lab=clr}
+C {lab_pin.sym} 860 4830 0 1 {name=l436 lab=vb}
+C {lab_pin.sym} 860 4800 0 1 {name=l437 lab=vss}
+T {auto-zero switch, small for little charge} 930 4780 0 0 0.2 0.2 {}

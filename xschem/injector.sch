@@ -80,11 +80,11 @@ C {lab_pin.sym} 640 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {about 0.3 kohm on,
 matches the M3 edge} 730 -30 0 0 0.2 0.2 {}
 T {EDGE RESISTOR AND TEST CAPACITOR} 960 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=R1 w=1e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 -300 0 0 {name=R1 w=1e-6 l=4.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -350 1 0 {name=l17 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1040 -250 3 0 {name=l18 sig_type=std_logic lab=bottom}
-T {10 kohm: with C1 the charge arrives
-with 10 ns, as the SiPM pulse's does} 1200 -340 0 0 0.2 0.2 {}
+T {1.1 kohm: a fast step (about 3 ns 10-90 %),
+so its ring shows the loop's margin} 1200 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C1 model=cap_cmim w=25.765e-6 l=25.765e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -50 1 0 {name=l19 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1040 50 3 0 {name=l20 sig_type=std_logic lab=bottom}

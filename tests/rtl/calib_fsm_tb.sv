@@ -6,18 +6,25 @@ module calib_fsm_tb;
   localparam int WAIT       = 1024;
   localparam int GAP        = 16;
   localparam int WINDOW     = 16;
+  localparam int GUARD      = 2;
   localparam int STOP_CODE  = 5;
+  localparam int LATE_CODE  = 14;
   localparam int CODE_STEP  = GAP + 1 + WINDOW;
-  localparam int DONE_CYCLE = HOLD + WAIT + (STOP_CODE + 1) * CODE_STEP;
+  localparam int DONE_CYCLE = HOLD + WAIT + (STOP_CODE + 1) * CODE_STEP + 2;
   localparam int LIMIT      = HOLD + WAIT + 17 * CODE_STEP;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       latch = 1'b0;
   logic       flag;
-  logic [3:0] code, stuck_code;
+  logic       late_latch = 1'b0;
+  logic       late_flag;
+  logic [3:0] code, stuck_code, clean_code, late_code;
   logic       inj, clr, amp_rst, done, cal_fail;
   logic       stuck_inj, stuck_clr, stuck_amp_rst, stuck_done, stuck_cal_fail;
+  logic       clean_inj, clean_clr, clean_amp_rst, clean_done, clean_cal_fail;
+  logic       late_inj, late_clr, late_amp_rst, late_done, late_cal_fail;
+  int         late_inj_cycles = 0;
   int         errors = 0;
   int         cycle = 0;
   int         inj_cycles = 0;
@@ -34,6 +41,16 @@ module calib_fsm_tb;
     .amp_rst(stuck_amp_rst), .done(stuck_done), .cal_fail(stuck_cal_fail)
   );
 
+  calib_fsm clean (
+    .clk, .rst_n, .flag(1'b0), .code(clean_code), .inj(clean_inj), .clr(clean_clr),
+    .amp_rst(clean_amp_rst), .done(clean_done), .cal_fail(clean_cal_fail)
+  );
+
+  calib_fsm late (
+    .clk, .rst_n, .flag(late_flag), .code(late_code), .inj(late_inj), .clr(late_clr),
+    .amp_rst(late_amp_rst), .done(late_done), .cal_fail(late_cal_fail)
+  );
+
   // LATCH MODEL
   // The flag is delayed by 17 ns so that it lands between clock edges, as the
   // comparator does.
@@ -44,6 +61,14 @@ module calib_fsm_tb;
     else if (inj && inj_cycles >= 3 && code < STOP_CODE) latch <= 1'b1;
 
   assign #17 flag = latch;
+
+  always @(posedge clk) late_inj_cycles <= late_inj ? late_inj_cycles + 1 : 0;
+
+  always @(posedge clk or posedge late_clr)
+    if (late_clr) late_latch <= 1'b0;
+    else if (late_inj && late_inj_cycles >= 3 && late_code < LATE_CODE) late_latch <= 1'b1;
+
+  assign #17 late_flag = late_latch;
 
   // CHECKS
   task automatic fail(input string text);
@@ -115,14 +140,22 @@ module calib_fsm_tb;
 
     if (!done) fail("done not raised");
     if (done_cycle != DONE_CYCLE) fail($sformatf("done at cycle %0d, expected %0d", done_cycle, DONE_CYCLE));
-    if (code != STOP_CODE) fail($sformatf("code %0d, expected %0d", code, STOP_CODE));
+    if (code != STOP_CODE + GUARD)
+      fail($sformatf("code %0d, expected %0d", code, STOP_CODE + GUARD));
     if (cal_fail) fail("cal_fail with a clean code");
     if (!stuck_done || stuck_code != 4'd15 || !stuck_cal_fail)
       fail($sformatf("stuck flag gave code %0d, done %b, cal_fail %b", stuck_code, stuck_done, stuck_cal_fail));
+    if (!clean_done || clean_code != 4'd0 || clean_cal_fail)
+      fail($sformatf("clean walk gave code %0d, done %b, cal_fail %b", clean_code, clean_done, clean_cal_fail));
+    if (!late_done || late_code != 4'd15 || late_cal_fail)
+      fail($sformatf("walk clean at %0d gave code %0d, done %b, cal_fail %b",
+                     LATE_CODE, late_code, late_done, late_cal_fail));
 
     $display("code = %0d", code);
     $display("done_cycle = %0d", done_cycle);
     $display("stuck_code = %0d", stuck_code);
+    $display("clean_code = %0d", clean_code);
+    $display("late_code = %0d", late_code);
     if (errors == 0) $display("PASS");
     else $display("FAIL (%0d errors)", errors);
     $finish;

@@ -95,11 +95,12 @@ Before the corners count as closed, each block's shortest bench was run once at 
 | supply: at 1 MHz, largest 0.1 to 10 MHz, mV/V | 0.76, 0.80 | 0.73, 0.77 | 0.43, 0.45 |
 | power (supply of the corner), mW | 15.7 | 15.4 | 19.7 at 3.6 V |
 | injector: charge, pC | 1.35 | 1.35 | 1.65 |
-| fe at 10 nF: code, rise, margin, noise | 0, 93.1 ns, 111.5 deg, 0.62 nV/rtHz | 0, 97.3 ns, 111.0 deg, 0.62 nV/rtHz | not run |
+| fe at 10 nF: code, rise, margin, noise | 0, 93.1 ns, 111.5 deg, 0.62 nV/rtHz | 0, 97.3 ns, 111.0 deg, 0.62 nV/rtHz | 0, 64.7 ns, 101.5 deg, 0.42 nV/rtHz |
+| fe on the ringing tile: code, overshoot, margin | 14, 0.19 %, 80.0 deg | 9, 1.83 %, 68.5 deg | 15, 3.79 %, 68.1 deg |
 
-Every block works at these corners. The ota bench first lost its tight operating point at ss_passive_bcs; it now retries at a looser tolerance, and the figure above is from that rerun. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical). The level shifters' own crossing (1.08 V logic against a 3.6 V supply, the first line of `make crossings`) was not rerun, because lvl_up and lvl_dn did not change; lvl ran at the three corners above with their own logic supply. The fe runs at ff_passive_wcs and the ringing tile at the three crossing corners were stopped unfinished to leave the machine to the last CI run, so they are not recorded here.
+Every block works at these corners. The ota bench first lost its tight operating point at ss_passive_bcs; it now retries at a looser tolerance, and the figure above is from that rerun. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical). The level shifters' own crossing (1.08 V logic against a 3.6 V supply, the first line of `make crossings`) was not rerun, because lvl_up and lvl_dn did not change; lvl ran at the three corners above with their own logic supply. The cmp, startup and injector lines, fe at ff_passive_wcs, the ringing tile and the 10 nH case below were run on this revision, and fe at the other two corners on the one before. The ota, supply and power lines are from the revision before, which had the slower test step, no guard codes and two offset stores in the comparator; ota_fc did not change since.
 
-The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) still rings: at tt code 0 overshoots by 13.5 % and the loop crosses unity at 807 MHz with 24.2 deg, and the calibration keeps code 0, because the comparator does not see a ring at that frequency. The ff_cold run was stopped unfinished. Damping at the input is not built, so the case stays listed (`crossing_series_inductance`).
+The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 13.5 % (tt) and 19.8 % (ff_cold), and the loop crosses unity again at 788 and 904 MHz. The fast test step rings by 181 and 274 % there, so the walk leaves code 0 and keeps code 14 (tt) and 15 (ff_cold), where the pulse overshoots by 0.13 and 0 % with 82.4 and 79.5 deg. At tt the loop run at code 15 lost its operating point from the node sets of code 14 and passed at the looser tolerance that fe then tries once for small-signal runs.
 
 ## Sign-off and open items
 

@@ -136,3 +136,28 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** fe stopped at tt, 20 nF with "record starts above 10 % of the peak": the differential output moved by about 20 mV in the first 300 ns of the run-mode transient and then drifted down by 2.4 mV/us before the charge arrived, so the pulse's tail crossed the baseline.
 - **Cause:** the transient does not start exactly at the operating point found from the node sets, and what is left decays with R_F C_F of the code (7.6 us at code 0). The 21 mV pulse of 20 nF is no larger than that start. The cause of the start itself was not found.
 - **Fix:** the records are read from 0.5 us, and a term A exp(-t/(R_F C_F)) fitted to 0.5 to 0.95 us, before the charge, is taken off the whole record. On runs without the drift (ss_cold, 20 nF) the figures stay as they were (rise 138.5 ns both ways).
+
+## Input damping resistor that slowed the pulse
+- **Failure:** 1.5 ohm of rsil between the pad and the bases gave the 2 nF, 0.1 ohm tile 52.4 deg (ff_cold) and 54.0 deg (ss_cold) at code 0, but the 10 nF pulse then rose in 106.7 ns at tt and 133.4 ns at ss_hot (limit 100 ns), against 77.5 and 95.1 ns without it.
+- **Cause:** the resistor is in the signal's path. With C_D it puts a pole at 1/(2 pi (R_S + R) C_D) into the charge's way to the summing node, 35 ns at 10 nF with R_S = 2 ohm, on top of the loop's own response.
+- **Fix:** none in the input. The resistor was taken out again, and the margin on such tiles is left to the calibration (next entries).
+
+## Ringing tile kept at code 0 by a test step shaped like the pulse
+- **Failure:** with the injector's 10 ns edge the ringing tile kept code 0 at every corner with 28.5 to 42.1 deg, because neither its SiPM pulse (1.7 to 8.9 %) nor its test step overshot by 10 %. A 3 ns edge (3.1 kohm) still stopped the walk at code 7 with 41.5 deg at ff_cold.
+- **Cause:** the collector pole (R_P of 2.25 kohm against about 3 pF at `col`, most of it the OTA pair's gate, cgg 2.4 pF) sits near 24 MHz, so code 0 on a 2 nF tile crosses over at 18 to 35 MHz with little margin. A pulse with a 10 ns edge hardly excites a ring at that frequency, so overshoot on such a pulse does not show the margin.
+- **Fix:** the injector's edge resistor is 1.1 kohm again, so the test step rises in about 3 ns (10-90 % at the bottom plate) and its ring shows the loop's margin (31 to 37 % at code 0 on the ringing tile). The calibration moves off code 0 there at every corner, while every tile of the specification keeps code 0 (5 nF at ss_cold and ff_cold, R_S = 2 ohm).
+
+## Walk that stopped just below 45 deg
+- **Failure:** with the fast test step the walk stopped at code 6 on the ringing tile at ss_cold with 42.1 deg (tt: code 7, 49.6 deg).
+- **Cause:** a step that rings by just under 10 % still has only 42 to 50 deg of margin in this loop, and each code adds only about 3 deg there (ss_cold: codes 6 to 9 give 42.1, 44.7, 47.6 and 50.9 deg).
+- **Fix:** a walk that has flagged keeps two codes above its first clean one (`GUARD` in calib_fsm, at most code 15). A tile whose reset code is clean keeps code 0.
+
+## Comparator missed the code-0 ring in one mismatch sample
+- **Failure:** mismatch sample 16 of 24 at tt did not flag the 10 % ring at code 0.
+- **Cause:** the third gain stage (MC1, MC2) had no offset store. Its offset in that sample was 6.4 mV at its input, 0.2 mV referred to the comparator's input, against about 0.25 mV of ring margin.
+- **Fix:** CC1 and CC2 with reset switches MZ5 and MZ6 between the third stage and the last pair. The effective threshold now spreads by 0.018 mV (one sigma) over 72 comparators (24 samples, three copies each).
+
+## Small ring margin at ss_hot
+- **Failure:** with the third stage auto-zeroed, the code-0 ring was flagged at ss_hot with only 0.07 mV of margin.
+- **Cause:** the chain recovers slowly from the overload of the rising edge, and the 20/1 um input pair loaded the first stage's output.
+- **Fix:** the input pair is 10/0.5 um, which costs no offset because it is auto-zeroed. The ss_hot margin is now 0.16 mV, the smallest over the corners (tt 0.28, ss_cold 0.32, ff_cold 0.35 mV, found at code 0 by bisecting an offset step added after reset).
