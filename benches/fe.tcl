@@ -215,12 +215,16 @@ proc settled {record code} {
     return [list $t $y]
 }
 
-set transient {
-    "save v(outp) v(outn)"
-    "tran 0.5n 12u 0 1n"
-    "let out = v(outn) - v(outp)"
-    "wrdata pulse.txt out"
-}
+# The overshoot is read on the tail from 10 to 40 rise times after the peak, so
+# the record runs to 12 us only on the largest tile (183 ns at ss_hot, 20 nF)
+# and is shorter on the others. Steps stay at 1 ns: at 4 ns the peak of the
+# 10 nF pulse read 14 % high.
+set record [expr {$cd > 12e-9 ? 12e-6 : ($cd > 6e-9 ? 7e-6 : 5e-6)}]
+set transient [list \
+    "save v(outp) v(outn)" \
+    "tran 0.5n $record 0 1n" \
+    "let out = v(outn) - v(outp)" \
+    "wrdata pulse.txt out"]
 set loop {
     "save v(outp) i(vi)"
     "alter vi acmag=1"
@@ -295,14 +299,15 @@ if {$code != 0} {
 # TEST STEP AT THE RESET CODE
 # The injector's step, with no SiPM charge, as the comparator sees it during
 # the first trial, to set beside the pulse's overshoot at the same code.
-run_mode teststep 0 [string map {"tran 0.5n 12u 0 1n" "tran 0.5n 6u 0 1n"} $transient] 0 1e-6
+set stepRecord [expr {min($record, 6e-6)}]
+run_mode teststep 0 [string map [list "tran 0.5n $record 0 1n" "tran 0.5n $stepRecord 0 1n"] $transient] 0 1e-6
 lassign [settled [measure::read_wrdata pulse.txt 2] 0] ts ys
 set baseTest [measure::baseline $ts $ys 0.9e-6]
-# The record ends 5 us after the step, so the tail window stops 4.5 us after it
-# on slow tiles.
+# The record ends 4 to 5 us after the step, so on slow tiles the tail window
+# stops half a microsecond before its end.
 set riseTest [measure::rise_time $ts $ys $baseTest]
 set osTest [measure::overshoot $ts $ys -baseline $baseTest -from [expr {10*$riseTest}] \
-    -to [expr {min(40*$riseTest, 4.5e-6)}]]
+    -to [expr {min(40*$riseTest, $stepRecord - 1.5e-6)}]]
 set stepTest [dict get [measure::peak $ts [lmap v $ys {expr {$v - $baseTest}}]] value]
 
 # CROSSOVER AT CODE 15

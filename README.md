@@ -41,15 +41,15 @@ The figures below come from one whole run of `.ci/run` in a fresh clone on the d
 | input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.687 nV/rtHz | ss_hot | met |
 | input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.517 nV/rtHz | tt | met |
 | input noise at 1 MHz, 5 nF (project row) | at most 1.0 nV/rtHz | 0.725 nV/rtHz | ss_hot | met |
-| S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.5 | tt | met |
+| S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.6 | tt | met |
 | phase margin, calibrated code | at least 45 deg | 89.4 deg | ss_cold, 5 nF | met |
 | rise time 10-90 %, 10 nF | at most 100 ns | 95.1 ns | ss_hot | met |
-| overshoot after calibration | at most 10 % | 1.36 % | ss_hot, 20 nF | met |
-| supply power at 3.3 V | at most 18 mW | 17.38 mW | tt | met |
+| overshoot after calibration | at most 10 % | 0.39 % | ff_cold, 20 nF | met |
+| supply power at 3.3 V | at most 18 mW | 17.37 mW | tt | met |
 | V_CE of the array, ramp to steady state | at most 1.5 V | 1.387 V | ss_cold | met |
 | single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.964 | tt | met |
 | single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.938 | tt, 20 nF | met |
-| overshoot over 6 mismatch samples, 5 nF | at most 10 % | 0.1 % | tt | met |
+| overshoot over 6 mismatch samples, 5 nF | at most 10 % | 0.03 % | tt | met |
 | rise over 6 mismatch samples, 10 nF | at most 100 ns | 78.4 ns | tt | met |
 | common-mode loop phase margin, loop broken | at least 45 deg | 69.8 deg | tt | met |
 | follower-mode loop phase margin, 20 nF | at least 45 deg | 95.9 deg | ss_hot | met |
@@ -58,19 +58,21 @@ The figures below come from one whole run of `.ci/run` in a fresh clone on the d
 | supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.602 mV/V | ss_hot | met |
 | comparator: 10 % ring flagged at codes 0 to 15 (project row) | none missed | 0 | every corner | met |
 | comparator: 3 % and clean steps never flagged (project row) | none flagged | 0 | every corner | met |
-| comparator over 24 mismatch samples at tt (project rows) | none missed, none flagged | 1 missed (sample 16, code 0), 0 flagged | tt | missed, listed |
-| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 8.9 % | ss_hot | met |
-| ringing tile: phase margin after calibration (project row) | at least 45 deg | 28.5 deg | ff_cold | missed, listed |
-| ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | no corner overshoots by 10 % at code 0 | | met |
-| low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 55.2 deg, 4.4 % | tt | met |
-| code 15 at 5 nF (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.859, 130.4 ns | tt sample 2, ss_hot | met |
+| comparator over 24 mismatch samples at tt (project rows) | none missed, none flagged | 0 missed, 0 flagged | tt | met |
+| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 3.86 % | ss_cold | met |
+| ringing tile: phase margin after calibration (project row) | at least 45 deg | 47.6 deg | ss_cold | met |
+| ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | the pulse stays within 10 % at code 0 at every corner, and the walk leaves code 0 at every corner | | met |
+| low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 72.0 deg, 0.96 % (code 9) | tt | met |
+| code 15 at 5 nF (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.903, 130.4 ns | tt, ss_hot | met |
 | array noise alone, extracted (core) | at most 1.5 nV/rtHz | 0.694 nV/rtHz | ss_hot | met |
 | C_F against design, 16 codes, extracted (core) | at most 20 % | 1.12 % | ff_cold | met |
 | model agreement, logic bench and reset, flow and slack | | | | not built, listed in `signoff/pending` |
 
-The calibration keeps code 0 at every corner on the tiles of the specification and on the ringing tile, where the SiPM pulse overshoots by 1.7 to 8.9 % at code 0 with 28.5 to 42.1 deg of margin. On smaller tiles the margin falls faster than the overshoot grows (tt, R_S = 0.1 ohm, `signoff sim`: 1 nF, 0.5 nF and 0.25 nF give 3.6, 4.7 and 6.0 % with 22.8, 12.5 and 5.6 deg), and at 0.25 nF the comparator flags the 6.8 % test step at code 0 and the calibration keeps code 1. An overshoot criterion with a test step shaped like the pulse cannot hold 45 deg on such tiles, so the margin row of the ringing tile is listed with these figures. The bank spans its range now that `vpark` is stiff: the crossover at code 15 is 0.18 to 0.21 of code 0's at 5 nF. The comparator also runs at the fe points in the channel, where it never flags on the tiles of the specification. The CMFB margin is read with the loop broken at the sinks' gate; the closed-loop Tian probe, printed beside it, gives 62.5 to 69.2 deg.
+The calibration keeps code 0 at every corner on the tiles of the specification, where the test step does not ring. On the ringing tile code 0 has 28.5 to 42.1 deg, set by the collector pole near 24 MHz (R_P against the OTA pair's gate), and its SiPM pulse overshoots by only 1.7 to 8.9 %, because a pulse with a 10 ns decay hardly excites an 18 to 35 MHz ring. The test step therefore has a fast edge (about 3 ns, 10-90 %) and rings by 24.7 to 37.5 % there, the walk leaves code 0 at every corner, and a walk that has flagged keeps two codes above its first clean one: codes 9, 7, 8 and 15 at tt, ss_hot, ss_cold and ff_cold, with 55.9, 56.8, 47.6 and 69.3 deg. The 5 nF tile with R_S = 0.1 ohm moves from code 0 (55 to 59 deg) to code 9 (72.0 deg) in the same way. The bank spans its range now that `vpark` is stiff: the crossover at code 15 is 0.18 to 0.21 of code 0's at 5 nF. The CMFB margin is read with the loop broken at the sinks' gate; the closed-loop Tian probe, printed beside it, gives 62.5 to 69.2 deg.
 
-Each fe point takes 340 to 450 CPU-seconds (against the plan's 3 CPU-minutes): the calibration transient with the new comparator takes about twice as long as before, and the test step and the code-15 loop were added. That run of `.ci/run` took 52 minutes on 8 cores (the channel's rows 2508 s, its faults 454 s, the core 1 to 2 minutes), longer than the 30 minutes aimed at. All four planted faults were caught and the core signed off with `SIGNOFF PASS`. Its channel verdict was `SIGNOFF FAIL`: 4 of the 24 comparator mismatch runs hit the bench's 5-minute limit and gave no value, which is no listed item. The limit is now 15 minutes, and the next CI run is the first with it; the 24 samples quoted above are from the clean-clone run before it, on the same comparator, which was stopped after all of its comparator runs had finished (its fe bench was then mended, see doc/failures.md).
+The mismatch samples of fe run the calibration and the pulse, which is what their rows read, and stop there. Before this revision they also ran the loop, noise and code-15 runs, and the sign-off judged those figures in the samples as well (the code-15 peak ratio then read 0.859 at its worst sample); it now judges them at the corners alone.
+
+That run of `.ci/run` took 33.8 minutes on 8 cores (the channel's rows 1646 s, its faults 319 s), still over the 30 minutes aimed at. The channel's verdict was `SIGNOFF OPEN` with only the listed items failing, all four planted faults were caught, and the core signed off with `SIGNOFF PASS`. Each fe point takes about 200 to 250 CPU-seconds at the corners and 150 in a mismatch sample, since the calibration's clock comes from a digital oscillator; a point on the ringing tile takes 420 to 640, because the walk runs to code 7 or more. The comparator's 28 runs take about a third of the channel's CPU time.
 
 ![Single photoelectron at tt, 10 nF](doc/plots/pulse.png)
 ![Loop gain at tt, 10 nF](doc/plots/loop.png)

@@ -161,3 +161,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** with the third stage auto-zeroed, the code-0 ring was flagged at ss_hot with only 0.07 mV of margin.
 - **Cause:** the chain recovers slowly from the overload of the rising edge, and the 20/1 um input pair loaded the first stage's output.
 - **Fix:** the input pair is 10/0.5 um, which costs no offset because it is auto-zeroed. The ss_hot margin is now 0.16 mV, the smallest over the corners (tt 0.28, ss_cold 0.32, ff_cold 0.35 mV, found at code 0 by bisecting an offset step added after reset).
+
+## Code-15 loop run without an operating point
+- **Failure:** fe with 10 nH in series (tt, 5 nF, R_S = 0.1 ohm) stopped in its code-15 loop run with "Transient op failed, timestep too small", after the walk had kept code 14.
+- **Cause:** the run-mode node sets come from the end of the calibration at code 14, and from there Newton did not reach the code-15 solution at the usual tolerance. Without node sets, or at reltol 1e-3 with rshunt 1e10, the run passed with the same loop gain (83.8 deg at 3.3 MHz both ways).
+- **Fix:** a small-signal run (loop gain or noise) that loses its operating point is tried once more at the looser tolerance. Transients are not retried.
