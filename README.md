@@ -72,7 +72,7 @@ The calibration keeps code 0 at every corner on the tiles of the specification, 
 
 The mismatch samples of fe run the calibration and the pulse, which is what their rows read, and stop there. Before this revision they also ran the loop, noise and code-15 runs, and the sign-off judged those figures in the samples as well (the code-15 peak ratio then read 0.859 at its worst sample); it now judges them at the corners alone.
 
-That run of `.ci/run` took 33.8 minutes on 8 cores (the channel's rows 1646 s, its faults 319 s), still over the 30 minutes aimed at. The channel's verdict was `SIGNOFF OPEN` with only the listed items failing, all four planted faults were caught, and the core signed off with `SIGNOFF PASS`. Each fe point takes about 200 to 250 CPU-seconds at the corners and 150 in a mismatch sample, since the calibration's clock comes from a digital oscillator; a point on the ringing tile takes 420 to 640, because the walk runs to code 7 or more. The comparator's 28 runs take about a third of the channel's CPU time.
+That run of `.ci/run` took 27.4 minutes on 8 cores (the channel's rows 1358 s, its faults 238 s, the core and the tests about a minute). The channel's verdict was `SIGNOFF OPEN` with only the listed items failing, all four planted faults were caught, and the core signed off with `SIGNOFF PASS`. An fe point takes 160 to 270 CPU-seconds at the corners and 80 to 110 in a mismatch sample (the calibration's clock comes from a digital oscillator, and the pulse's record is sized to the tile); a point on the ringing tile takes 320 to 490, because the walk runs to code 7 or more. The comparator's 28 runs take about a third of the channel's CPU time.
 
 ![Single photoelectron at tt, 10 nF](doc/plots/pulse.png)
 ![Loop gain at tt, 10 nF](doc/plots/loop.png)
