@@ -6,8 +6,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 CORE := signoff/core.toml
 
-.PHONY: all netlists demo check test signoff calib-demo plots cells-record crossings cosim-smoke clean
-all: netlists cosim demo
+.PHONY: all netlists model demo check test signoff calib-demo plots cells-record crossings cosim-smoke model-records clean
+all: netlists cosim model demo
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -23,6 +23,14 @@ build/netlist/%.spice: xschem/%.sch
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
+
+# CHANNEL MODEL
+model: build/model/akari_fe.osdi
+
+build/model/akari_fe.osdi: model/akari_fe.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # SINGLE PHOTOELECTRON AT TYPICAL
 demo: netlists cosim
@@ -32,11 +40,11 @@ demo: netlists cosim
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists cosim layout
+signoff: netlists cosim model layout
 	signoff run $(CONFIG)
 	signoff run $(CORE)
 
-check: netlists cosim layout
+check: netlists cosim model layout
 	tclsh tests/all.tcl; status=$$?; \
 	signoff run $(CONFIG); channel=$$?; \
 	signoff run $(CORE); core=$$?; \
@@ -49,9 +57,11 @@ clean:
 calib-demo: netlists cosim
 	signoff sim benches/calib_demo.toml fe --corner tt --at cd=5n --samples 0 --out build/signoff/calib-demo
 
-# DATASHEET PLOTS from the tt, 10 nF point of the last sign-off run
+# DATASHEET PLOTS from the fe runs of the last sign-off run and the model
+# records; RUN names that run on the plots
+RUN ?= local sign-off run
 plots:
-	tclsh benches/plots.tcl build/signoff/akari/spec/fe/tt_cd_10n doc/plots
+	tclsh benches/plots.tcl build/signoff/akari/spec build/records/model doc/plots "$(RUN)"
 
 # CELL RECORDS (outside CI, no row reads them)
 cells-record: netlists
@@ -79,3 +89,10 @@ cosim-smoke: cosim
 	ln -sfn .. build/smoke/build
 	cd build/smoke && PDK=ihp-sg13g2 ngspice -b ../../benches/cosim_smoke.sp > cosim_smoke.log 2>&1
 	grep -E '^(low|high)_|^failures ' build/smoke/cosim_smoke.log
+
+# MODEL RECORDS (outside CI): the C_D sweep, the noise spectrum from 1 Hz to
+# 1 GHz and the peak from 1 to 100 photoelectrons, at every corner
+model-records: netlists model layout
+	rm -rf build/records/model
+	signoff sim benches/records.toml model_records --corner tt,ss_hot,ss_cold,ff_cold \
+	  --samples 0 --out build/signoff/records

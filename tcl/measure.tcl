@@ -3,7 +3,7 @@ package provide akari::measure 1.0
 
 namespace eval ::measure {
     namespace export read_wrdata baseline peak rise_time overshoot lowpass \
-        noise_rms snr unity_crossings phase_margin tian_loop_gain
+        noise_rms snr pulse_spectrum optimum_snr unity_crossings phase_margin tian_loop_gain
     variable pi [expr {acos(-1)}]
 }
 
@@ -451,6 +451,69 @@ proc ::measure::snr {t y f density fc {baseline ""}} {
         error "$me: noise rms is zero"
     }
     return [expr {$signal/$noise}]
+}
+
+# Fourier transform at f of a unit-area pulse that rises linearly in rise
+# seconds and decays with decay seconds, as the SiPM model's charge arrives.
+# Returns {re im}.
+proc ::measure::pulse_spectrum {f rise decay} {
+    variable pi
+    set me measure::pulse_spectrum
+    Scalar $me rise $rise 1
+    Scalar $me decay $decay 1
+    if {![IsNumber $f] || $f < 0} {
+        error "$me: f must be a number of zero or more, got \"$f\""
+    }
+    set area [expr {$rise/2.0 + $decay}]
+    set w [expr {2*$pi*$f}]
+    if {$w*$rise < 1e-3} {
+        # series of (1 - e^(-sT)(1 + sT))/(s^2 T) for small sT, with s = jw
+        set x [expr {$w*$rise}]
+        set ramp [list [expr {$rise*(0.5 - $x*$x/8.0)}] [expr {-$rise*$x/3.0}]]
+    } else {
+        # e^(-jwT) (1 + jwT), then (1 - that)/((jw)^2 T) = (that - 1)/(w^2 T)
+        set c [expr {cos($w*$rise)}]
+        set s [expr {-sin($w*$rise)}]
+        set ar [expr {$c - $s*$w*$rise}]
+        set ai [expr {$s + $c*$w*$rise}]
+        set ramp [list [expr {($ar - 1)/($w*$w*$rise)}] [expr {$ai/($w*$w*$rise)}]]
+    }
+    # e^(-jwT) decay/(1 + jw decay)
+    set c [expr {cos($w*$rise)}]
+    set s [expr {-sin($w*$rise)}]
+    set d [expr {1 + ($w*$decay)**2}]
+    set tr [expr {$decay/$d}]
+    set ti [expr {-$decay*$w*$decay/$d}]
+    set tail [list [expr {$c*$tr - $s*$ti}] [expr {$c*$ti + $s*$tr}]]
+    return [list [expr {([lindex $ramp 0] + [lindex $tail 0])/$area}] \
+        [expr {([lindex $ramp 1] + [lindex $tail 1])/$area}]]
+}
+
+# S/N of the optimum (matched) filter for a signal of magnitude spectrum
+# signal (V/Hz) in noise of one-sided density (V/rtHz):
+# (S/N)^2 = 4 * integral of |V(f)|^2 / S(f) df, trapezoids on the given grid.
+proc ::measure::optimum_snr {f signal density} {
+    set me measure::optimum_snr
+    Axis $me f $f
+    Values $me signal $signal
+    Values $me density $density
+    SameLength $me f $f signal $signal density $density
+    if {[llength $f] < 2} {
+        error "$me: 2 frequencies needed, got [llength $f]"
+    }
+    set terms {}
+    foreach v $signal n $density {
+        if {$n <= 0} {
+            error "$me: noise density must be positive, got $n"
+        }
+        lappend terms [expr {$v*$v/($n*$n)}]
+    }
+    set sum 0.0
+    for {set index 1} {$index < [llength $f]} {incr index} {
+        set sum [expr {$sum + 0.5*([lindex $f $index] - [lindex $f $index-1])
+            *([lindex $terms $index] + [lindex $terms $index-1])}]
+    }
+    return [expr {sqrt(4*$sum)}]
 }
 
 # LOOP GAIN

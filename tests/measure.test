@@ -385,6 +385,41 @@ test snr-1.2 {negative RC pulse} -body {
     Snr -1
 } -match within -result {1.0 0.01}
 
+# OPTIMUM FILTER
+
+test spectrum-1.1 {unit-area pulse has unit spectrum at DC} -body {
+    lassign [measure::pulse_spectrum 0 1e-9 10e-9] re im
+    list [format %.6f $re] [format %.6f [expr {abs($im)}]]
+} -result {1.000000 0.000000}
+
+# direct sum of the pulse's transform at 10 MHz, 1 ps steps
+test spectrum-1.2 {pulse spectrum against a numerical transform} -body {
+    set w [expr {2*$::pi*10e6}]
+    set re 0.0
+    set im 0.0
+    for {set k 0} {$k < 400000} {incr k} {
+        set time [expr {($k + 0.5)*1e-12}]
+        set p [expr {$time < 1e-9 ? $time/1e-9 : exp(-($time - 1e-9)/10e-9)}]
+        set re [expr {$re + $p*cos($w*$time)*1e-12}]
+        set im [expr {$im - $p*sin($w*$time)*1e-12}]
+    }
+    lassign [measure::pulse_spectrum 10e6 1e-9 10e-9] r i
+    expr {hypot($r - $re/10.5e-9, $i - $im/10.5e-9)/hypot($r, $i)}
+} -match within -result {0.0 1e-3}
+
+# exponential pulse A exp(-t/tau) in white noise: (S/N)^2 = A^2 tau/N^2
+test optimum-1.1 {matched filter S/N of an exponential pulse in white noise} -body {
+    set tau 1e-6
+    set f [LogSpace 1 1e10 60]
+    set signal [lmap frequency $f {expr {0.01*$tau/hypot(1, 2*$::pi*$frequency*$tau)}}]
+    set density [lmap frequency $f {expr {1e-8}}]
+    expr {[measure::optimum_snr $f $signal $density]/(0.01*sqrt($tau)/1e-8)}
+} -match within -result {1.0 0.01}
+
+test optimum-1.2 {zero noise density is refused} -body {
+    measure::optimum_snr {1 2} {1 1} {1e-9 0}
+} -returnCodes error -match glob -result {*must be positive*}
+
 # PHASE MARGIN
 
 # two-pole loop gain, 1000 at DC, poles at 1 kHz and 1 MHz

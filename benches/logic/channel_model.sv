@@ -1,0 +1,48 @@
+`timescale 1ns / 1ps
+
+// Behavioural channel and overshoot comparator seen by the calibration logic.
+module channel_model #(
+  parameter real RAMP_NS = 44800.0  // output ramp after amp_rst falls
+) (
+  input  logic [3:0] code,
+  input  logic       inj,
+  input  logic       clr,
+  input  logic       amp_rst,
+  input  int         first_clean,   // lowest code whose test step does not ring
+  input  int         arrival_ps,    // overshoot after each inj edge
+  output logic       flag
+);
+
+  logic    latch = 1'bx;
+  logic    ring = 1'b0;
+  realtime settled_at = 0.0;
+
+  // SETTLING RAMP
+  // While amp_rst is high, and for RAMP_NS after it falls, the output is still
+  // moving and the comparator fires whatever the code.
+  always @(negedge amp_rst) settled_at = $realtime + RAMP_NS;
+
+  function automatic logic unsettled();
+    return amp_rst !== 1'b0 || $realtime < settled_at;
+  endfunction
+
+  // TEST STEP
+  // The return step at the falling inj rings as much as the rising one. The
+  // latch must already be held cleared when it arrives.
+  always @(inj) begin
+    if (code < first_clean) begin
+      ring <= #(arrival_ps / 1000.0) 1'b1;
+      ring <= #(arrival_ps / 1000.0 + 2.0) 1'b0;
+    end
+  end
+
+  // LATCH
+  always @(posedge clr) latch = 1'b0;
+
+  always @(posedge ring) if (clr === 1'b0) latch = 1'b1;
+
+  always @(negedge clr or amp_rst) if (clr === 1'b0 && unsettled()) latch = 1'b1;
+
+  assign flag = latch;
+
+endmodule
