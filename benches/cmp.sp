@@ -2,25 +2,24 @@ cmp_os against known test steps at every bank code
 * Each source is a second-order step on the exponential tail that outn shows
 * after the 1.5 pC test charge: A = 1.5 pC / C_F, tail tau_F = R_F C_F, and the
 * ring frequency follows C_F as the loop crossover does.
-.param code=0
-.param cf={38 - 2*code}
-.param amp={1.5/cf}
-.param k={cf/38}
-.param tauf={200e3*cf*1e-12}
-.param bit3={floor(code/8)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
+* The code is set by sources that the control loop alters, C_F (in pF) on ncf
+* and the code bits on nb3 to nb0, because a reset for each code re-read the
+* whole deck and its models, which took most of the run's time.
 .param t0=120n
 .func ring(a, z, fn, tau) {a*(1 - exp(-z*2*pi*fn*max(time-t0,0))*(cos(2*pi*fn*sqrt(1-z*z)*max(time-t0,0)) + z/sqrt(1-z*z)*sin(2*pi*fn*sqrt(1-z*z)*max(time-t0,0))))*exp(-max(time-t0,0)/tau)}
 .func crit(a, fn, tau) {a*(1 - (1 + 2*pi*fn*max(time-t0,0))*exp(-2*pi*fn*max(time-t0,0)))*exp(-max(time-t0,0)/tau)}
 
 vsup vdd 0 {vdd}
 vclr clr 0 pwl(0 {vdd} 69.5n {vdd} 70.5n 0)
-vc3 c3 0 {vdd*bit3}
-vc2 c2 0 {vdd*bit2}
-vc1 c1 0 {vdd*bit1}
-vc0 c0 0 {vdd*bit0}
+vcf ncf 0 38
+vb3 nb3 0 0
+vb2 nb2 0 0
+vb1 nb1 0 0
+vb0 nb0 0 0
+ec3 c3 0 nb3 0 {vdd}
+ec2 c2 0 nb2 0 {vdd}
+ec1 c1 0 nb1 0 {vdd}
+ec0 c0 0 nb0 0 {vdd}
 
 .subckt channel src clr c3 c2 c1 c0 flag vdd
 rsrc src sig 50
@@ -32,16 +31,18 @@ cflag flag 0 10f
 * RING AND CLEAN CASES
 * 10 % at the slowest ring with a long tail must flag; 3 % at the fastest ring
 * and the critically damped step, both on a short tail, must not.
-bring sring 0 v = 1.77 + ring(amp, 0.591, 16e6*k/sqrt(1 - 0.591*0.591), 1.2*tauf)
-bover sover 0 v = 1.77 + ring(amp, 0.745, 32e6*k/sqrt(1 - 0.745*0.745), 0.8*tauf)
-bclean sclean 0 v = 1.77 + crit(amp, 32e6*k, 0.8*tauf)
+bring sring 0 v = 1.77 + ring(1.5/v(ncf), 0.591, 16e6*v(ncf)/38/sqrt(1 - 0.591*0.591), 1.2*200e-9*v(ncf))
+bover sover 0 v = 1.77 + ring(1.5/v(ncf), 0.745, 32e6*v(ncf)/38/sqrt(1 - 0.745*0.745), 0.8*200e-9*v(ncf))
+bclean sclean 0 v = 1.77 + crit(1.5/v(ncf), 32e6*v(ncf)/38, 0.8*200e-9*v(ncf))
 xring sring clr c3 c2 c1 c0 fring vdd channel
 xover sover clr c3 c2 c1 c0 fover vdd channel
 xclean sclean clr c3 c2 c1 c0 fclean vdd channel
 
 * At the default truncation tolerance one mismatch sample stopped with
 * 'timestep too small' on sig during the ring; a stopped run counts as failed.
-.option trtol=3
+* The operating point of each code took gmin and then source stepping, half
+* the run's time; 1 Tohm from every node lets gmin stepping find it at once.
+.option trtol=3 rshunt=1e12
 
 .control
 set num_threads=1
@@ -51,8 +52,16 @@ let missed = 0
 let false_flags = 0
 let first_missed = 16
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $c
-  reset
+  let cf = 38 - 2*$c
+  let bit3 = floor($c/8)
+  let bit2 = floor($c/4) - 2*floor($c/8)
+  let bit1 = floor($c/2) - 2*floor($c/4)
+  let bit0 = $c - 2*floor($c/2)
+  alter vcf dc = $&cf
+  alter vb3 dc = $&bit3
+  alter vb2 dc = $&bit2
+  alter vb1 dc = $&bit1
+  alter vb0 dc = $&bit0
   tran 5n 920n
   let ring = 0
   let over = 3.6

@@ -142,8 +142,12 @@ set vcref ${v(cref)}
 set vpark ${v(vpark)}
 set voutp ${v(outp)}
 set voutn ${v(outn)}
+# A channel outside the model's range (a railed loop, say) still has its
+# block figures measured and printed at the levels it has, and the model is
+# then not built, so its rows read no value.
+set problems {}
 if {$voutp < 0.5 || $voutp > $vdd - 0.5} {
-    error "model: outp is at $voutp V with the DC loop closed"
+    lappend problems [format "outp is at %.3f V with the DC loop closed" $voutp]
 }
 
 # HBT_STAGE
@@ -178,7 +182,7 @@ set log [bench::ngspice hbt [deck "model: hbt_stage" $hbtCircuit {
 }]]
 set colHeld [bench::logged $log v(col)]
 if {abs($colHeld - $vcol) > 5e-3} {
-    error "model: with the bases held, col is at $colHeld V, not at $vcol V as in the channel"
+    lappend problems [format "with the bases held, col is at %.4f V, not at %.4f V as in the channel" $colHeld $vcol]
 }
 set g1 [lindex [at_frequency hbt_gain.txt 1 10e3] 0 0]
 lassign [lindex [at_frequency hbt_zcol.txt 1 10e3] 0] zr -
@@ -289,8 +293,9 @@ set poles {}
 foreach frequency {10e6 31.6228e6} {
     lassign [lindex [at_frequency ota_gmd.txt 2 $frequency] 0] gr gi
     set phase [expr {-atan2($gi, $gr)}]
-    if {$phase <= 0} {
-        error "model: gmd has no phase lag at $frequency Hz"
+    if {$phase <= 0 || $phase >= $pi/2} {
+        lappend problems [format "gmd has a phase of %.1f deg at %g Hz" [expr {-$phase*180/$pi}] $frequency]
+        set phase [expr {$pi/4}]
     }
     lappend poles [expr {$frequency/tan($phase)}]
 }
@@ -311,11 +316,6 @@ lassign [at_frequency ota_yp.txt 2 1e6] y11 y21
 lassign [at_frequency ota_yn.txt 2 1e6] y22 y12
 set cop [expr {([lindex $y11 1] - [lindex $y12 1])/(2*$pi*1e6)}]
 set con [expr {([lindex $y22 1] - [lindex $y21 1])/(2*$pi*1e6)}]
-
-# An OTA outside the model's range (a railed common-mode loop, say) still has
-# its block figures printed, and the model is then not built, so its rows
-# read no value.
-set problems {}
 if {$gcm <= 0} {
     lappend problems [format "the common-mode admittance between the outputs is %.3g S, not a negative feedback" $gcm]
 }

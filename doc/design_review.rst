@@ -155,8 +155,8 @@ The first channel was read as built, with its sign-off run, its waveforms and sh
    * - V4
      - "R_P at half length" moves neither G1 nor the rise.
      - medium
-     - To be replaced by "OTA tail at half width" with the model.
-     - Listed with the model.
+     - Replaced by "OTA tail at half width" (``ota_tail_half``), caught by ``rise_time`` in the channel and by the model bench's g_md (row ``model_gmd``, with a goal of the same bounds). In this OTA half the tail leaves the fixed sinks carrying more than the pair, so the common-mode loop rails and the channel's peak ratio falls to 0.48 as well (ss_hot, 10 nF); the rise is 100.8 ns there against 95.1 ns, not the 190 ns that the plan expected.
+     - Run: faults ``ota_tail_half`` and ``ota_tail_half_model`` in CI; the figures above from ``signoff sim`` on a patched copy (fe at ss_hot, 10 nF; model at the four corners: g_md 5.19, 4.35 and 6.30 mS at tt, ss_hot and ff_cold, ss_cold without an operating point in range).
    * - V5
      - A slope threshold that trips at 10 % at the slowest ring trips at 5.5 % at the fastest.
      - medium

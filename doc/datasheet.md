@@ -80,7 +80,20 @@ The tables below are the records of `make model-records`: the C_D sweep, and the
 
 The calibration logic has its own self-checking testbench around a behavioural channel (a flag latch set by a ring at codes below a chosen first clean code, the settling ramp after reset, flag arrival swept over the clock phase, every code and no code flagged), and an Icarus reset test that counts unknown outputs. The kit's stock OpenROAD flow routes `calib_fsm`.
 
-FLOW_PLACEHOLDER
+| figure | value | run |
+|---|---|---|
+| testbench failures, clean design | 0 | logic bench, CI |
+| testbench failures with the flag read before the latch is cleared (planted) | 202 | fault flag_early, CI |
+| unknown outputs after reset (Icarus) | 0 | logic bench, CI |
+| cells, registers | 193, 33 (Yosys re-encodes the state) | flow bench |
+| die, core | 140 x 140 um, 100 x 100 um | flow bench |
+| routing and antenna violations | 0 | flow bench, CI |
+| worst slack at the slow corner (1.08 V, 125 C), 5 % derate | 0.335 ns (hold; setup 8.55 ns) | flow bench, CI |
+| worst slack at the fast corner (1.32 V, -40 C), 5 % derate | 0.103 ns (hold; setup 9.42 ns) | flow bench, CI |
+
+The clock is 20 MHz. `flag` and `rst_n` are asynchronous: they go to the two-flop synchroniser and the asynchronous reset, and are timed only against a 10 ns bound. The flow takes about 85 s on two cores, GDS included, and the whole bench about 100 CPU-seconds. Each corner is timed in its own OpenROAD session with only its Liberty loaded, on parasitics from the PDK's OpenRCX rules scaled by 1.12 (slow) and 0.88 (fast). The routed block is shown below.
+
+![calib_fsm routed](plots/calib_fsm_layout.png)
 
 ## Plots
 
@@ -95,4 +108,11 @@ The pulse, noise and loop-gain plots are drawn by `make plots` (benches/plots.tc
 
 ## Open items
 
-OPEN_PLACEHOLDER
+`signoff/pending` lists no row: every row of the specification is built and met. What we noticed and left as it is:
+
+- The model rises 5 to 8 % faster than the transistors and has 0.6 to 0.7 of their noise below 30 kHz (bias mirrors and the 1/f noise of R_F are not in it). Its rows are the peak agreement and the S/N at 50 nF.
+- The planted OTA-tail fault is caught by `rise_time` with 0.8 ns to spare (100.8 ns at ss_hot). Half the tail is more than this OTA can take: the fixed sinks then carry more than the pair and the common-mode loop rails, which also halves the peak.
+- The ringing tile keeps 47.6 deg at ss_cold after calibration, 2.6 deg above its row.
+- The comparator's smallest ring margin (0.16 mV at ss_hot) was measured at code 0 only.
+- `calib_fsm` has no reset synchroniser. The release is safe with the hold counts in use (HOLD - 1 is odd, so the first edge after release changes only the counter's lowest bit). `cal_fail` rises two cycles before `done` and must be read with `done`.
+- The flow and its timing use the PDK's Liberty files, which are newer than the OpenROAD platform's copies.

@@ -166,3 +166,18 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** fe with 10 nH in series (tt, 5 nF, R_S = 0.1 ohm) stopped in its code-15 loop run with "Transient op failed, timestep too small", after the walk had kept code 14.
 - **Cause:** the run-mode node sets come from the end of the calibration at code 14, and from there Newton did not reach the code-15 solution at the usual tolerance. Without node sets, or at reltol 1e-3 with rshunt 1e10, the run passed with the same loop gain (83.8 deg at 3.3 MHz both ways).
 - **Fix:** a small-signal run (loop gain or noise) that loses its operating point is tried once more at the looser tolerance. Transients are not retried.
+
+## Model: common-mode loop read as an output conductance
+- **Failure:** the model bench read a negative own conductance on `outp` (-4.5 uS at tt) and stopped.
+- **Cause:** each output's admittance was taken as the current at that output less the current at the other for the same drive, with the indices of the 2 x 2 admittance crossed. The common-mode loop draws about 1.45 mS at each output per volt on either, so the own conductance (about 10 uS) was the small difference of two large, wrongly paired numbers.
+- **Fix:** the common-mode loop is y12 + y21 and each output's own admittance y11 - y12 and y22 - y21, as the model's equations have them (tt: 2.87 mS, 10 and 9 uS).
+
+## Model: output range read on the common-mode loop
+- **Failure:** the output-range sweep of `outp` found no tenfold rise of the conductance on either side of the operating point.
+- **Cause:** with `outn` held by a source too, sweeping `outp` moved the common mode, and the sweep showed the common-mode loop saturating at 0.2 to 0.6 mA.
+- **Fix:** `outp` is swept with `outn` free, so the common-mode loop moves `outn` the other way, as the signal does (tt: 0.40 to 2.47 V).
+
+## Model bench gave no figure for a broken OTA
+- **Failure:** with the OTA tail at half width the model bench stopped on out-of-range admittances, so the planted fault read as a crash and not as a low g_md.
+- **Cause:** in ota_fc half the tail current is less than the fixed sinks take, so the common-mode loop rails (vcmfb 42 mV, `outn` at 0.14 V at tt) and the admittances are not those of a working OTA.
+- **Fix:** the bench prints the block figures it has measured, and where they are out of the model's range it says so and builds no model, so the model's rows read no value. g_md then reads 5.19 mS at tt and 4.35 mS at ss_hot against a lower bound of 6.0 mS.
