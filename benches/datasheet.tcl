@@ -16,27 +16,21 @@ set corners {tt ss_hot ss_cold ff_cold}
 proc read_rows {path} {
     set channel [open $path]
     set rows {}
-    set row ""
+    set inside 0
     while {[gets $channel line] >= 0} {
-        if {[regexp {^\s*\[\[(\w+)\]\]} $line -> table]} {
-            if {$row ne ""} {
-                lappend rows $row
-            }
-            set row [expr {$table eq "spec" ? [dict create] : ""}]
-            continue
-        }
         if {[regexp {^\s*\[} $line]} {
-            if {$row ne ""} {
+            if {$inside} {
                 lappend rows $row
             }
-            set row ""
+            set inside [regexp {^\s*\[\[spec\]\]} $line]
+            set row [dict create]
             continue
         }
-        if {$row ne "" && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+        if {$inside && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
             dict set row $key [string trim $value \"]
         }
     }
-    if {$row ne ""} {
+    if {$inside} {
         lappend rows $row
     }
     close $channel
@@ -143,7 +137,7 @@ set lines [list "" "Figures of $label." "" \
     "| tile | corner | overshoot at the reset code (%) | code chosen |" "|---|---|---|---|"]
 foreach {tile codeRow resetRow} {
     "R_S 2 ohm" code_chosen overshoot_at_reset
-    "2 nF, R_S 0.1 ohm" ring_code_chosen ring_overshoot_at_reset
+    "R_S 0.1 ohm" ring_code_chosen ring_overshoot_at_reset
 } {
     foreach need [list $codeRow $resetRow] {
         if {![dict exists $measured $need]} {

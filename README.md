@@ -2,7 +2,9 @@
 
 akari is a low-noise front-end IP for SiPM readout in noble-liquid detectors, built on transistors in IHP SG13G2 for 3.0 to 3.6 V and -40 to 85 C. One channel reads a ganged SiPM tile of 5 to 20 nF and resolves single photoelectrons. An array of eight npn13G2 transistors in common emitter amplifies the tile, a fully differential folded-cascode OTA on sg13_hv devices closes the loop through R_F and a switched C_F bank from one output only, and a start-up calibration sets the bank code by injecting a test charge and watching an overshoot comparator.
 
-The input core (the HBT array with its load, and the feedback bank) is drawn in Magic and every channel bench simulates it extracted. The other analog blocks are transistor schematics, and the calibration logic runs under ngspice's d_cosim. The Verilog-A model, the logic's own bench and its OpenROAD flow are not built yet.
+The input core (the HBT array with its load, and the feedback bank) is drawn in Magic and every channel bench simulates it extracted. The other analog blocks are transistor schematics, and the calibration logic runs under ngspice's d_cosim. A Verilog-A model of the channel (`model/akari_fe.va`, OpenVAF) takes its parameters from block runs at each corner and carries the records that are too long for CI. The logic has its own self-checking testbench and reset test, and goes through the PDK's stock OpenROAD flow.
+
+The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical characteristics at every corner, the calibration, the model's sweep from 5 to 100 nF and the open items.
 
 ## Block diagram
 
@@ -34,7 +36,7 @@ The input core (the HBT array with its load, and the feedback bank) is drawn in 
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a fresh clone on the design machine (this revision; named "CI" elsewhere in the documents). `hbt_stage` and `cf_bank` are simulated from their extracted layouts in every channel bench, and every other block from its schematic with junction areas and estimated wire loads. "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm unless stated.
+The figures below come from one whole run of `.ci/run` in a fresh clone on the design machine (revision b0d4c0b; named "CI" elsewhere in the documents). `hbt_stage` and `cf_bank` are simulated from their extracted layouts in every channel bench, and every other block from its schematic with junction areas and estimated wire loads. "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm unless stated.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -48,14 +50,14 @@ The figures below come from one whole run of `.ci/run` in a fresh clone on the d
 | supply power at 3.3 V | at most 18 mW | 17.37 mW | tt | met |
 | V_CE of the array, ramp to steady state | at most 1.5 V | 1.387 V | ss_cold | met |
 | single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.964 | tt | met |
-| single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.938 | tt, 20 nF | met |
+| single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.930 | ss_hot, 20 nF | met |
 | overshoot over 6 mismatch samples, 5 nF | at most 10 % | 0.03 % | tt | met |
-| rise over 6 mismatch samples, 10 nF | at most 100 ns | 78.4 ns | tt | met |
+| rise over 6 mismatch samples, 10 nF | at most 100 ns | 78.3 ns | tt | met |
 | common-mode loop phase margin, loop broken | at least 45 deg | 69.8 deg | tt | met |
 | follower-mode loop phase margin, 20 nF | at least 45 deg | 95.9 deg | ss_hot | met |
 | start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 153.9 us | ss_hot | met |
 | supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.598 mV/V | ss_hot | met |
-| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.602 mV/V | ss_hot | met |
+| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.603 mV/V | ss_hot | met |
 | comparator: 10 % ring flagged at codes 0 to 15 (project row) | none missed | 0 | every corner | met |
 | comparator: 3 % and clean steps never flagged (project row) | none flagged | 0 | every corner | met |
 | comparator over 24 mismatch samples at tt (project rows) | none missed, none flagged | 0 missed, 0 flagged | tt | met |
@@ -66,18 +68,27 @@ The figures below come from one whole run of `.ci/run` in a fresh clone on the d
 | code 15 at 5 nF (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.903, 130.4 ns | tt, ss_hot | met |
 | array noise alone, extracted (core) | at most 1.5 nV/rtHz | 0.694 nV/rtHz | ss_hot | met |
 | C_F against design, 16 codes, extracted (core) | at most 20 % | 1.12 % | ff_cold | met |
-| model agreement, logic bench and reset, flow and slack | | | | not built, listed in `signoff/pending` |
+| model against the transistors, 0.4 pC peak at 10 nF | at most 10 % | 0.433 % | ss_hot | met |
+| model S/N after 300 kHz low-pass at 50 nF (stretch) | at least 4 | 21.7 | tt (model) | met |
+| OTA g_md from its block run (project row and goal) | 6.0 to 10.3 mS | 6.69 mS | ss_hot | met |
+| logic testbench failures | 0 | 0 | RTL | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | RTL | met |
+| routing and antenna violations of calib_fsm | 0 | 0 | flow | met |
+| worst slack, slow corner, 5 % derate | at least 0 ns | 0.335 ns (hold) | 1.08 V, 125 C | met |
+| worst slack, fast corner, 5 % derate | at least 0 ns | 0.103 ns (hold) | 1.32 V, -40 C | met |
 
 The calibration keeps code 0 at every corner on the tiles of the specification, where the test step does not ring. On the ringing tile code 0 has 28.5 to 42.1 deg, set by the collector pole near 24 MHz (R_P against the OTA pair's gate), and its SiPM pulse overshoots by only 1.7 to 8.9 %, because a pulse with a 10 ns decay hardly excites an 18 to 35 MHz ring. The test step therefore has a fast edge (about 3 ns, 10-90 %) and rings by 24.7 to 37.5 % there, the walk leaves code 0 at every corner, and a walk that has flagged keeps two codes above its first clean one: codes 9, 7, 8 and 15 at tt, ss_hot, ss_cold and ff_cold, with 55.9, 56.8, 47.6 and 69.3 deg. The 5 nF tile with R_S = 0.1 ohm moves from code 0 (55 to 59 deg) to code 9 (72.0 deg) in the same way. The bank spans its range now that `vpark` is stiff: the crossover at code 15 is 0.18 to 0.21 of code 0's at 5 nF. The CMFB margin is read with the loop broken at the sinks' gate; the closed-loop Tian probe, printed beside it, gives 62.5 to 69.2 deg.
 
 The mismatch samples of fe run the calibration and the pulse, which is what their rows read, and stop there. Before this revision they also ran the loop, noise and code-15 runs, and the sign-off judged those figures in the samples as well (the code-15 peak ratio then read 0.859 at its worst sample); it now judges them at the corners alone.
 
-That run of `.ci/run` took 27.4 minutes on 8 cores (the channel's rows 1358 s, its faults 238 s, the core and the tests about a minute). The channel's verdict was `SIGNOFF OPEN` with only the listed items failing, all four planted faults were caught, and the core signed off with `SIGNOFF PASS`. An fe point takes 160 to 270 CPU-seconds at the corners and 80 to 110 in a mismatch sample (the calibration's clock comes from a digital oscillator, and the pulse's record is sized to the tile); a point on the ringing tile takes 320 to 490, because the walk runs to code 7 or more. The comparator's 28 runs take about a third of the channel's CPU time.
+That run of `.ci/run` (revision b0d4c0b) took 36.7 minutes on 8 cores: the channel's rows 1444 s, its six planted faults 688 s, the core and the tests about two minutes. This is over the 30-minute aim and is listed in `signoff/pending`. Both configurations signed off with `SIGNOFF PASS`, all six faults of the channel and the core's bank fault were caught, and the tests gave 123 passed, 0 failed. An fe point takes 130 to 230 CPU-seconds at the corners and 85 to 100 in a mismatch sample; a point on the ringing tile takes 350 to 560, because the walk runs to code 7 or more. The comparator's 28 runs take about a quarter of the channel's CPU time, and the model bench 45 CPU-seconds a corner. The logic bench takes 3 s. The stock flow on `calib_fsm` took 131 s in that run on two cores (about 85 s on an idle machine), and its bench 153 CPU-seconds with both timing corners.
 
-![Single photoelectron at tt, 10 nF](doc/plots/pulse.png)
+The model, logic and flow rows above are from the same run. With the OTA tail at half width (`signoff sim` on a patched copy) the rise at ss_hot, 10 nF is 100.8 ns and the model bench's g_md 5.19, 4.35 and 6.30 mS at tt, ss_hot and ff_cold; in this OTA half the tail rails the common-mode loop, so the peak ratio also falls to 0.48. With the flag read before the latch is cleared the logic bench counts 202 failures.
+
+![Single photoelectron at tt, 5, 10 and 20 nF](doc/plots/pulse.png)
 ![Loop gain at tt, 10 nF](doc/plots/loop.png)
 
-The two plots come from the tt, 10 nF point of the first channel's CI run (schematic, before this revision) and are drawn by `make plots` (benches/plots.tcl, with gnuplot); they were not redrawn for the extracted core.
+The plots come from the fe runs of the clean-clone CI run of b0d4c0b (transistors, core extracted) and are drawn by `make plots` (benches/plots.tcl, with gnuplot); the datasheet has them with the noise spectrum and the model's S/N against C_D. The datasheet's tables are written by benches/datasheet.tcl from the same run's per-corner values and from `make model-records`.
 
 ![hbt_stage layout](doc/plots/hbt_stage_layout.png)
 ![cf_bank layout](doc/plots/cf_bank_layout.png)
@@ -106,18 +117,18 @@ The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse o
 
 ## Sign-off and open items
 
-The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows and three planted faults (collector clamps off `col`, CMFB sense reversed, comparator flag stuck low). `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
+The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and six planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (rise_time in the channel, and the model bench's g_md row), and the flag read before the latch is cleared (logic_bench). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. Nothing is listed in `signoff/pending`. `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
 
 ## Setting up and running
 
-The design machines carry ngspice 45 (with OSDI and d_cosim), xschem, Magic, KLayout, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the flow uses and then runs the test command.
+The design machines carry ngspice 45 (with OSDI and d_cosim), OpenVAF, xschem, Magic, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the flow uses and then runs the test command.
 
 ```
 make          # netlists, cosimulation libraries and the single-photoelectron run at typical
 make check    # the project's tests (tests/all.tcl), then signoff run on signoff/akari.toml and signoff/core.toml
 ```
 
-`make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias) and `make plots`.
+`make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias), `make model` (the Verilog-A model), `make model-records` (the model's long records at every corner, outside CI), `make flow` and `make flow-plot` (the logic through the stock flow and its picture) and `make plots RUN=...` (the datasheet curves).
 
 ## Layout
 
@@ -127,8 +138,10 @@ make check    # the project's tests (tests/all.tcl), then signoff run on signoff
 | layout/ | Magic scripts of hbt_stage and cf_bank, the PCell generator and the picture script |
 | spice/ | the top `akari_fe` |
 | rtl/ | calibration logic, cosimulation top and their make rules |
-| benches/ | fe, startup, supply, power, ota, cmp, hbt and bank benches, cell benches, crossings configuration |
+| model/ | Verilog-A model of the channel |
+| flow/ | the stock flow's configuration and constraints for calib_fsm |
+| benches/ | fe, startup, supply, power, ota, cmp, model, logic, flow, hbt and bank benches, cell benches, crossings and records configurations, plot and datasheet scripts |
 | tcl/ | measurement library (package akari::measure) |
 | tests/ | tcltest cases, the Icarus testbench and the planted faults |
 | signoff/ | sign-off configurations (akari: the channel, core: the drawn input core), locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | datasheet, design review table and design failures |

@@ -181,3 +181,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** with the OTA tail at half width the model bench stopped on out-of-range admittances, so the planted fault read as a crash and not as a low g_md.
 - **Cause:** in ota_fc half the tail current is less than the fixed sinks take, so the common-mode loop rails (vcmfb 42 mV, `outn` at 0.14 V at tt) and the admittances are not those of a working OTA.
 - **Fix:** the bench prints the block figures it has measured, and where they are out of the model's range it says so and builds no model, so the model's rows read no value. g_md then reads 5.19 mS at tt and 4.35 mS at ss_hot against a lower bound of 6.0 mS.
+
+## Comparator bench spent its time re-reading the deck
+- **Failure:** the cmp bench took 1.2 to 2.4 CPU-minutes a run, about a third of the channel's CPU time in CI, and CI took 34 minutes.
+- **Cause:** each of the 16 codes was set by `alterparam` and `reset`, which re-reads the deck and the PDK's models, and each operating point then failed gmin stepping and needed source stepping.
+- **Fix:** the code is set by sources that the control loop alters (C_F on one node, the code bits on four), and the deck has 1 Tohm from every node to ground, as the channel decks have, so gmin stepping finds the operating point at once. The flags of every code were the same as before at the four corners and the 24 samples of tt (`signoff sim` on both revisions), and none was missed or false over 24 samples at each of the other three corners.
