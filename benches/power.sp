@@ -44,9 +44,11 @@ vclr clr_s 0 {vdd_dig}
 rclr clr_s clr_d 100
 vrst rst_s 0 pwl(0 {vdd_dig} 0.5u {vdd_dig} 0.501u 0)
 rrst rst_s rst_d 100
+ven en_s 0 0
+ren en_s cmp_en_d 100
 cflag flag_d 0 5f
 
-x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d vdd vdd_dig 0 akari_fe
+x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ module akari_cosim #(
   parameter int HOLD = 1800
 ) (
   input  logic [2:0] din,
-  output logic [8:0] dout
+  output logic [9:0] dout
 );
 
   logic clr;
@@ -16,6 +16,7 @@ module akari_cosim #(
     .code     (dout[3:0]),
     .inj      (dout[4]),
     .clr      (clr),
+    .cmp_en   (dout[9]),
     .amp_rst  (amp_rst),
     .done     (dout[7]),
     .cal_fail (dout[8])

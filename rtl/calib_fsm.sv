@@ -4,7 +4,8 @@ module calib_fsm #(
   parameter int WAIT   = 1024,
   parameter int GAP    = 16,
   parameter int WINDOW = 16,
-  parameter int GUARD  = 2
+  parameter int GUARD  = 2,
+  parameter int WAKE   = 64
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,6 +13,7 @@ module calib_fsm #(
   output logic [3:0] code,
   output logic       inj,
   output logic       clr,
+  output logic       cmp_en,    // comparator awake for the walk only
   output logic       amp_rst,
   output logic       done,
   output logic       cal_fail
@@ -118,6 +120,15 @@ module calib_fsm #(
     end
   end
 
+  // COMPARATOR WAKE
+  // The comparator wakes WAKE cycles before the end of the settling wait, so
+  // its bias and offset stores have settled before the first clr release, and
+  // sleeps again once the last window has closed.
+  logic awake_next;
+  assign awake_next = (state_next == ST_WAIT && count_next < count_t'(WAKE))
+                   || state_next == ST_GAP || state_next == ST_ARM
+                   || state_next == ST_WINDOW;
+
   // STATE AND OUTPUT REGISTERS
   // The code register takes the new trial one cycle after inj has fallen, to keep
   // the bank from switching on the inj edge. GAP cycles then pass (the rest of
@@ -134,6 +145,7 @@ module calib_fsm #(
       amp_rst  <= 1'b1;
       inj      <= 1'b0;
       clr      <= 1'b1;
+      cmp_en   <= 1'b0;
       done     <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
@@ -144,6 +156,7 @@ module calib_fsm #(
       amp_rst  <= (state_next == ST_HOLD);
       inj      <= (state_next == ST_WINDOW);
       clr      <= !(state_next == ST_ARM || state_next == ST_WINDOW);
+      cmp_en   <= awake_next;
       done     <= (state == ST_DONE);
       cal_fail <= fail_next;
     end

@@ -1,6 +1,6 @@
 * akari front-end channel
-.subckt akari_fe in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d flag_d
-+ vdd vdd_dig vss
+.subckt akari_fe in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d
++ flag_d vdd vdd_dig vss
 
 * BIAS
 xbias ibias ib_ota ib_hbt ib_cmp vdd vss bias_gen
@@ -13,7 +13,7 @@ xbank outp in vpark code_h3 code_h2 code_h1 code_h0 rst_h vdd vss cf_bank
 
 * TEST CHARGE AND OVERSHOOT FLAG
 xinj in inj_h vtest vdd vss injector
-xcmp outn clr_h code_h3 code_h2 code_h1 code_h0 flag_h ib_cmp vdd vss cmp_os
+xcmp outn clr_h cmp_en_h code_h3 code_h2 code_h1 code_h0 flag_h ib_cmp vdd vss cmp_os
 
 * LOGIC INTERFACE
 xbuf3 code_b3 code_d3 vdd_dig vss sg13g2_buf_1
@@ -23,6 +23,7 @@ xbuf0 code_b0 code_d0 vdd_dig vss sg13g2_buf_1
 xbufi inj_b inj_d vdd_dig vss sg13g2_buf_1
 xbufc clr_b clr_d vdd_dig vss sg13g2_buf_1
 xbufr rst_b rst_d vdd_dig vss sg13g2_buf_1
+xbufe cmp_en_b cmp_en_d vdd_dig vss sg13g2_buf_1
 xup3 code_b3 code_h3 vdd vdd_dig vss lvl_up
 xup2 code_b2 code_h2 vdd vdd_dig vss lvl_up
 xup1 code_b1 code_h1 vdd vdd_dig vss lvl_up
@@ -30,6 +31,7 @@ xup0 code_b0 code_h0 vdd vdd_dig vss lvl_up
 xupi inj_b inj_h vdd vdd_dig vss lvl_up
 xupc clr_b clr_h vdd vdd_dig vss lvl_up
 xupr rst_b rst_h vdd vdd_dig vss lvl_up
+xupe cmp_en_b cmp_en_h vdd vdd_dig vss lvl_up
 xdn flag_h flag_b vdd vdd_dig vss lvl_dn
 xbuff flag_d flag_b vdd_dig vss sg13g2_buf_1
 .ends akari_fe

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=sig}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=clr}
+C {ipin.sym} -460 40 0 0 {name=p11 lab=en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=code3}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=code2}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=code1}
