@@ -7,7 +7,7 @@ CONFIG := signoff/akari.toml
 CORE := signoff/core.toml
 
 .PHONY: all netlists model demo check test signoff calib-demo plots cells-record crossings cosim-smoke model-records clean
-all: netlists cosim model demo
+all: netlists cosim model layout demo
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -33,8 +33,9 @@ build/model/akari_fe.osdi: model/akari_fe.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # SINGLE PHOTOELECTRON AT TYPICAL
-demo: netlists cosim
-	signoff sim $(CONFIG) fe --corner tt --at cd=10n
+# Its own configuration asks only for the figures that the run shows.
+demo: netlists cosim layout
+	signoff sim benches/demo.toml single_pe --corner tt --at cd=10n --samples 0 --out build/signoff/demo
 
 # TESTS AND SIGN-OFF
 test:

@@ -127,7 +127,8 @@ set deck [join [list "fe calibration" [common] \
     "let done_us = time\[last\]*1e6" \
     "meas tran release when v(rst_d)=[expr {$vddDig/2}] fall=1" \
     "meas tran outp_min min v(outp) from=release to=done_us*1e-6" \
-    "print code done fail done_us outp_min" \
+    "let cmp_en_done = v(cmp_en_d)\[last\] gt [expr {$vddDig/2}]" \
+    "print code done fail done_us outp_min cmp_en_done" \
     {*}[bench::print_last $names] \
     "quit" \
     ".endc" \
@@ -140,6 +141,7 @@ if {[bench::logged $log done] != 1} {
 set failed [expr {int([bench::logged $log fail])}]
 set outpMin [bench::logged $log outp_min]
 set doneMicro [bench::logged $log done_us]
+set cmpAwake [expr {int([bench::logged $log cmp_en_done])}]
 
 set channel [open nodeset.inc w]
 puts $channel [bench::nodesets $log $names]
@@ -259,6 +261,7 @@ if {[bench::setting SEED ""] ne ""} {
     puts [format "code = %d" $code]
     puts [format "cal_fail = %d" $failed]
     puts [format "done_us = %.3f" $doneMicro]
+    puts [format "cmp_en_run = %d" $cmpAwake]
     puts [format "peak_ratio = %.4f" $ratio]
     puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
     puts [format "overshoot_pct = %.3f" $overshoot]
@@ -353,6 +356,7 @@ if {$slowest} {
 puts [format "code = %d" $code]
 puts [format "cal_fail = %d" $failed]
 puts [format "done_us = %.3f" $doneMicro]
+puts [format "cmp_en_run = %d" $cmpAwake]
 puts [format "outp_min_v = %.4f" $outpMin]
 puts [format "peak_ratio = %.4f" $ratio]
 puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]

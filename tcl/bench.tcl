@@ -177,3 +177,57 @@ proc ::bench::probe_copy {top} {
 proc ::bench::complex {re im} {
     return [lmap r $re i $im {list $r $i}]
 }
+
+# SUPPLY METERS
+
+# Copy of the top in the run folder with each instance on supply nets of its
+# own, vdd_NAME and vdd_dig_NAME, fed from vdd and vdd_dig through a 0 V meter
+# vm_NAME or vmd_NAME, so that a transient gives each block's current. Returns
+# the path of the copy and the meters of each supply.
+proc ::bench::supply_copy {top} {
+    variable benchName
+    set channel [open $top]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set joined {}
+    foreach line $lines {
+        if {[string match "+*" $line] && [llength $joined] > 0} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+
+    set copy {}
+    set meters {vdd {} vdd_dig {}}
+    foreach line $joined {
+        if {![regexp {^x(\S+)\s} $line -> name]} {
+            lappend copy $line
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set body [lrange $words 1 end-1]
+        set used {}
+        foreach supply {vdd vdd_dig} prefix {vm vmd} {
+            if {$supply in $body} {
+                set body [lmap word $body {expr {$word eq $supply ? "${supply}_$name" : $word}}]
+                lappend copy "${prefix}_$name $supply ${supply}_$name 0"
+                dict lappend meters $supply ${prefix}_$name
+                lappend used $supply
+            }
+        }
+        if {[llength $used] == 0} {
+            error "$benchName: instance x$name of the top has no supply"
+        }
+        lappend copy [join [list [lindex $words 0] {*}$body [lindex $words end]] " "]
+    }
+    if {[llength [dict get $meters vdd]] == 0} {
+        error "$benchName: no instance of the top is on vdd"
+    }
+    set path [file join [pwd] akari_fe_meters.spice]
+    set channel [open $path w]
+    puts $channel [join $copy \n]
+    close $channel
+    return [list $path $meters]
+}

@@ -80,5 +80,42 @@ test probe-1.2 {a top without the bank line fails} -setup {
     cd $here
 } -returnCodes error -match glob -result {*probe copy of akari_fe did not take*}
 
+# SUPPLY METERS
+test meters-1.1 {each instance gets its own supply nets and meters} -setup {
+    set directory [makeDirectory meters]
+    set top [makeFile [join {
+        ".subckt akari_fe in outp vdd vdd_dig vss"
+        "xota col cref outp outn ib vdd vss ota_fc"
+        "xup a_b a_h vdd vdd_dig"
+        "+ vss lvl_up"
+        "xbuf a_b a_d vdd_dig vss sg13g2_buf_1"
+        ".ends akari_fe"} \n] top.spice $directory]
+    set here [pwd]
+    cd $directory
+} -body {
+    lassign [bench::supply_copy $top] path meters
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list $meters [string match "*xota col cref outp outn ib vdd_ota vss ota_fc*" $text] \
+        [string match "*vm_ota vdd vdd_ota 0*" $text] \
+        [string match "*xup a_b a_h vdd_up vdd_dig_up vss lvl_up*" $text] \
+        [string match "*xbuf a_b a_d vdd_dig_buf vss sg13g2_buf_1*" $text] \
+        [string match "*vdd_dig_ota*" $text]
+} -cleanup {
+    cd $here
+} -result {{vdd {vm_ota vm_up} vdd_dig {vmd_up vmd_buf}} 1 1 1 1 0}
+
+test meters-1.2 {an instance with no supply fails} -setup {
+    set directory [makeDirectory meters2]
+    set top [makeFile ".subckt akari_fe in outp vdd vss\nxr in outp r1k\n.ends akari_fe" top.spice $directory]
+    set here [pwd]
+    cd $directory
+} -body {
+    bench::supply_copy $top
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*instance xr of the top has no supply*}
+
 cleanupTests
 file delete -force $scratch

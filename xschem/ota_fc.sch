@@ -75,57 +75,57 @@ C {lab_pin.sym} -20 400 0 0 {name=l129 lab=vbpd}
 C {lab_pin.sym} 20 430 0 1 {name=l130 lab=vbpd}
 C {lab_pin.sym} 20 400 0 1 {name=l131 lab=vdd}
 T {cascode bias diode} 90 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 400 0 0 {name=MT l=1u w=1450u ng=145 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 400 0 0 {name=MT l=1u w=1570u ng=157 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=363.5p ad=363.5p ps=82.7u pd=82.7u}
+as=393.583p ad=393.583p ps=89.544u pd=89.544u}
 C {lab_pin.sym} 440 370 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 400 400 0 0 {name=l133 lab=vbp}
 C {lab_pin.sym} 440 430 0 1 {name=l134 lab=tail}
 C {lab_pin.sym} 440 400 0 1 {name=l135 lab=vdd}
-T {2.9 mA tail, 145x reference} 510 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=M1 l=0.45u w=2000u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X
+T {3.5 mA tail, 157x reference: the rise at ss_hot sets it} 510 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=M1 l=0.45u w=2700u ng=270 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=502p ad=500p ps=120.4u pd=100u}
+as=677.7p ad=675p ps=162.54u pd=135u}
 C {lab_pin.sym} 860 370 0 1 {name=l136 lab=tail}
 C {lab_pin.sym} 820 400 0 0 {name=l137 lab=inp}
 C {lab_pin.sym} 860 430 0 1 {name=l138 lab=f1}
 C {lab_pin.sym} 860 400 0 1 {name=l139 lab=tail}
-T {17 mS at 1.45 mA, weak inversion} 930 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=M2 l=0.45u w=2000u ng=200 m=1 model=sg13_hv_pmos spiceprefix=X
+T {1.77 mA in moderate inversion, so width still buys g_m; 2.8 pF on col} 930 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=M2 l=0.45u w=2700u ng=270 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=502p ad=500p ps=120.4u pd=100u}
+as=677.7p ad=675p ps=162.54u pd=135u}
 C {lab_pin.sym} 1280 370 0 1 {name=l140 lab=tail}
 C {lab_pin.sym} 1240 400 0 0 {name=l141 lab=inn}
 C {lab_pin.sym} 1280 430 0 1 {name=l142 lab=f2}
 C {lab_pin.sym} 1280 400 0 1 {name=l143 lab=tail}
 T {matched to M1} 1350 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN1A l=1u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN1A l=1u w=640u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=152p ad=150p ps=50.4u pd=30u}
+as=162.133p ad=160p ps=53.76u pd=32u}
 C {lab_pin.sym} 20 570 0 1 {name=l144 lab=f1}
 C {lab_pin.sym} -20 600 0 0 {name=l145 lab=vbn}
 C {lab_pin.sym} 20 630 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l147 lab=vss}
 T {fixed part of the folding sink} 90 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MN2A l=1u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MN2A l=1u w=640u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=152p ad=150p ps=50.4u pd=30u}
+as=162.133p ad=160p ps=53.76u pd=32u}
 C {lab_pin.sym} 440 570 0 1 {name=l148 lab=f2}
 C {lab_pin.sym} 400 600 0 0 {name=l149 lab=vbn}
 C {lab_pin.sym} 440 630 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 440 600 0 1 {name=l151 lab=vss}
 T {fixed part of the folding sink} 510 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MN1B l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MN1B l=1u w=370u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=88.5p ad=88.5p ps=27.7u pd=27.7u}
+as=93.557p ad=93.557p ps=29.283u pd=29.283u}
 C {lab_pin.sym} 860 570 0 1 {name=l152 lab=f1}
 C {lab_pin.sym} 820 600 0 0 {name=l153 lab=vcmfb}
 C {lab_pin.sym} 860 630 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 860 600 0 1 {name=l155 lab=vss}
 T {common-mode controlled part} 930 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=MN2B l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=MN2B l=1u w=370u ng=37 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=88.5p ad=88.5p ps=27.7u pd=27.7u}
+as=93.557p ad=93.557p ps=29.283u pd=29.283u}
 C {lab_pin.sym} 1280 570 0 1 {name=l156 lab=f2}
 C {lab_pin.sym} 1240 600 0 0 {name=l157 lab=vcmfb}
 C {lab_pin.sym} 1280 630 0 1 {name=l158 lab=vss}
@@ -250,7 +250,7 @@ T {output route} 930 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 1600 0 0 {name=CW3 model=cparasitic C=200f spiceprefix=X}
 C {lab_pin.sym} 1260 1570 0 1 {name=l218 lab=tail}
 C {lab_pin.sym} 1260 1630 0 1 {name=l219 lab=vss}
-T {common source of the 4 mm pair} 1350 1580 0 0 0.2 0.2 {}
+T {common source of the 5.4 mm pair} 1350 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW4 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l220 lab=f1}
 C {lab_pin.sym} 0 1830 0 1 {name=l221 lab=vss}
