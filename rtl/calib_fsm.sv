@@ -41,6 +41,7 @@ module calib_fsm #(
   count_t     count, count_next;
   logic [3:0] trial, trial_next;  // code under test, copied to code in ST_GAP
   logic       fail_next;
+  logic       cmp_en_next;
   logic       flag_meta, flag_sync;
 
   // FLAG SYNCHRONISER
@@ -123,11 +124,13 @@ module calib_fsm #(
   // COMPARATOR WAKE
   // The comparator wakes WAKE cycles before the end of the settling wait, so
   // its bias and offset stores have settled before the first clr release, and
-  // sleeps again once the last window has closed.
-  logic awake_next;
-  assign awake_next = (state_next == ST_WAIT && count_next < count_t'(WAKE))
-                   || state_next == ST_GAP || state_next == ST_ARM
-                   || state_next == ST_WINDOW;
+  // sleeps again once the last window has closed. The count is compared as an
+  // int, because WAKE can exceed the counter's range when WAIT is shortened and
+  // a cast to count_t would wrap. With WAIT at most WAKE the comparator wakes
+  // with the first cycle of ST_WAIT.
+  assign cmp_en_next = (state_next == ST_WAIT && int'(count_next) < WAKE)
+                    || state_next == ST_GAP || state_next == ST_ARM
+                    || state_next == ST_WINDOW;
 
   // STATE AND OUTPUT REGISTERS
   // The code register takes the new trial one cycle after inj has fallen, to keep
@@ -156,7 +159,7 @@ module calib_fsm #(
       amp_rst  <= (state_next == ST_HOLD);
       inj      <= (state_next == ST_WINDOW);
       clr      <= !(state_next == ST_ARM || state_next == ST_WINDOW);
-      cmp_en   <= awake_next;
+      cmp_en   <= cmp_en_next;
       done     <= (state == ST_DONE);
       cal_fail <= fail_next;
     end

@@ -186,3 +186,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the cmp bench took 1.2 to 2.4 CPU-minutes a run, about a third of the channel's CPU time in CI, and CI took 34 minutes.
 - **Cause:** each of the 16 codes was set by `alterparam` and `reset`, which re-reads the deck and the PDK's models, and each operating point then failed gmin stepping and needed source stepping.
 - **Fix:** the code is set by sources that the control loop alters (C_F on one node, the code bits on four), and the deck has 1 Tohm from every node to ground, as the channel decks have, so gmin stepping finds the operating point at once. The flags of every code were the same as before at the four corners and the 24 samples of tt (`signoff sim` on both revisions), and none was missed or false over 24 samples at each of the other three corners.
+
+## Comparator woken late with a shortened wait
+- **Failure:** in the logic bench with the shortened start-up of the Tcl tests (`-hold 40 -wait 32`), `cmp_en` rose only with ST_GAP, 16 cycles before the first `clr` release, and the channel model's comparator was still waking when its latch was released (35 failures).
+- **Cause:** the wake test compared the counter with `count_t'(WAKE)`. The counter is only as wide as the longest state needs (6 bits for a hold of 40 cycles), so WAKE = 64 wrapped to 0 and the test was never true.
+- **Fix:** the counter is compared with WAKE as an int, so with WAIT at most WAKE the comparator wakes with the first cycle of ST_WAIT. With the hold and wait in use (11-bit counter) `cmp_en` rises on the same cycle as before.
