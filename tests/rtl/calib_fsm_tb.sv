@@ -7,11 +7,13 @@ module calib_fsm_tb;
   localparam int GAP        = 16;
   localparam int WINDOW     = 16;
   localparam int GUARD      = 2;
+  localparam int WAKE       = 64;
   localparam int STOP_CODE  = 5;
   localparam int LATE_CODE  = 14;
   localparam int CODE_STEP  = GAP + 1 + WINDOW;
   localparam int DONE_CYCLE = HOLD + WAIT + (STOP_CODE + 1) * CODE_STEP + 2;
   localparam int LIMIT      = HOLD + WAIT + 17 * CODE_STEP;
+  localparam int WAKE_CYCLE = HOLD + WAIT - WAKE;  // first cycle with cmp_en high
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -20,10 +22,10 @@ module calib_fsm_tb;
   logic       late_latch = 1'b0;
   logic       late_flag;
   logic [3:0] code, stuck_code, clean_code, late_code;
-  logic       inj, clr, amp_rst, done, cal_fail;
-  logic       stuck_inj, stuck_clr, stuck_amp_rst, stuck_done, stuck_cal_fail;
-  logic       clean_inj, clean_clr, clean_amp_rst, clean_done, clean_cal_fail;
-  logic       late_inj, late_clr, late_amp_rst, late_done, late_cal_fail;
+  logic       inj, clr, cmp_en, amp_rst, done, cal_fail;
+  logic       stuck_inj, stuck_clr, stuck_cmp_en, stuck_amp_rst, stuck_done, stuck_cal_fail;
+  logic       clean_inj, clean_clr, clean_cmp_en, clean_amp_rst, clean_done, clean_cal_fail;
+  logic       late_inj, late_clr, late_cmp_en, late_amp_rst, late_done, late_cal_fail;
   int         late_inj_cycles = 0;
   int         errors = 0;
   int         cycle = 0;
@@ -33,22 +35,22 @@ module calib_fsm_tb;
 
   // DEVICES UNDER TEST
   calib_fsm dut (
-    .clk, .rst_n, .flag, .code, .inj, .clr, .amp_rst, .done, .cal_fail
+    .clk, .rst_n, .flag, .code, .inj, .clr, .cmp_en, .amp_rst, .done, .cal_fail
   );
 
   calib_fsm stuck (
     .clk, .rst_n, .flag(1'b1), .code(stuck_code), .inj(stuck_inj), .clr(stuck_clr),
-    .amp_rst(stuck_amp_rst), .done(stuck_done), .cal_fail(stuck_cal_fail)
+    .cmp_en(stuck_cmp_en), .amp_rst(stuck_amp_rst), .done(stuck_done), .cal_fail(stuck_cal_fail)
   );
 
   calib_fsm clean (
     .clk, .rst_n, .flag(1'b0), .code(clean_code), .inj(clean_inj), .clr(clean_clr),
-    .amp_rst(clean_amp_rst), .done(clean_done), .cal_fail(clean_cal_fail)
+    .cmp_en(clean_cmp_en), .amp_rst(clean_amp_rst), .done(clean_done), .cal_fail(clean_cal_fail)
   );
 
   calib_fsm late (
     .clk, .rst_n, .flag(late_flag), .code(late_code), .inj(late_inj), .clr(late_clr),
-    .amp_rst(late_amp_rst), .done(late_done), .cal_fail(late_cal_fail)
+    .cmp_en(late_cmp_en), .amp_rst(late_amp_rst), .done(late_done), .cal_fail(late_cal_fail)
   );
 
   // LATCH MODEL
@@ -76,6 +78,15 @@ module calib_fsm_tb;
     if (errors <= 20) $display("error at cycle %0d: %s", cycle, text);
   endtask
 
+  // cmp_en of a walk with the given number of windows must be high from
+  // WAKE_CYCLE until the edge that closes the last window, and low otherwise.
+  task automatic check_enable(input string walk, input logic enable, input int windows);
+    logic expected;
+    expected = (cycle >= WAKE_CYCLE && cycle < HOLD + WAIT + windows * CODE_STEP);
+    if (enable !== expected)
+      fail($sformatf("%s: cmp_en %b, expected %b", walk, enable, expected));
+  endtask
+
   logic [3:0] code_last;
   logic       inj_last, clr_last, done_last;
   int         since_code = 0;
@@ -88,8 +99,13 @@ module calib_fsm_tb;
       cycle++;
       // Icarus 13 returns 1 from $isunknown on a concatenation, so the
       // reduction XOR is used instead.
-      if ((^{code, inj, clr, amp_rst, done, cal_fail}) === 1'bx)
+      if ((^{code, inj, clr, cmp_en, amp_rst, done, cal_fail}) === 1'bx)
         fail("unknown output");
+      check_enable("guard walk", cmp_en, STOP_CODE + 1);
+      check_enable("stuck flag", stuck_cmp_en, 16);
+      check_enable("clean walk", clean_cmp_en, 1);
+      check_enable("walk clean at the top", late_cmp_en, LATE_CODE + 1);
+      if ((inj || !clr) && !cmp_en) fail("latch armed with cmp_en low");
       if (code != code_last) begin
         if (inj || inj_last) fail("code changed with inj high");
         since_code = 0;
@@ -108,7 +124,7 @@ module calib_fsm_tb;
       end
       if (!inj && !clr && !(inj_last == 1'b0 && clr_last == 1'b1))
         fail("clr low outside the arming cycle");
-      if (done_last && (!done || code != code_last || inj || !clr))
+      if (done_last && (!done || code != code_last || inj || !clr || cmp_en))
         fail("outputs moved after done");
       if (done && !done_last) done_cycle = cycle;
       code_last = code;
@@ -124,6 +140,8 @@ module calib_fsm_tb;
     if (code !== 4'd0 || amp_rst !== 1'b1 || inj !== 1'b0 || clr !== 1'b1 ||
         done !== 1'b0 || cal_fail !== 1'b0)
       fail("wrong outputs in reset");
+    if ({cmp_en, stuck_cmp_en, clean_cmp_en, late_cmp_en} !== 4'b0000)
+      fail("cmp_en high in reset");
     code_last = code;
     inj_last  = inj;
     clr_last  = clr;
