@@ -83,14 +83,35 @@ test bench-1.1 {the logic passes and every output is known after reset} -setup {
     logic_bench $root $directory
 } -result "failures = 0\nunknown_outputs = 0"
 
-test bench-1.2 {the planted stale flag is caught} -setup {
-    set project [makeDirectory flag_early]
-    foreach path {rtl benches tests/faults} {
-        file mkdir [file dirname [file join $project $path]]
-        file copy [file join $root $path] [file join $project $path]
+# A copy of the logic and its benches with one patch applied
+proc patched_copy {name patch} {
+    set project [makeDirectory $name]
+    foreach path {rtl benches} {
+        file copy [file join $::root $path] [file join $project $path]
     }
-    exec patch -s -p1 -d $project -i [file join $root tests faults flag_early.patch]
+    exec patch -s -p1 -d $project -i $patch
+    return $project
+}
+
+test bench-1.2 {the planted stale flag is caught} -setup {
+    set project [patched_copy flag_early [file join $root tests faults flag_early.patch]]
     set directory [makeDirectory flag_early_run]
+} -body {
+    set output [logic_bench $project $directory]
+    expr {[logic::figure $output failures] > 0}
+} -result 1
+
+test bench-1.3 {a comparator woken only at the arming cycle is caught} -setup {
+    set project [patched_copy cmp_en_late [file join $testsDirectory cases cmp_en_late.patch]]
+    set directory [makeDirectory cmp_en_late_run]
+} -body {
+    set output [logic_bench $project $directory]
+    expr {[logic::figure $output failures] > 0}
+} -result 1
+
+test bench-1.4 {a comparator left on in run mode is caught} -setup {
+    set project [patched_copy cmp_en_left_on [file join $testsDirectory cases cmp_en_left_on.patch]]
+    set directory [makeDirectory cmp_en_left_on_run]
 } -body {
     set output [logic_bench $project $directory]
     expr {[logic::figure $output failures] > 0}

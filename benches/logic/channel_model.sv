@@ -2,11 +2,13 @@
 
 // Behavioural channel and overshoot comparator seen by the calibration logic.
 module channel_model #(
-  parameter real RAMP_NS = 44800.0  // output ramp after amp_rst falls
+  parameter real RAMP_NS = 44800.0,  // output ramp after amp_rst falls
+  parameter real WAKE_NS = 2000.0    // comparator output invalid after cmp_en rises
 ) (
   input  logic [3:0] code,
   input  logic       inj,
   input  logic       clr,
+  input  logic       cmp_en,
   input  logic       amp_rst,
   input  int         first_clean,   // lowest code whose test step does not ring
   input  int         arrival_ps,    // overshoot after each inj edge
@@ -15,6 +17,9 @@ module channel_model #(
 
   logic    latch = 1'bx;
   logic    ring = 1'b0;
+  logic    waking = 1'b0;
+  int      wakes = 0;    // rises of cmp_en
+  int      woken = 0;    // rise whose wake time has passed
   realtime settled_at = 0.0;
 
   // SETTLING RAMP
@@ -25,6 +30,24 @@ module channel_model #(
   function automatic logic unsettled();
     return amp_rst !== 1'b0 || $realtime < settled_at;
   endfunction
+
+  // COMPARATOR POWER
+  // Powered down, the comparator holds its flag low and its latch loses its
+  // state. For WAKE_NS after cmp_en rises its output is not valid yet: the
+  // flag reads high, and a latch released in that time is set.
+  always @(posedge cmp_en) begin
+    wakes++;
+    waking = 1'b1;
+    if (clr === 1'b0) latch = 1'b1;
+    woken <= #(WAKE_NS) wakes;
+  end
+
+  always @(woken) if (woken == wakes) waking = 1'b0;
+
+  always @(cmp_en) if (cmp_en !== 1'b1) begin
+    waking = 1'b0;
+    latch  = (cmp_en === 1'b0) ? 1'b0 : 1'bx;
+  end
 
   // TEST STEP
   // The return step at the falling inj rings as much as the rising one. The
@@ -37,12 +60,15 @@ module channel_model #(
   end
 
   // LATCH
-  always @(posedge clr) latch = 1'b0;
+  always @(posedge clr) if (cmp_en === 1'b1) latch = 1'b0;
 
-  always @(posedge ring) if (clr === 1'b0) latch = 1'b1;
+  always @(posedge ring) if (clr === 1'b0 && cmp_en === 1'b1) latch = 1'b1;
 
-  always @(negedge clr or amp_rst) if (clr === 1'b0 && unsettled()) latch = 1'b1;
+  always @(negedge clr or amp_rst)
+    if (clr === 1'b0 && cmp_en === 1'b1 && (unsettled() || waking)) latch = 1'b1;
 
-  assign flag = latch;
+  assign flag = (cmp_en === 1'b0) ? 1'b0
+              : (cmp_en !== 1'b1) ? 1'bx
+              : waking ? 1'b1 : latch;
 
 endmodule

@@ -8,6 +8,7 @@ module logic_tb;
   parameter int GAP    = 16;
   parameter int WINDOW = 16;
   parameter int GUARD  = 2;
+  parameter int WAKE   = 64;
 
   localparam real PERIOD  = 50.0;                   // ns, 20 MHz
   localparam real RAMP_NS = 0.875 * WAIT * PERIOD;  // ends inside WAIT
@@ -19,19 +20,21 @@ module logic_tb;
   logic       rst_n = 1'bx;
   logic       flag;
   logic [3:0] code;
-  logic       inj, clr, amp_rst, done, cal_fail;
+  logic       inj, clr, cmp_en, amp_rst, done, cal_fail;
   int         first_clean = 0;
   int         arrival_ps = ARRIVAL;
 
   always #(PERIOD / 2) clk = ~clk;
 
   // DEVICE UNDER TEST
-  calib_fsm #(.HOLD(HOLD), .WAIT(WAIT), .GAP(GAP), .WINDOW(WINDOW), .GUARD(GUARD)) dut (
-    .clk, .rst_n, .flag, .code, .inj, .clr, .amp_rst, .done, .cal_fail
+  calib_fsm #(
+    .HOLD(HOLD), .WAIT(WAIT), .GAP(GAP), .WINDOW(WINDOW), .GUARD(GUARD), .WAKE(WAKE)
+  ) dut (
+    .clk, .rst_n, .flag, .code, .inj, .clr, .cmp_en, .amp_rst, .done, .cal_fail
   );
 
   channel_model #(.RAMP_NS(RAMP_NS)) channel (
-    .code, .inj, .clr, .amp_rst, .first_clean, .arrival_ps, .flag
+    .code, .inj, .clr, .cmp_en, .amp_rst, .first_clean, .arrival_ps, .flag
   );
 
   // FAILURE COUNT
@@ -57,7 +60,7 @@ module logic_tb;
     if (failures <= PRINTED) $display("fail: %s, cycle %0d: %s", scenario, cycle, text);
   endtask
 
-  function automatic bit known(input logic [8:0] bits);
+  function automatic bit known(input logic [9:0] bits);
     foreach (bits[i]) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) return 1'b0;
     return 1'b1;
   endfunction
@@ -89,16 +92,16 @@ module logic_tb;
     if (watching && rst_n === 1'b1) begin
       cycle++;
 
-      if (!known({code, inj, clr, amp_rst, done, cal_fail})) begin
-        fail("unknown output", $sformatf("code %b inj %b clr %b amp_rst %b done %b cal_fail %b",
-                                          code, inj, clr, amp_rst, done, cal_fail));
+      if (!known({code, inj, clr, cmp_en, amp_rst, done, cal_fail})) begin
+        fail("unknown output", $sformatf("code %b inj %b clr %b cmp_en %b amp_rst %b done %b cal_fail %b",
+                                          code, inj, clr, cmp_en, amp_rst, done, cal_fail));
       end else begin
         // Start-up hold and wait
         if (amp_rst !== (cycle < HOLD))
           fail($sformatf("amp_rst not high for exactly HOLD = %0d cycles", HOLD),
                $sformatf("amp_rst %b", amp_rst));
-        if (amp_rst && (code != 4'd0 || inj || !clr))
-          fail("code, inj or clr moved while amp_rst is high");
+        if (amp_rst && (code != 4'd0 || inj || !clr || cmp_en))
+          fail("code, inj, clr or cmp_en moved while amp_rst is high");
         if (!clr && release_cycle < 0) begin
           release_cycle = cycle;
           if (cycle < HOLD + WAIT)
@@ -142,10 +145,15 @@ module logic_tb;
         if (!inj_last && !clr_last && !inj)
           fail("arming cycle not followed by inj");
 
+        // Comparator power
+        if ((inj || !clr) && !cmp_en) fail("cmp_en low while a window is open");
+        if (!clr && channel.waking) fail("latch released while the comparator is still waking");
+        if (done && cmp_en) fail("cmp_en high in run mode");
+
         // Result
         if (done && !done_last) done_cycle = cycle;
         if (done_last && !done) fail("done fell");
-        if (done_last && (code != code_last || cal_fail != fail_last || inj || !clr || amp_rst))
+        if (done_last && (code != code_last || cal_fail != fail_last || inj || !clr || cmp_en || amp_rst))
           fail("outputs moved after done");
         if (cal_fail && !fail_last && (inj || windows < 16))
           fail("cal_fail raised before code 15 was tested", $sformatf("after %0d windows", windows));
@@ -165,10 +173,10 @@ module logic_tb;
   // from both clock edges. The outputs must take their reset values at once,
   // with no clock edge in between.
   task automatic check_reset_values(input string when);
-    if (code !== 4'd0 || inj !== 1'b0 || clr !== 1'b1 || amp_rst !== 1'b1 ||
+    if (code !== 4'd0 || inj !== 1'b0 || clr !== 1'b1 || cmp_en !== 1'b0 || amp_rst !== 1'b1 ||
         done !== 1'b0 || cal_fail !== 1'b0)
-      fail({"wrong outputs ", when}, $sformatf("code %b inj %b clr %b amp_rst %b done %b cal_fail %b",
-                                              code, inj, clr, amp_rst, done, cal_fail));
+      fail({"wrong outputs ", when}, $sformatf("code %b inj %b clr %b cmp_en %b amp_rst %b done %b cal_fail %b",
+                                              code, inj, clr, cmp_en, amp_rst, done, cal_fail));
   endtask
 
   task automatic reset_pulse();

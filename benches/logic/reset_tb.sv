@@ -12,16 +12,16 @@ module reset_tb;
   logic       rst_n = 1'bx;  // unknown at power-up
   logic       flag;
   logic [3:0] code;
-  logic       inj, clr, amp_rst, done, cal_fail;
+  logic       inj, clr, cmp_en, amp_rst, done, cal_fail;
 
   always #(PERIOD / 2) clk = ~clk;
 
   calib_fsm #(.HOLD(HOLD), .WAIT(WAIT)) dut (
-    .clk, .rst_n, .flag, .code, .inj, .clr, .amp_rst, .done, .cal_fail
+    .clk, .rst_n, .flag, .code, .inj, .clr, .cmp_en, .amp_rst, .done, .cal_fail
   );
 
   channel_model #(.RAMP_NS(0.875 * WAIT * PERIOD)) channel (
-    .code, .inj, .clr, .amp_rst, .first_clean(3), .arrival_ps(32000), .flag
+    .code, .inj, .clr, .cmp_en, .amp_rst, .first_clean(3), .arrival_ps(32000), .flag
   );
 
   // CHECK
@@ -29,14 +29,14 @@ module reset_tb;
   int checks = 0;
 
   task automatic check(input string when);
-    logic [8:0] outputs;
+    logic [9:0] outputs;
     int         found;
-    outputs = {code, inj, clr, amp_rst, done, cal_fail};
+    outputs = {code, inj, clr, cmp_en, amp_rst, done, cal_fail};
     found = 0;
     foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
     if (found > 0 && unknown < 20)
-      $display("unknown: %s at %0t ns: code %b inj %b clr %b amp_rst %b done %b cal_fail %b",
-               when, $time, code, inj, clr, amp_rst, done, cal_fail);
+      $display("unknown: %s at %0t ns: code %b inj %b clr %b cmp_en %b amp_rst %b done %b cal_fail %b",
+               when, $time, code, inj, clr, cmp_en, amp_rst, done, cal_fail);
     unknown += found;
     checks++;
   endtask
