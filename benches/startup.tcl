@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/startup.tcl, from the project root, under signoff.
+# Usage: tclsh benches/startup.tcl ?-ramp SECONDS?, from the project root, under signoff.
 
 set root [pwd]
 lappend auto_path [file join $root tcl]
@@ -27,9 +27,20 @@ if {![regexp -line {akari_cosim\.so:\s*COSIM_HOLD\s*:=\s*(\d+)} $rules -> hold]}
 # Supply ramp, reset release and run lengths, in seconds. The logic sits in
 # reset through the ramp and is released 1 us after it. The run lasts until
 # one code past the first trial could have been judged, then 40 us more.
+# The ramp's length can be set on the command line (-ramp 1m).
+set ramp 10e-6
+foreach {option text} $argv {
+    switch -- $option {
+        -ramp {set ramp [bench::value $text]}
+        default {error "startup: unknown option $option"}
+    }
+}
+if {$ramp <= 0} {
+    error "startup: the ramp must be longer than 0 s"
+}
 set rampStart 1e-6
-set rampEnd 11e-6
-set resetEnd 12e-6
+set rampEnd [expr {$rampStart + $ramp}]
+set resetEnd [expr {$rampEnd + 1e-6}]
 set clock 50e-9
 set wait 1024
 set trial 33
