@@ -39,8 +39,8 @@ if {$ramp <= 0} {
     error "startup: the ramp must be longer than 0 s"
 }
 set rampStart 1e-6
-set rampEnd [expr {$rampStart + $ramp}]
-set resetEnd [expr {$rampEnd + 1e-6}]
+set rampEnd [format %.9g [expr {$rampStart + $ramp}]]
+set resetEnd [format %.9g [expr {$rampEnd + 1e-6}]]
 set clock 50e-9
 set wait 1024
 set trial 33
