@@ -16,7 +16,14 @@ Vtarget col_target 0 1.0
 * OTA INPUT
 Cload col 0 2.3p
 
-Xdut in col vdd 0 hbt_stage
+* STRAPS
+* Magic extracts no resistance in the wires to an npn13G2, so the effective series
+* resistance of the emitter and base straps, as layout/hbt_stage.tcl prints it in
+* its log, stands in at the ports as ideal resistors.
+Rstrap_in in in_strap 0.0441
+Rstrap_vss vss_strap 0 0.0470
+
+Xdut in_strap col vdd vss_strap hbt_stage
 
 .control
 set num_threads=1
@@ -25,6 +32,9 @@ let ic_ma = 1000 * i(vsupply)
 let vcol = v(col)
 echo "ic_ma = $&ic_ma"
 echo "vcol_v = $&vcol"
+ac lin 1 100k 100k
+let g1 = vm(col) / vm(in)
+echo "g1 = $&g1"
 noise v(col) vsig dec 20 100k 10meg
 setplot noise1
 * 1 MHz is point 20 of the sweep
