@@ -27,8 +27,7 @@ set base_metal -1.65
 set base_tm1 -2.15
 set base_tm2 -3.0
 
-# Kit sheet resistances in ohm/sq (typical)
-set sheet(metal7) 0.011
+set topmetal2_sheet 0.011 ;# ohm/sq, the kit's typical
 
 # Via1 cuts that the npn13G2 PCell puts on the emitter fingers of one device
 set pcell_emitter_cuts 80
@@ -139,16 +138,16 @@ set positions {}
 for {set i 1} {$i <= $active} {incr i} { lappend positions [expr {$i * $pitch + 8.325}] }
 set emitter_width [expr {$emitter_top - $emitter_tm2}]
 set base_width [expr {$base_tm2 - $base_bottom}]
-set strap_emitter [strap_ohm $emitter_stack [expr {$sheet(metal7) / $emitter_width}] $positions $middle]
-set strap_base [strap_ohm $base_stack [expr {$sheet(metal7) / $base_width}] $positions $middle]
+set strap_emitter [strap_ohm $emitter_stack [expr {$topmetal2_sheet / $emitter_width}] $positions $middle]
+set strap_base [strap_ohm $base_stack [expr {$topmetal2_sheet / $base_width}] $positions $middle]
 puts [format "strap_emitter_ohm = %.4f" $strap_emitter]
 puts [format "strap_base_ohm = %.4f" $strap_base]
 
 # Ladder values for a deck with the devices along the straps
 puts [format "emitter_stack_ohm = %.4f" [expr {$emitter_stack / $active}]]
-puts [format "emitter_pitch_ohm = %.4f" [expr {$sheet(metal7) * $pitch / $emitter_width}]]
+puts [format "emitter_pitch_ohm = %.4f" [expr {$topmetal2_sheet * $pitch / $emitter_width}]]
 puts [format "base_stack_ohm = %.4f" [expr {$base_stack / $active}]]
-puts [format "base_pitch_ohm = %.4f" [expr {$sheet(metal7) * $pitch / $base_width}]]
+puts [format "base_pitch_ohm = %.4f" [expr {$topmetal2_sheet * $pitch / $base_width}]]
 
 finish_cell hbt_stage
 quit -noprompt

@@ -186,3 +186,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the cmp bench took 1.2 to 2.4 CPU-minutes a run, about a third of the channel's CPU time in CI, and CI took 34 minutes.
 - **Cause:** each of the 16 codes was set by `alterparam` and `reset`, which re-reads the deck and the PDK's models, and each operating point then failed gmin stepping and needed source stepping.
 - **Fix:** the code is set by sources that the control loop alters (C_F on one node, the code bits on four), and the deck has 1 Tohm from every node to ground, as the channel decks have, so gmin stepping finds the operating point at once. The flags of every code were the same as before at the four corners and the 24 samples of tt (`signoff sim` on both revisions), and none was missed or false over 24 samples at each of the other three corners.
+
+## Array straps outside every simulation
+- **Failure:** the extracted hbt_stage carried no wiring resistance, while the emitters returned through one Metal3 strap 1.2 um wide to a `vss` pin at one end and the bases were fed through a 2 um Metal2 strap from one end. With the straps as resistor ladders the array read 0.608 against 0.514 nV/rtHz and G1 75.7 against 84.5 at tt (schematic, benches/hbt_ladder.sp).
+- **Cause:** extraction is capacitance only, and Magic's resistance extraction leaves the npn13G2 terminals on the port nets, so no bench could see the straps.
+- **Fix:** both straps are stacked from Metal3 (emitter) or Metal1 (base) up to TopMetal2 over the width of each device, with via fields under every device, and `in` and `vss` are taken out in the middle of their TopMetal2 straps. layout/hbt_stage.tcl computes the effective series resistance from its own geometry (0.047 ohm emitter, 0.044 ohm base), the hbt bench puts those values in series with the ports, and tests/straps.test holds the bench to the printed figures and to 0.3 ohm.
