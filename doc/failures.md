@@ -191,3 +191,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** in the logic bench with the shortened start-up of the Tcl tests (`-hold 40 -wait 32`), `cmp_en` rose only with ST_GAP, 16 cycles before the first `clr` release, and the channel model's comparator was still waking when its latch was released (35 failures).
 - **Cause:** the wake test compared the counter with `count_t'(WAKE)`. The counter is only as wide as the longest state needs (6 bits for a hold of 40 cycles), so WAKE = 64 wrapped to 0 and the test was never true.
 - **Fix:** the counter is compared with WAKE as an int, so with WAIT at most WAKE the comparator wakes with the first cycle of ST_WAIT. With the hold and wait in use (11-bit counter) `cmp_en` rises on the same cycle as before.
+
+## Array straps outside every simulation
+- **Failure:** the extracted hbt_stage carried no wiring resistance, while the emitters returned through one Metal3 strap 1.2 um wide to a `vss` pin at one end and the bases were fed through a 2 um Metal2 strap from one end. With the straps as resistor ladders the array read 0.608 against 0.514 nV/rtHz and G1 75.7 against 84.5 at tt (schematic, benches/hbt_ladder.sp).
+- **Cause:** extraction is capacitance only, and Magic's resistance extraction leaves the npn13G2 terminals on the port nets, so no bench could see the straps.
+- **Fix:** both straps are stacked from Metal3 (emitter) or Metal1 (base) up to TopMetal2 over the width of each device, with via fields under every device, and `in` and `vss` are taken out in the middle of their TopMetal2 straps. layout/hbt_stage.tcl computes the effective series resistance from its own geometry (0.047 ohm emitter, 0.044 ohm base), the hbt bench puts those values in series with the ports, and tests/straps.test holds the bench to the printed figures and to 0.3 ohm.
