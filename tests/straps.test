@@ -29,17 +29,17 @@ proc Printed {name} {
     return $value
 }
 
-# The value of a resistor in benches/hbt.sp
-proc DeckValue {element} {
-    set deck [Contents benches/hbt.sp]
+# The value of a resistor in a netlist of the project
+proc DeckValue {element {path benches/hbt.sp}} {
+    set deck [Contents $path]
     if {![regexp -nocase -line "^$element\\s+\\S+\\s+\\S+\\s+(\\S+)\\s*\$" $deck -> value]} {
-        error "benches/hbt.sp has no resistor $element"
+        error "$path has no resistor $element"
     }
     return [bench::value $value]
 }
 
-proc Same {printed element} {
-    set value [DeckValue $element]
+proc Same {printed element {path benches/hbt.sp}} {
+    set value [DeckValue $element $path]
     if {abs($value - $printed) > 1e-9} {
         return "$element is $value ohm, the layout gives $printed"
     }
@@ -62,6 +62,15 @@ test straps-2.1 {rstrap_vss is the printed emitter figure} -body {
 
 test straps-2.2 {rstrap_in is the printed base figure} -body {
     Same [Printed strap_base_ohm] rstrap_in
+} -result ""
+
+# STAND-IN IN THE CHANNEL
+test straps-3.1 {the top's rstrap_vss is the printed emitter figure} -body {
+    Same [Printed strap_emitter_ohm] rstrap_vss spice/akari_fe.spice
+} -result ""
+
+test straps-3.2 {the top's rstrap_in is the printed base figure} -body {
+    Same [Printed strap_base_ohm] rstrap_in spice/akari_fe.spice
 } -result ""
 
 cleanupTests
