@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 CORE := signoff/core.toml
 
-.PHONY: all netlists model demo check test signoff calib-demo plots cells-record crossings cosim-smoke model-records clean
+.PHONY: all netlists model demo check test signoff calib-demo plots cells-record crossings cosim-smoke model-records cmp-range clean
 all: netlists cosim model demo
 
 # NETLISTS
@@ -66,6 +66,13 @@ plots:
 # CELL RECORDS (outside CI, no row reads them)
 cells-record: netlists
 	signoff sim $(CONFIG) cfstep cmp lvl injector bias_gen --out build/signoff/cells-record
+
+# COMPARATOR INPUT RANGE (outside CI): the test steps at every code on fixed
+# levels from 1.1 to 2.4 V, at each corner, nominal
+CMP_LEVELS := 1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,2.0,2.1,2.2,2.3,2.4
+cmp-range: netlists
+	signoff sim $(CONFIG) cmp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
+	  --at level=$(CMP_LEVELS) -j 2 --out build/signoff/cmp-range
 
 # CROSSINGS (outside CI): the level shifters with 1.08 V logic against a 3.6 V
 # supply, each block's shortest bench at the corners that the sign-off corners
