@@ -186,3 +186,23 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the cmp bench took 1.2 to 2.4 CPU-minutes a run, about a third of the channel's CPU time in CI, and CI took 34 minutes.
 - **Cause:** each of the 16 codes was set by `alterparam` and `reset`, which re-reads the deck and the PDK's models, and each operating point then failed gmin stepping and needed source stepping.
 - **Fix:** the code is set by sources that the control loop alters (C_F on one node, the code bits on four), and the deck has 1 Tohm from every node to ground, as the channel decks have, so gmin stepping finds the operating point at once. The flags of every code were the same as before at the four corners and the 24 samples of tt (`signoff sim` on both revisions), and none was missed or false over 24 samples at each of the other three corners.
+
+## Comparator bench lost its device
+- **Failure:** once `en` was in the port list of cmp_os, every run of the cmp deck stopped with "unknown subckt" at every corner, so its rows read no value.
+- **Cause:** the deck's instance still had the port list without `en`.
+- **Fix:** the cmp bench is now a command bench (`benches/cmp.tcl`) whose instances carry `en`, and a run that stops fails.
+
+## Comparator blind at the low outn of ss_hot
+- **Failure:** with the test steps at 1.2 V (the run-mode `outn` of ss_hot less 0.1 V) the 10 % ring was missed at most codes.
+- **Cause:** the slope bank's switches were PMOS with their bodies on vdd. With sig at 1.2 V they were nearly off, so at code 0 sd sat 2.36 mV below sig in place of 0.36 mV, and the bank read about six times its drawn resistance.
+- **Fix:** each bank switch is a transmission gate, with NMOS halves on inverted code bits.
+
+## Threshold current moved with the low input level
+- **Failure:** with transmission gates in the bank, the ring was still missed at codes 0, 3, 7 and 15 at 1.2 V, ss_hot.
+- **Cause:** the PMOS switches that steer the threshold current between sig and sd were weak at that level. `ith` sat 0.4 V below sd and rose for 150 ns after `clr` fell, and the current that charged it added to the threshold.
+- **Fix:** both steering switches are transmission gates, so `ith` stays at sd. With the steps at the run-mode `outn` and 0.1 V below, none is missed or falsely flagged at the four corners.
+
+## Comparator steps run at a typed level
+- **Failure:** the cmp bench placed every step on 1.77 V, while `outn` rests at 1.32 V (ss_hot) to 2.21 V (ff_cold) in the channel.
+- **Cause:** the level was a constant of the deck.
+- **Fix:** the bench runs the channel (20 nF, code 0, run mode reached by a transient from the follower state, then an operating point from node sets at the end of that transient) and places the steps at its `outn` and 0.1 V below, in the same corner and sample.
