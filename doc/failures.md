@@ -196,3 +196,23 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the extracted hbt_stage carried no wiring resistance, while the emitters returned through one Metal3 strap 1.2 um wide to a `vss` pin at one end and the bases were fed through a 2 um Metal2 strap from one end. With the straps as resistor ladders the array read 0.608 against 0.514 nV/rtHz and G1 75.7 against 84.5 at tt (schematic, benches/hbt_ladder.sp).
 - **Cause:** extraction is capacitance only, and Magic's resistance extraction leaves the npn13G2 terminals on the port nets, so no bench could see the straps.
 - **Fix:** both straps are stacked from Metal3 (emitter) or Metal1 (base) up to TopMetal2 over the width of each device, with via fields under every device, and `in` and `vss` are taken out in the middle of their TopMetal2 straps. layout/hbt_stage.tcl computes the effective series resistance from its own geometry (0.047 ohm emitter, 0.044 ohm base), the hbt bench puts those values in series with the ports, and tests/straps.test holds the bench to the printed figures and to 0.3 ohm.
+
+## Comparator bench lost its device
+- **Failure:** once `en` was in the port list of cmp_os, every run of the cmp deck stopped with "unknown subckt" at every corner, so its rows read no value.
+- **Cause:** the deck's instance still had the port list without `en`.
+- **Fix:** the cmp bench is now a command bench (`benches/cmp.tcl`) whose instances carry `en`, and a run that stops fails.
+
+## Comparator blind at the low outn of ss_hot
+- **Failure:** with the test steps at 1.2 V (the run-mode `outn` of ss_hot less 0.1 V) the 10 % ring was missed at most codes.
+- **Cause:** the slope bank's switches were PMOS with their bodies on vdd. With sig at 1.2 V they were nearly off, so at code 0 sd sat 2.36 mV below sig in place of 0.36 mV, and the bank read about six times its drawn resistance.
+- **Fix:** each bank switch is a transmission gate, with NMOS halves on inverted code bits.
+
+## Threshold current moved with the low input level
+- **Failure:** with transmission gates in the bank, the ring was still missed at codes 0, 3, 7 and 15 at 1.2 V, ss_hot.
+- **Cause:** the PMOS switches that steer the threshold current between sig and sd were weak at that level. `ith` sat 0.4 V below sd and rose for 150 ns after `clr` fell, and the current that charged it added to the threshold.
+- **Fix:** both steering switches are transmission gates, so `ith` stays at sd. With the steps at the run-mode `outn` and 0.1 V below, none is missed or falsely flagged at the four corners.
+
+## Comparator steps run at a typed level
+- **Failure:** the cmp bench placed every step on 1.77 V, while `outn` rests at 1.32 V (ss_hot) to 2.21 V (ff_cold) in the channel.
+- **Cause:** the level was a constant of the deck.
+- **Fix:** the bench runs the channel (20 nF, code 0, run mode reached by a transient from the follower state, then an operating point from node sets at the end of that transient) and places the steps at its `outn` and 0.1 V below, in the same corner and sample.
