@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/akari.toml
 CORE := signoff/core.toml
 
-.PHONY: all netlists model demo check test signoff calib-demo plots cells-record crossings cosim-smoke model-records cmp-range clean
+.PHONY: all netlists model demo check test signoff calib-demo plots cells-record crossings cosim-smoke model-records cmp-range ramps clean
 all: netlists cosim model layout demo
 
 # NETLISTS
@@ -74,6 +74,11 @@ CMP_LEVELS := 1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,2.0,2.1,2.2,2.3,2.4
 cmp-range: netlists
 	signoff sim $(CONFIG) cmp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
 	  --at level=$(CMP_LEVELS) -j 2 --out build/signoff/cmp-range
+
+# SUPPLY RAMPS (outside CI): start-up with a 1 us and a 1 ms ramp at the cold corners
+ramps: netlists cosim layout
+	signoff sim benches/ramps.toml startup_ramp_1u startup_ramp_1m --corner ss_cold,ff_cold \
+	  --samples 0 -j 2 --out build/signoff/ramps
 
 # CROSSINGS (outside CI): the level shifters with 1.08 V logic against a 3.6 V
 # supply, each block's shortest bench at the corners that the sign-off corners

@@ -17,7 +17,7 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
        +---- injector: 1 pF, bottom plate to vtest on inj
  SiPM tile (C_D, R_S, 0.4 pC pulse)
 
- calib_fsm (SystemVerilog, 1.2 V) -- kit buffers -- lvl_up --> code[3:0], inj, clr, amp_rst
+ calib_fsm (SystemVerilog, 1.2 V) -- kit buffers -- lvl_up --> code[3:0], inj, clr, amp_rst, cmp_en
  cmp_os flag --> lvl_dn -- kit buffer --> calib_fsm
 ```
 
@@ -28,11 +28,11 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 | ota_fc | xschem | inp inn outp outn ibias vdd vss |
 | cf_bank | xschem, drawn | out in vpark code3 code2 code1 code0 rst vdd vss |
 | injector | xschem | in inj vtest vdd vss |
-| cmp_os | xschem | sig clr code3 code2 code1 code0 flag ibias vdd vss |
+| cmp_os | xschem | sig clr en code3 code2 code1 code0 flag ibias vdd vss |
 | bias_gen | xschem | ibias ib_ota ib_hbt ib_cmp vdd vss |
 | lvl_up, lvl_dn | xschem | a y vdd vdd_dig vss |
-| akari_fe | SPICE top | in outp outn ibias vtest code_d3..0 inj_d clr_d rst_d flag_d vdd vdd_dig vss |
-| calib_fsm | SystemVerilog | clk rst_n flag code[3:0] inj clr amp_rst done cal_fail |
+| akari_fe | SPICE top | in outp outn ibias vtest code_d3..0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig vss |
+| calib_fsm | SystemVerilog | clk rst_n flag code[3:0] inj clr cmp_en amp_rst done cal_fail |
 
 ## Results
 
@@ -93,7 +93,7 @@ The plots come from the fe runs of the clean-clone CI run of b0d4c0b (transistor
 ![hbt_stage layout](doc/plots/hbt_stage_layout.png)
 ![cf_bank layout](doc/plots/cf_bank_layout.png)
 
-The layout pictures are drawn from the built GDS by `make layout-plots` (layout/plot.py with KLayout). hbt_stage is 295 by 15.2 um: ten npn13G2 with Nx = 10 in one row, the two at the ends dummies on vss, one base, one emitter and one collector strap, R_P in line with the row. cf_bank is 390 by 276 um: a 3 by 7 core of 2 pF units in common centroid (C_0 as four units and the binary units), a ring of 24 dummy units with two more inside, the switches, inverters, reset switch and R_F in a row below.
+The layout pictures are drawn from the built GDS by `make layout-plots` (layout/plot.py with KLayout). hbt_stage is 295 by 22.5 um: ten npn13G2 with Nx = 10 in one row, the two at the ends dummies on vss, and R_P in line with the row. The emitter and base straps are stacked from Metal3 and Metal1 up to TopMetal2 with via fields under every device, and `vss` and `in` leave at the middle of their TopMetal2 straps. The script computes each strap's effective series resistance from its own geometry and prints it in its log: 0.047 ohm for the emitters and 0.044 ohm for the bases, against the 0.3 ohm that the array's noise allows. Magic's extraction gives no wire resistance to an npn13G2, so these two figures stand in as resistors at the array's ports in the top and in the core's hbt bench; a ladder of the eight devices from the same geometry gives the same noise and G1 to five digits at tt and ss_hot (benches/hbt_ladder.sp, run by hand). cf_bank is 390 by 276 um: a 3 by 7 core of 2 pF units in common centroid (C_0 as four units and the binary units), a ring of 24 dummy units with two more inside, the switches, inverters, reset switch and R_F in a row below.
 
 ## Crossings
 
