@@ -176,13 +176,11 @@ puts [format "missed = %d" [tcl::mathop::+ {*}$missed]]
 puts [format "false_flags = %d" [tcl::mathop::+ {*}$false]]
 puts [format "missed_level = %d" [lindex $missed 0]]
 puts [format "false_flags_level = %d" [lindex $false 0]]
-if {$fixedLevel ne ""} {
-    puts [format "cpu_s = %.1f" [bench::cpu]]
-    exit 0
+if {$fixedLevel eq ""} {
+    puts [format "outn_released_v = %.4f" $outnReleased]
+    puts [format "missed_below = %d" [lindex $missed 1]]
+    puts [format "false_flags_below = %d" [lindex $false 1]]
 }
-puts [format "outn_released_v = %.4f" $outnReleased]
-puts [format "missed_below = %d" [lindex $missed 1]]
-puts [format "false_flags_below = %d" [lindex $false 1]]
 
 # Sleep and wake-up hardly depend on matching, so a mismatch sample stops here.
 if {[bench::setting SEED ""] ne ""} {
