@@ -93,6 +93,12 @@ set deck [join [list "fe node names" [common] [static_logic 0 1] \
 set log [bench::ngspice names $deck]
 set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
+# The calibration stops as done rises, one cycle after cmp_en has fallen, so
+# the comparator is still going to sleep there. Its nodes get no node sets:
+# from its waking levels the run-mode operating point landed 1 to 1.6 V off in
+# the differential output and relaxed with R_F C_F through the record.
+set names [lsearch -all -inline -not -glob $names x1.xcmp.*]
+
 # CALIBRATION WITH THE LOGIC ACTING
 # The logic starts in reset with amp_rst asserted, so the operating point is the
 # follower state with C_D charged; the fast library shortens only the hold.
@@ -133,7 +139,15 @@ set deck [join [list "fe calibration" [common] \
     "quit" \
     ".endc" \
     ".end"] \n]
-set log [bench::ngspice calibration $deck 1]
+# One mismatch sample stopped with 'timestep too small' on an array device in
+# the walk (tt, 5 nF), also at reltol 1e-3, and passed with a 5 ns largest
+# step, so a calibration that stops that way is tried once more with it.
+if {[catch {bench::ngspice calibration $deck 1} log]} {
+    if {![string match "*imestep too small*" $log]} {
+        error $log
+    }
+    set log [bench::ngspice calibration_fine [string map {"tran 10n 90u 0 10n" "tran 10n 90u 0 5n"} $deck] 1]
+}
 set code [expr {int([bench::logged $log code])}]
 if {[bench::logged $log done] != 1} {
     error "fe: the calibration did not finish within 90 us"

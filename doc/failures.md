@@ -216,3 +216,18 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the cmp bench placed every step on 1.77 V, while `outn` rests at 1.32 V (ss_hot) to 2.21 V (ff_cold) in the channel.
 - **Cause:** the level was a constant of the deck.
 - **Fix:** the bench runs the channel (20 nF, code 0, run mode reached by a transient from the follower state, then an operating point from node sets at the end of that transient) and places the steps at its `outn` and 0.1 V below, in the same corner and sample.
+
+## Rise at ss_hot with no room for the wiring still to come
+- **Failure:** the 0.4 pC pulse at 10 nF rose in 95.1 ns at ss_hot against the 90 ns that the blocks still to be drawn need in hand (their wiring lands on `col`, the folding nodes and `outp`).
+- **Cause:** the loop crossed at 6.4 MHz there. The OTA's input pair (2 mm, 1.45 mA each) was in moderate inversion, not weak inversion as its comment said, so its width still set g_m: a 1.4 mm pair with 20 % more tail rose in 96.6 ns, and 3 mm with the same tail in 88.8 ns (ss_hot, 10 nF, code 0, a run-mode copy of the fe deck without the calibration).
+- **Fix:** a 2.7 mm pair with 8 % more tail (3.5 mA), paid for by the comparator's sleep in run mode: 88.2 ns at ss_hot, 17.71 mW at tt. The wider pair puts 2.8 pF on `col` against 2.1 pF, so code 0 on the ringing tile has 4 to 5 deg less. With the comparator's new input range as well, the walk on the ringing tile ends at code 15 at every corner, with 62.6 to 78.5 deg.
+
+## Run-mode operating point taken from a waking comparator
+- **Failure:** with the comparator asleep in run mode, three of 36 fe runs stopped in their overshoot measurement (tt at 20 nF, and samples at tt, 10 nF): the run-mode record started 1 to 1.6 V off in the differential output and relaxed with R_F C_F through the whole record. The runs that passed still drifted by tens of millivolts.
+- **Cause:** the run-mode decks start from node sets taken at the end of the calibration, which stops as `done` rises, one cycle after `cmp_en` falls. The comparator's nodes were still at their waking levels, and the operating point with the comparator asleep landed elsewhere from them.
+- **Fix:** the comparator's nodes get no node sets. The tt, 20 nF deck then starts flat (0.8496 V, no drift before the charge). This was probably also the cause of the 20 mV start offset that the fe bench has fitted out since the comparator was first added.
+
+## Calibration stopped on an array device
+- **Failure:** one mismatch sample (tt, 5 nF) stopped in the calibration walk with 'timestep too small' on an extracted npn13G2.
+- **Cause:** not found; the extracted array runs with the kit's self-heating, which the schematic does not.
+- **Fix:** a calibration that stops that way is run once more with a 5 ns largest step instead of 10 ns. At reltol 1e-3 the same sample stopped again; with the finer step, and at reltol 5e-5, it finished with code 0 (its deck run by hand).
