@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/datasheet.tcl VALUES_CSV RUN_LABEL RECORDS_FOLDER RECORDS_LABEL, from the project root.
+# Usage: tclsh benches/datasheet.tcl VALUES_CSV RUN_LABEL RECORDS_FOLDER RECORDS_LABEL SPEC_FOLDER, from the project root.
 # Rewrites the generated tables of doc/datasheet.md, each between its marker
-# lines, from the per-corner values of one sign-off run and the model records.
+# lines, from the per-corner values and bench logs of one sign-off run and
+# from the model records. A RECORDS_FOLDER of - leaves the model's tables as
+# they are.
 
-lassign $argv values label records recordsLabel
-if {$recordsLabel eq "" || ![file isfile $values] || ![file isdirectory $records]} {
-    error "usage: tclsh benches/datasheet.tcl VALUES_CSV RUN_LABEL RECORDS_FOLDER RECORDS_LABEL"
+lassign $argv values label records recordsLabel spec
+if {$spec eq "" || ![file isfile $values] || !($records eq "-" || [file isdirectory $records])
+        || ![file isdirectory $spec]} {
+    error "usage: tclsh benches/datasheet.tcl VALUES_CSV RUN_LABEL RECORDS_FOLDER RECORDS_LABEL SPEC_FOLDER"
 }
 set sheet doc/datasheet.md
 set corners {tt ss_hot ss_cold ff_cold}
@@ -160,6 +163,54 @@ foreach {tile codeRow resetRow} {
 lappend lines ""
 dict set sections calibration [join $lines \n]
 
+# BENCH LOGS
+# Lines "name = number" that a command bench printed in one run.
+proc printed {path names} {
+    if {![file isfile $path]} {
+        error "datasheet: missing $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "datasheet: $path prints no number for $name"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# POWER
+set blocks {bias_gen hbt_stage hbt_bias ota_fc cf_bank injector cmp_os level_shifters logic}
+set power [printed [file join $spec power tt command.log] \
+    [concat [lmap block $blocks {string cat i_ $block _ua}] idd_ma idig_ua p_mw]]
+set lines [list "" "Idle currents at tt (3.3 V, 1.2 V logic), 20 nF, code 0, run mode with the comparator asleep, from the power bench of $label." "" \
+    "| block | supply | current (uA) |" "|---|---|---|"]
+foreach block $blocks {
+    set supply [expr {$block eq "logic" ? "vdd_dig" : "vdd"}]
+    set current [dict get $power i_${block}_ua]
+    lappend lines "| $block | $supply | [format %.1f [expr {abs($current) < 0.05 ? 0.0 : $current}]] |"
+}
+lappend lines "| all | vdd | [format %.1f [expr {1e3*[dict get $power idd_ma]}]] |" \
+    "| all | vdd_dig | [format %.1f [dict get $power idig_ua]] |" "" \
+    "Power from both supplies: [format %.2f [dict get $power p_mw]] mW." ""
+dict set sections power [join $lines \n]
+
+# COMPARATOR LEVELS
+set lines [list "" "The comparator's test steps sit at the level that `outn` has in the channel at each corner and 0.1 V below it, from the cmp bench of $label." "" \
+    "| corner | outn level (V) | missed at the level, below | false flags at the level, below |" "|---|---|---|---|"]
+foreach corner $corners {
+    set cmp [printed [file join $spec cmp $corner command.log] \
+        {level_v missed_level missed_below false_flags_level false_flags_below}]
+    lappend lines [format "| %s | %.3f | %d, %d | %d, %d |" $corner [dict get $cmp level_v] \
+        [dict get $cmp missed_level] [dict get $cmp missed_below] \
+        [dict get $cmp false_flags_level] [dict get $cmp false_flags_below]]
+}
+lappend lines ""
+dict set sections comparator [join $lines \n]
+
 # MODEL SWEEP
 proc read_csv {path} {
     if {![file isfile $path]} {
@@ -174,29 +225,31 @@ proc read_csv {path} {
     close $channel
     return $rows
 }
-set lines [list "" "Model figures of $recordsLabel, R_S 2 ohm, code 0." ""]
-foreach corner $corners {
-    lappend lines "**$corner**" "" \
-        "| C_D (nF) | peak (mV) | rise (ns) | overshoot (%) | noise at 1 MHz (nV/rtHz) | S/N, 300 kHz low-pass | S/N, optimum filter |" \
-        "|---|---|---|---|---|---|---|"
-    foreach row [read_csv [file join $records sweep_$corner.csv]] {
-        lappend lines "| [join $row { | }] |"
+if {$records ne "-"} {
+    set lines [list "" "Model figures of $recordsLabel, R_S 2 ohm, code 0." ""]
+    foreach corner $corners {
+        lappend lines "**$corner**" "" \
+            "| C_D (nF) | peak (mV) | rise (ns) | overshoot (%) | noise at 1 MHz (nV/rtHz) | S/N, 300 kHz low-pass | S/N, optimum filter |" \
+            "|---|---|---|---|---|---|---|"
+        foreach row [read_csv [file join $records sweep_$corner.csv]] {
+            lappend lines "| [join $row { | }] |"
+        }
+        lappend lines ""
+    }
+    lappend lines "Peak against the number of photoelectrons at 10 nF, as a deviation from n times the single photoelectron's peak (%):" "" \
+        "| photoelectrons | [join $corners { | }] |" "|---|---|---|---|---|"
+    set table [dict create]
+    foreach corner $corners {
+        foreach row [read_csv [file join $records linearity_$corner.csv]] {
+            dict lappend table [lindex $row 0] [lindex $row 2]
+        }
+    }
+    dict for {count deviations} $table {
+        lappend lines "| $count | [join $deviations { | }] |"
     }
     lappend lines ""
+    dict set sections model [join $lines \n]
 }
-lappend lines "Peak against the number of photoelectrons at 10 nF, as a deviation from n times the single photoelectron's peak (%):" "" \
-    "| photoelectrons | [join $corners { | }] |" "|---|---|---|---|---|"
-set table [dict create]
-foreach corner $corners {
-    foreach row [read_csv [file join $records linearity_$corner.csv]] {
-        dict lappend table [lindex $row 0] [lindex $row 2]
-    }
-}
-dict for {count deviations} $table {
-    lappend lines "| $count | [join $deviations { | }] |"
-}
-lappend lines ""
-dict set sections model [join $lines \n]
 
 # REWRITE
 set channel [open $sheet]

@@ -93,11 +93,6 @@ set deck [join [list "fe node names" [common] [static_logic 0 1] \
 set log [bench::ngspice names $deck]
 set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
-# The calibration stops as done rises, one cycle after cmp_en has fallen, so
-# the comparator is still going to sleep there. Its nodes get no node sets:
-# from its waking levels the run-mode operating point landed 1 to 1.6 V off in
-# the differential output and relaxed with R_F C_F through the record.
-set names [lsearch -all -inline -not -glob $names x1.xcmp.*]
 
 # CALIBRATION WITH THE LOGIC ACTING
 # The logic starts in reset with amp_rst asserted, so the operating point is the
@@ -156,23 +151,36 @@ set failed [expr {int([bench::logged $log fail])}]
 set outpMin [bench::logged $log outp_min]
 set doneMicro [bench::logged $log done_us]
 set cmpAwake [expr {int([bench::logged $log cmp_en_done])}]
+set restOutput [expr {[bench::logged $log "v(outn)\[last\]"] - [bench::logged $log "v(outp)\[last\]"]}]
 
 set channel [open nodeset.inc w]
 puts $channel [bench::nodesets $log $names]
+close $channel
+
+# The calibration stops as done rises, one cycle after cmp_en has fallen, so
+# the comparator is still going to sleep in these node sets. From them a
+# run-mode transient now and then left its operating point within 0.2 us (outp
+# at the floor, outn at the rail) and relaxed with R_F C_D through the whole
+# record (20 nF at tt, ss_cold and ff_cold), while the operating point itself
+# was right. The same deck with no node sets on the comparator started at its
+# level, and the other way round on other tiles, so a transient that does not
+# start there is run once more with the other set.
+set channel [open nodeset_other.inc w]
+puts $channel [bench::nodesets $log [lsearch -all -inline -not -glob $names x1.xcmp.*]]
 close $channel
 
 # RUN MODE AT A FIXED CODE
 # The bench copies the top with a Tian probe between outp and the bank.
 set probe [bench::probe_copy $top]
 
-proc run_mode {name c analyses {charge ""} {inject ""}} {
+proc run_mode {name c analyses {charge ""} {inject ""} {nodesets nodeset.inc}} {
     global dir probe
     if {$charge eq ""} {
         set charge $::charge
     }
     set deck [join [list "fe run mode, code $c" [common $charge] [static_logic $c 0 $inject] \
         ".include $probe" \
-        ".include [file join $dir nodeset.inc]" \
+        ".include [file join $dir $nodesets]" \
         "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe_probe" \
         "vi outp fb dc 0 ac 0" \
         "ii 0 outp dc 0 ac 0" \
@@ -194,6 +202,34 @@ proc run_mode {name c analyses {charge ""} {inject ""}} {
         }
     }
     error $log
+}
+
+# A run-mode transient whose record at 0.5 us, before any charge, is more
+# than 0.3 V from the differential output at the end of the calibration has
+# left its operating point, and is run once more from the other node sets;
+# the record that starts nearer that level is kept. Returns the record.
+proc run_settled {name c analyses {charge ""} {inject ""}} {
+    set best ""
+    foreach nodesets {nodeset.inc nodeset_other.inc} {
+        run_mode $name $c $analyses $charge $inject $nodesets
+        set record [measure::read_wrdata pulse.txt 2]
+        lassign $record t y
+        set first [lsearch -bisect -real $t 0.5e-6]
+        if {$first < 0} {
+            error "fe: run $name has no record at 0.5 us"
+        }
+        set offset [expr {abs([lindex $y $first] - $::restOutput)}]
+        if {$best eq "" || $offset < [lindex $best 0]} {
+            set best [list $offset $record]
+            file copy -force pulse.txt pulse_kept.txt
+        }
+        if {$offset < 0.3} {
+            break
+        }
+        set name ${name}_other
+    }
+    file rename -force pulse_kept.txt pulse.txt
+    return [lindex $best 1]
 }
 
 # The first few hundred nanoseconds of a run-mode transient still move by some
@@ -257,8 +293,7 @@ set noise {
     "setplot noise1"
     "wrdata noise.txt onoise_spectrum inoise_spectrum"
 }
-run_mode pulse$code $code $transient
-lassign [settled [measure::read_wrdata pulse.txt 2] $code] t y
+lassign [settled [run_settled pulse$code $code $transient] $code] t y
 file rename -force pulse.txt pulse$code.txt
 
 # FIGURES
@@ -307,8 +342,7 @@ set snr [measure::snr $t $y $fn $onoise 300e3 $base]
 set osReset $overshoot
 set crossing0 [dict get $margin f_hz]
 if {$code != 0} {
-    run_mode pulse0 0 $transient
-    lassign [settled [measure::read_wrdata pulse.txt 2] 0] t0 y0
+    lassign [settled [run_settled pulse0 0 $transient] 0] t0 y0
     set osReset [measure::overshoot $t0 $y0 -baseline [measure::baseline $t0 $y0 0.9e-6]]
     run_mode loop0 0 $loop
     set crossing0 [dict get [loop_margin loop.txt] f_hz]
@@ -318,8 +352,7 @@ if {$code != 0} {
 # The injector's step, with no SiPM charge, as the comparator sees it during
 # the first trial, to set beside the pulse's overshoot at the same code.
 set stepRecord [expr {min($record, 6e-6)}]
-run_mode teststep 0 [string map [list "tran 0.5n $record 0 1n" "tran 0.5n $stepRecord 0 1n"] $transient] 0 1e-6
-lassign [settled [measure::read_wrdata pulse.txt 2] 0] ts ys
+lassign [settled [run_settled teststep 0 [string map [list "tran 0.5n $record 0 1n" "tran 0.5n $stepRecord 0 1n"] $transient] 0 1e-6] 0] ts ys
 set baseTest [measure::baseline $ts $ys 0.9e-6]
 # The record ends 4 to 5 us after the step, so on slow tiles the tail window
 # stops half a microsecond before its end.

@@ -169,3 +169,55 @@ The first channel was read as built, with its sign-off run, its waveforms and sh
      - Run: fe prints ``f_code15_ratio``: 0.18 to 0.21 at 5 nF (``signoff sim``, every corner).
 
 Changes to the partition found on the way: the array and R_P (``hbt_stage``) are apart from their references and clamps (``hbt_bias``), so the drawn core holds only the matched devices, and C_0 is drawn as four bank units for the common centroid.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The channel with its drawn core, the model and the logic was read as built, with a clean-clone sign-off run and copies of its decks changed one line each. The third table keeps those findings (G). "CI" marks figures of the clean-clone run recorded in the README; the others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - G1
+     - The comparator was proven only on steps at 1.77 V, while `outn` rests at 1.30 V (ss_hot) to 2.21 V (ff_cold) in the channel. At 1.30 V the ss_hot deck missed the 10 % ring at 9 of 16 codes: its PMOS bank switches, bodies on vdd, were nearly off, so the bank acted as about six times its drawn resistance.
+     - high
+     - The slope bank and the threshold steering switch through transmission gates. The cmp bench (now a command) runs the channel into run mode and places its steps at that corner's or sample's `outn` level and 0.1 V below it.
+     - Run: cmp in CI at every corner and over 24 samples at tt and at ss_hot, both levels, nothing missed and nothing flagged. ``make cmp-range`` at 1.1, 1.2, 2.3 and 2.4 V, every corner: nothing missed or flagged (the levels between were not run that way).
+   * - G2
+     - The array's emitter and base straps (1.2 um Metal3 and 2 um Metal2, each fed from one end) were in no simulation; as ladders they cost 16 % of noise and 10 % of G1 at tt.
+     - high
+     - Straps stacked up to TopMetal2 with via fields under every device, ``vss`` and ``in`` taken out at the middle. The script prints 0.047 ohm (emitter) and 0.044 ohm (base) from its geometry. Magic's resistance extraction leaves the npn13G2 terminals on the port nets, so the two figures stand in as resistors at the ports in the hbt bench and in the top (a pending row starting with 'tool:').
+     - Run: core_noise in CI with the straps in. tests/straps.test holds the stand-ins to the printed figures. benches/hbt_ladder.sp (by hand): the lumped stand-in equals a ladder of the eight devices to five digits at tt and ss_hot (0.5152 nV/rtHz, G1 84.31 at tt).
+   * - G3
+     - Mismatch ran at tt only, while the rise and the comparator are thinnest at ss_hot.
+     - medium
+     - Project rows with 6 samples at ss_hot on the rise at 10 nF and the overshoot at 5 nF, and the comparator's rows over 24 samples at ss_hot.
+     - Run: CI.
+   * - G4
+     - The planted OTA-tail fault was said to halve the crossover, but half the tail rails the common-mode loop and halves the peak, while the rise row failed by 0.8 ns only.
+     - medium
+     - The patch and the configuration say what it does. Its channel catch is the peak-ratio row at typical (single_pe_typical, one fe run; the row at every corner would rerun fe twelve times); the model's g_md row stays, its bounds moved with the new OTA to 6.9 to 12.0 mS (10 % outside the corners' 7.72 to 10.89 mS).
+     - Run: faults ``ota_tail_half`` and ``ota_tail_half_model`` in CI. ``signoff sim`` on a patched copy: peak ratio 0.484 (tt) and 0.480 (ss_hot) at 10 nF.
+   * - G5
+     - ``outp`` rests at V_BE + I_B R_F, so the channel leaves linearity between 50 and 100 photoelectrons.
+     - medium
+     - Not in this revision: it comes with the output-range work.
+     - To come.
+   * - G6
+     - The README said nothing was pending while ``ci_time`` was, and its CPU figures came from a loaded machine.
+     - low
+     - CI timed on a clean clone with nothing else running; the README's sign-off paragraph lists what ``signoff/pending`` holds.
+     - Run: the README's CI paragraph.
+   * - G7
+     - ``make`` stopped with an error on a fresh clone: the demo built no layout and asked for the code-15 rows at 10 nF.
+     - high
+     - ``make`` builds the layout, and the demo runs its own configuration (benches/demo.toml) with rows only on the figures it shows. ``.ci/run`` runs ``make`` before the tests.
+     - Run: ``.ci/run`` in CI.
+
+Margin for the blocks still to be drawn, asked of the schematic with the same review: project rows hold the rise at 10 nF to 90 ns at every corner and the ringing tile to 50 deg. The OTA's input pair was in moderate inversion, so a wider pair (2.7 against 2 mm) with 8 % more tail (3.5 mA) reached 88.2 ns at ss_hot at 17.71 mW, paid for by the comparator's sleep in run mode. A narrower pair with 20 % more tail rose in 96.6 ns, and more tail alone (11.6 %) in 92.1 ns (ss_hot, 10 nF, code 0, a run-mode copy of the fe deck without the calibration). The wider pair puts 2.8 pF on ``col`` against 2.1 pF, so the ringing tile's walk ends at code 15 at every corner, with at least 62.6 deg.

@@ -36,54 +36,60 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a fresh clone on the design machine (revision b0d4c0b; named "CI" elsewhere in the documents). `hbt_stage` and `cf_bank` are simulated from their extracted layouts in every channel bench, and every other block from its schematic with junction areas and estimated wire loads. "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm unless stated.
+The figures below come from a whole run of `.ci/run` in a fresh clone on the design machine with nothing else running (named "CI" elsewhere in the documents; its revision and time are given below). `hbt_stage` and `cf_bank` are simulated from their extracted layouts in every channel bench, with the straps' effective resistance at the array's ports, and every other block from its schematic with junction areas and estimated wire loads. signoff words these figures "on the schematic" (toolnotes: a configuration of kind models always does). "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm unless stated.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.687 nV/rtHz | ss_hot | met |
-| input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.517 nV/rtHz | tt | met |
-| input noise at 1 MHz, 5 nF (project row) | at most 1.0 nV/rtHz | 0.725 nV/rtHz | ss_hot | met |
-| S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.6 | tt | met |
-| phase margin, calibrated code | at least 45 deg | 89.4 deg | ss_cold, 5 nF | met |
-| rise time 10-90 %, 10 nF | at most 100 ns | 95.1 ns | ss_hot | met |
-| overshoot after calibration | at most 10 % | 0.39 % | ff_cold, 20 nF | met |
-| supply power at 3.3 V | at most 18 mW | 17.37 mW | tt | met |
+| input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.518 nV/rtHz | tt | met |
+| input noise at 1 MHz, 5 nF (project row) | at most 1.0 nV/rtHz | 0.727 nV/rtHz | ss_hot | met |
+| S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.3 | tt | met |
+| phase margin, calibrated code | at least 45 deg | 82.1 deg | ss_cold, 5 nF | met |
+| rise time 10-90 %, 10 nF | at most 100 ns | 88.2 ns | ss_hot | met |
+| rise time 10-90 %, 10 nF, with 10 ns kept for the blocks still to be drawn (project row) | at most 90 ns | 88.2 ns | ss_hot | met |
+| overshoot after calibration | at most 10 % | 1.26 % | ss_cold, 10 nF | met |
+| supply power at 3.3 V, comparator asleep | at most 18 mW | 17.71 mW | tt | met |
 | V_CE of the array, ramp to steady state | at most 1.5 V | 1.387 V | ss_cold | met |
 | single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.964 | tt | met |
-| single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.930 | ss_hot, 20 nF | met |
-| overshoot over 6 mismatch samples, 5 nF | at most 10 % | 0.03 % | tt | met |
-| rise over 6 mismatch samples, 10 nF | at most 100 ns | 78.3 ns | tt | met |
-| common-mode loop phase margin, loop broken | at least 45 deg | 69.8 deg | tt | met |
-| follower-mode loop phase margin, 20 nF | at least 45 deg | 95.9 deg | ss_hot | met |
-| start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 153.9 us | ss_hot | met |
-| supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.598 mV/V | ss_hot | met |
-| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.603 mV/V | ss_hot | met |
-| comparator: 10 % ring flagged at codes 0 to 15 (project row) | none missed | 0 | every corner | met |
-| comparator: 3 % and clean steps never flagged (project row) | none flagged | 0 | every corner | met |
-| comparator over 24 mismatch samples at tt (project rows) | none missed, none flagged | 0 missed, 0 flagged | tt | met |
-| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 3.86 % | ss_cold | met |
-| ringing tile: phase margin after calibration (project row) | at least 45 deg | 47.6 deg | ss_cold | met |
-| ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | the pulse stays within 10 % at code 0 at every corner, and the walk leaves code 0 at every corner | | met |
-| low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 72.0 deg, 0.96 % (code 9) | tt | met |
-| code 15 at 5 nF (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.903, 130.4 ns | tt, ss_hot | met |
-| array noise alone, extracted (core) | at most 1.5 nV/rtHz | 0.694 nV/rtHz | ss_hot | met |
+| single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.938 | ss_hot, 20 nF | met |
+| overshoot over 6 mismatch samples at tt, 5 nF | at most 10 % | 1.10 % | tt | met |
+| rise over 6 mismatch samples at tt, 10 nF | at most 100 ns | 73.8 ns | tt | met |
+| overshoot over 6 mismatch samples at ss_hot, 5 nF (project row) | at most 10 % | 0.015 % | ss_hot | met |
+| rise over 6 mismatch samples at ss_hot, 10 nF (project row) | at most 100 ns | 89.4 ns | ss_hot | met |
+| comparator asleep after `done` in every fe run (project rows) | cmp_en low | low | every corner and tile | met |
+| common-mode loop phase margin, loop broken | at least 45 deg | 70.0 deg | ff_cold | met |
+| follower-mode loop phase margin, 20 nF | at least 45 deg | 95.5 deg | ss_hot | met |
+| start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 154.0 us | every corner | met |
+| supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.746 mV/V | ss_hot | met |
+| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.770 mV/V | ss_hot | met |
+| comparator at `outn`'s level and 0.1 V below: 10 % ring flagged at codes 0 to 15 (project row) | none missed | 0 | every corner | met |
+| comparator at both levels: 3 % and clean steps never flagged (project row) | none flagged | 0 | every corner | met |
+| comparator over 24 mismatch samples at tt and 24 at ss_hot, both levels (project rows) | none missed, none flagged | 0, 0 | tt, ss_hot | met |
+| comparator asleep: current from vdd, from ibias, flag (project rows) | at most 10 nA, 10 nA, 0.3 V | 0.734 nA, 0.009 nA, 0 V | ff_cold, ss_hot | met |
+| comparator 3 us after waking: code-0 ring flagged, clean step not (project rows) | | met | every corner | met |
+| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 5.88 % | ff_cold | met |
+| ringing tile: phase margin after calibration (project row, 5 deg kept for the blocks still to be drawn) | at least 50 deg | 62.6 deg | ff_cold | met |
+| ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | kept nowhere | every corner | met |
+| low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 78.3 deg, 0 % (code 14) | tt | met |
+| code 15 at 5 nF (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.871, 120.0 ns | tt, ss_hot | met |
+| array noise alone, extracted with the straps (core) | at most 1.5 nV/rtHz | 0.696 nV/rtHz | ss_hot | met |
 | C_F against design, 16 codes, extracted (core) | at most 20 % | 1.12 % | ff_cold | met |
-| model against the transistors, 0.4 pC peak at 10 nF | at most 10 % | 0.433 % | ss_hot | met |
-| model S/N after 300 kHz low-pass at 50 nF (stretch) | at least 4 | 21.7 | tt (model) | met |
-| OTA g_md from its block run (project row and goal) | 6.0 to 10.3 mS | 6.69 mS | ss_hot | met |
+| model against the transistors, 0.4 pC peak at 10 nF | at most 10 % | 0.529 % | ss_hot | met |
+| model S/N after 300 kHz low-pass at 50 nF (stretch) | at least 4 | 21.6 | tt (model) | met |
+| OTA g_md from its block run (project row and goal) | 6.9 to 12.0 mS | 7.72 to 10.89 mS | ss_hot, ff_cold | met |
 | logic testbench failures | 0 | 0 | RTL | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | RTL | met |
 | routing and antenna violations of calib_fsm | 0 | 0 | flow | met |
-| worst slack, slow corner, 5 % derate | at least 0 ns | 0.335 ns (hold) | 1.08 V, 125 C | met |
-| worst slack, fast corner, 5 % derate | at least 0 ns | 0.103 ns (hold) | 1.32 V, -40 C | met |
+| worst slack, slow corner, 5 % derate | at least 0 ns | 0.330 ns (hold) | 1.08 V, 125 C | met |
+| worst slack, fast corner, 5 % derate | at least 0 ns | 0.101 ns (hold) | 1.32 V, -40 C | met |
 
-The calibration keeps code 0 at every corner on the tiles of the specification, where the test step does not ring. On the ringing tile code 0 has 28.5 to 42.1 deg, set by the collector pole near 24 MHz (R_P against the OTA pair's gate), and its SiPM pulse overshoots by only 1.7 to 8.9 %, because a pulse with a 10 ns decay hardly excites an 18 to 35 MHz ring. The test step therefore has a fast edge (about 3 ns, 10-90 %) and rings by 24.7 to 37.5 % there, the walk leaves code 0 at every corner, and a walk that has flagged keeps two codes above its first clean one: codes 9, 7, 8 and 15 at tt, ss_hot, ss_cold and ff_cold, with 55.9, 56.8, 47.6 and 69.3 deg. The 5 nF tile with R_S = 0.1 ohm moves from code 0 (55 to 59 deg) to code 9 (72.0 deg) in the same way. The bank spans its range now that `vpark` is stiff: the crossover at code 15 is 0.18 to 0.21 of code 0's at 5 nF. The CMFB margin is read with the loop broken at the sinks' gate; the closed-loop Tian probe, printed beside it, gives 62.5 to 69.2 deg.
+The OTA's input pair is 2.7 mm wide and its tail 3.5 mA, where it was 2 mm and 3.3 mA. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 6.9 MHz at ss_hot, 10 nF (6.4 before): the rise there is 88.2 ns against 95.1. The wider pair puts 2.8 pF on `col` (2.1 pF before). The power for the larger tail comes from the comparator, which sleeps in run mode (147 uA and its 20 uA bias branch), so the channel draws 17.71 mW at tt against 17.37 before. The block currents are in the datasheet.
 
-The mismatch samples of fe run the calibration and the pulse, which is what their rows read, and stop there. Before this revision they also ran the loop, noise and code-15 runs, and the sign-off judged those figures in the samples as well (the code-15 peak ratio then read 0.859 at its worst sample); it now judges them at the corners alone.
+The calibration keeps code 0 at every corner on the tiles of the specification. On the ringing tile the test step rings by 12 to 45 % at code 0, the walk leaves code 0 at every corner and now ends at code 15 at every corner, with 62.6 to 78.5 deg and at most 5.9 % overshoot. The walk's first clean code there is 13 or above, so the guard of two codes is cut short at code 15 and the bank's range is used to its end on this tile; no walk ends in `cal_fail`. The 5 nF tile with R_S = 0.1 ohm goes to code 14 (78.3 deg). Both walk further than before because the wider pair takes 4 to 5 deg off code 0 and the comparator, now at `outn`'s own level, flags rings between 3 and 10 % at the faster rings of these codes, which its rows allow.
 
-That run of `.ci/run` (revision b0d4c0b) took 36.7 minutes on 8 cores: the channel's rows 1444 s, its six planted faults 688 s, the core and the tests about two minutes. This is over the 30-minute aim and is listed in `signoff/pending`. Both configurations signed off with `SIGNOFF PASS`, all six faults of the channel and the core's bank fault were caught, and the tests gave 123 passed, 0 failed. An fe point takes 130 to 230 CPU-seconds at the corners and 85 to 100 in a mismatch sample; a point on the ringing tile takes 350 to 560, because the walk runs to code 7 or more. The comparator's 28 runs take about a quarter of the channel's CPU time, and the model bench 45 CPU-seconds a corner. The logic bench takes 3 s. The stock flow on `calib_fsm` took 131 s in that run on two cores (about 85 s on an idle machine), and its bench 153 CPU-seconds with both timing corners.
+The comparator's slope bank and threshold steering switch through transmission gates, so it works from the lowest `outn` (1.27 V over the ss_hot samples) to the highest (2.22 V at ff_cold). Its bench runs the channel into run mode first, reads `outn` there, and places the test steps at that level and 0.1 V below it, in every corner and sample. While `cmp_en` is low it draws under 1 nA, takes under 0.01 nA from its bias line and holds `flag` at 0 V, and 3 us after waking it flags the code-0 ring and not the clean step.
 
-The model, logic and flow rows above are from the same run. With the OTA tail at half width (`signoff sim` on a patched copy) the rise at ss_hot, 10 nF is 100.8 ns and the model bench's g_md 5.19, 4.35 and 6.30 mS at tt, ss_hot and ff_cold; in this OTA half the tail rails the common-mode loop, so the peak ratio also falls to 0.48. With the flag read before the latch is cleared the logic bench counts 202 failures.
+The array's straps are stacked to TopMetal2 and leave at their middle, 0.047 ohm (emitters) and 0.044 ohm (bases) by the layout script's own figures. They stand in as resistors at the array's ports, because Magic gives no wire resistance to an npn13G2; that is listed in `signoff/pending` with a reason that starts with 'tool:'. A ladder of the eight devices from the same geometry gives the same noise and G1 as the lumped stand-in to five digits (benches/hbt_ladder.sp, run by hand at tt and ss_hot).
 
 ![Single photoelectron at tt, 5, 10 and 20 nF](doc/plots/pulse.png)
 ![Loop gain at tt, 10 nF](doc/plots/loop.png)
