@@ -36,7 +36,7 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 
 ## Results
 
-The figures below come from a whole run of `.ci/run` in a fresh clone on the design machine with nothing else running (named "CI" elsewhere in the documents; its revision and time are given below). `hbt_stage` and `cf_bank` are simulated from their extracted layouts in every channel bench, with the straps' effective resistance at the array's ports, and every other block from its schematic with junction areas and estimated wire loads. signoff words these figures "on the schematic" (toolnotes: a configuration of kind models always does). "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm unless stated.
+The figures below come from a whole run of `.ci/run` in a fresh clone on the design machine with nothing else running (named "CI" elsewhere in the documents; its revision and time are given below). `hbt_stage` and `cf_bank` are simulated from their extracted layouts in every channel bench, with the straps' effective resistance at the array's ports, and every other block from its schematic with junction areas and estimated wire loads. signoff words every figure of a configuration of kind models "on the schematic", also where a cell is extracted. "Worst" is the worst value over the corners and C_D values that the row names (tt, ss_hot, ss_cold, ff_cold; 5, 10 and 20 nF), with R_S = 2 ohm unless stated.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -91,6 +91,23 @@ The comparator's slope bank and threshold steering switch through transmission g
 
 The array's straps are stacked to TopMetal2 and leave at their middle, 0.047 ohm (emitters) and 0.044 ohm (bases) by the layout script's own figures. They stand in as resistors at the array's ports, because Magic gives no wire resistance to an npn13G2; that is listed in `signoff/pending` with a reason that starts with 'tool:'. A ladder of the eight devices from the same geometry gives the same noise and G1 as the lumped stand-in to five digits (benches/hbt_ladder.sp, run by hand at tt and ss_hot).
 
+The first clean-clone run of this revision took 46.2 minutes on 8 cores (revision 2f052bb: channel rows 2256 s, its six planted faults 383 s, the rest about 7 minutes with `make`'s single-photoelectron run); it ended SIGNOFF FAIL because two of 52 fe points (ss_cold and ff_cold, 20 nF) lost their run-mode operating point, which revision 6089d56 mends (doc/failures.md). CI_RESULT_LINE The figures of the table are from the first run, where they were measured; the second gives the same wherever both measured. An fe point takes 90 to 150 CPU-seconds at the corners and 55 to 100 in a mismatch sample, a point on the ringing tile 300 to 350, and a comparator run about 200 (six comparators a run, both levels, 16 codes). The 52 comparator runs are about half the channel's CPU time, so CI is over its 30-minute aim; that is listed in `signoff/pending` as `ci_time`.
+
+The six planted faults of the channel and the core's bank fault were caught in both runs. With the OTA tail at half width (`signoff sim` on a patched copy) the peak ratio falls to 0.484 at tt and 0.480 at ss_hot (10 nF), caught by the peak-ratio row at typical, and the model bench's g_md falls below 6.9 mS. With the flag read before the latch is cleared the logic bench counts 202 failures.
+
+## Start-up with other supply ramps
+
+The startup bench ramps the supply in 10 us. Run once outside CI with a 1 us and a 1 ms ramp (`make ramps`, benches/ramps.toml, 20 nF, on revision 2cbf1fc, before the OTA and the comparator were changed):
+
+| ramp | corner | largest V_CE | time to `done`, outputs settled |
+|---|---|---|---|
+| 1 us | ss_cold | 1.667 V, 0.1 us after the ramp ends | 145.0 us |
+| 1 us | ff_cold | 1.606 V, at the ramp's end | 145.0 us |
+| 1 ms | ss_cold | 1.366 V, mid-ramp | 1144 us (144 us after the ramp ends) |
+| 1 ms | ff_cold | 1.215 V, at the reset release | 1144 us (144 us after the ramp ends) |
+
+With a 1 us ramp the array's collector passes the 1.5 V that hbt_vce sets for the bench's own ramp: the clamps do not hold `col` in the first 0.1 us after the ramp ends. This is listed in `signoff/pending`. The logic is held in reset until 1 us after the ramp, so with a 1 ms ramp the time to `done` counts the ramp itself. In the slow ramp at ss_cold `rst_h` is only 0.92 V with vdd at 2.2 V, so the clamp switch is only partly on during the ramp.
+
 ![Single photoelectron at tt, 5, 10 and 20 nF](doc/plots/pulse.png)
 ![Loop gain at tt, 10 nF](doc/plots/loop.png)
 
@@ -117,13 +134,13 @@ Before the corners count as closed, each block's shortest bench was run once at 
 | fe at 10 nF: code, rise, margin, noise | 0, 93.1 ns, 111.5 deg, 0.62 nV/rtHz | 0, 97.3 ns, 111.0 deg, 0.62 nV/rtHz | 0, 64.7 ns, 101.5 deg, 0.42 nV/rtHz |
 | fe on the ringing tile: code, overshoot, margin | 14, 0.19 %, 80.0 deg | 9, 1.83 %, 68.5 deg | 15, 3.79 %, 68.1 deg |
 
-Every block works at these corners. The ota bench first lost its tight operating point at ss_passive_bcs; it now retries at a looser tolerance, and the figure above is from that rerun. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical). The level shifters' own crossing (1.08 V logic against a 3.6 V supply, the first line of `make crossings`) was not rerun, because lvl_up and lvl_dn did not change; lvl ran at the three corners above with their own logic supply. The cmp, startup and injector lines, fe at ff_passive_wcs, the ringing tile and the 10 nH case below were run on this revision, and fe at the other two corners on the one before. The ota, supply and power lines are from the revision before, which had the slower test step, no guard codes and two offset stores in the comparator; ota_fc did not change since.
+Every block works at these corners. The ota bench first lost its tight operating point at ss_passive_bcs; it now retries at a looser tolerance, and the figure above is from that rerun. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical). The level shifters' own crossing (1.08 V logic against a 3.6 V supply, the first line of `make crossings`) was not rerun, because lvl_up and lvl_dn did not change; lvl ran at the three corners above with their own logic supply. None of these crossings was rerun on the present revision, whose OTA (wider pair, larger tail) and comparator (transmission gates, sleep) differ from those they were run on: the table is that of the earlier revisions, which had the 2 mm pair and the PMOS-switched comparator, and the crossings are open again for ota_fc and cmp_os.
 
 The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 13.5 % (tt) and 19.8 % (ff_cold), and the loop crosses unity again at 788 and 904 MHz. The fast test step rings by 181 and 274 % there, so the walk leaves code 0 and keeps code 14 (tt) and 15 (ff_cold), where the pulse overshoots by 0.13 and 0 % with 82.4 and 79.5 deg. At tt the loop run at code 15 lost its operating point from the node sets of code 14 and passed at the looser tolerance that fe then tries once for small-signal runs.
 
 ## Sign-off and open items
 
-The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and six planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (rise_time in the channel, and the model bench's g_md row), and the flag read before the latch is cleared (logic_bench). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. Nothing is listed in `signoff/pending`. `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
+The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and six planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (single_pe_typical in the channel, and the model bench's g_md row), and the flag read before the latch is cleared (logic_bench). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. `signoff/pending` holds four items: `ci_time` (CI over its 30-minute aim), `fast_supply_ramp_vce` (V_CE above 1.5 V with a 1 us supply ramp, outside CI), `crossings_ota_cmp` (the crossings not rerun on the changed OTA and comparator) and `hbt_stage_wire_resistance`, whose reason starts with 'tool:' because Magic's resistance extraction cannot serve the array, with the straps' stand-in and its test named. `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
 
 ## Setting up and running
 
@@ -134,7 +151,7 @@ make          # netlists, cosimulation libraries and the single-photoelectron ru
 make check    # the project's tests (tests/all.tcl), then signoff run on signoff/akari.toml and signoff/core.toml
 ```
 
-`make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias), `make model` (the Verilog-A model), `make model-records` (the model's long records at every corner, outside CI), `make flow` and `make flow-plot` (the logic through the stock flow and its picture) and `make plots RUN=...` (the datasheet curves).
+`make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make cmp-range` (the comparator's steps at fixed levels, `CMP_LEVELS=...`, outside CI), `make ramps` (start-up with a 1 us and a 1 ms supply ramp, outside CI), `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias), `make model` (the Verilog-A model), `make model-records` (the model's long records at every corner, outside CI), `make flow` and `make flow-plot` (the logic through the stock flow and its picture) and `make plots RUN=...` (the datasheet curves).
 
 ## Layout
 

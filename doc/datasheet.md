@@ -129,7 +129,7 @@ Figures of the clean-clone CI run of revision b0d4c0b.
 
 <!-- end of calibration -->
 
-On the ringing tile the test step (edge about 3 ns) rings by 24.7 to 37.5 % at code 0 while the SiPM pulse overshoots far less, because the pulse's 10 ns decay hardly excites the 18 to 35 MHz ring. The guard of two codes after the first clean one is what keeps that tile above 45 deg at ss_cold.
+On the ringing tile the test step (edge about 3 ns) rings by 24.7 to 37.5 % at code 0 while the SiPM pulse overshoots far less, because the pulse's 10 ns decay hardly excites the 18 to 35 MHz ring. The walk on that tile now ends at code 15 at every corner (62.6 to 78.5 deg), so the guard of two codes after the first clean one is cut short there.
 
 The comparator watches `outn`, whose rest level follows the corner (2·vcmref − outp with vcmref at 0.424·VDD). Its slope bank and threshold steering switch through transmission gates, so its input range reaches down to the lowest rest level. The cmp bench runs the whole channel into run mode first and places its steps at the `outn` level of that corner (or sample) and 0.1 V below it.
 
@@ -233,18 +233,18 @@ Peak against the number of photoelectrons at 10 nF, as a deviation from n times 
 
 ## Logic and flow
 
-The calibration logic has its own self-checking testbench around a behavioural channel (a flag latch set by a ring at codes below a chosen first clean code, the settling ramp after reset, flag arrival swept over the clock phase, every code and no code flagged), and an Icarus reset test that counts unknown outputs. The kit's stock OpenROAD flow routes `calib_fsm`.
+The calibration logic has its own self-checking testbench around a behavioural channel (a comparator that is off while `cmp_en` is low and unreliable for 2 us after it rises, a flag latch set by a ring at codes below a chosen first clean code, the settling ramp after reset, flag arrival swept over the clock phase, every code and no code flagged), and an Icarus reset test that counts unknown outputs. The kit's stock OpenROAD flow routes `calib_fsm`.
 
 | figure | value | run |
 |---|---|---|
 | testbench failures, clean design | 0 | logic bench, CI |
 | testbench failures with the flag read before the latch is cleared (planted) | caught (202 with `signoff sim` on a patched copy) | fault flag_early, CI |
 | unknown outputs after reset (Icarus) | 0 | logic bench, CI |
-| cells, registers | 193, 33 (Yosys re-encodes the state) | flow bench |
+| cells, registers | 155, 34 after synthesis (Yosys re-encodes the state) | flow bench |
 | die, core | 140 x 140 um, 100 x 100 um | flow bench |
 | routing and antenna violations | 0 | flow bench, CI |
-| worst slack at the slow corner (1.08 V, 125 C), 5 % derate | 0.335 ns (hold; setup 8.55 ns) | flow bench, CI |
-| worst slack at the fast corner (1.32 V, -40 C), 5 % derate | 0.103 ns (hold; setup 9.42 ns) | flow bench, CI |
+| worst slack at the slow corner (1.08 V, 125 C), 5 % derate | 0.330 ns (hold; setup 8.57 ns) | flow bench, CI |
+| worst slack at the fast corner (1.32 V, -40 C), 5 % derate | 0.101 ns (hold; setup 9.41 ns) | flow bench, CI |
 
 The clock is 20 MHz. `flag` and `rst_n` are asynchronous: they go to the two-flop synchroniser and the asynchronous reset, and are timed only against a 10 ns bound. The flow takes about 85 s on two cores on an idle machine, GDS included, and the whole bench about 100 CPU-seconds (131 s and 153 CPU-seconds in the CI run, beside the analog benches). Each corner is timed in its own OpenROAD session with only its Liberty loaded, on parasitics from the PDK's OpenRCX rules scaled by 1.12 (slow) and 0.88 (fast). The routed block is shown below.
 
@@ -263,11 +263,18 @@ The pulse, noise and loop-gain plots are drawn by `make plots` (benches/plots.tc
 
 ## Open items
 
-Every row of the specification is built and met, and both sign-off configurations end in SIGNOFF PASS. `signoff/pending` holds one item, the CI time: the clean-clone run took 36.7 minutes on 8 cores against the 30-minute aim. What we noticed and left as it is:
+Every row of the specification is built and met in the clean-clone run named in the README. `signoff/pending` holds four items:
 
-- The model rises 5 to 8 % faster than the transistors and has 0.6 to 0.7 of their noise below 30 kHz (bias mirrors and the 1/f noise of R_F are not in it), so its S/N reads about 15 % high. Its rows are the peak agreement and the S/N at 50 nF.
-- The planted OTA-tail fault is caught by `rise_time` with 0.8 ns to spare (100.8 ns at ss_hot). Half the tail is more than this OTA can take: the fixed sinks then carry more than the pair and the common-mode loop rails, which also halves the peak.
-- The ringing tile keeps 47.6 deg at ss_cold after calibration, 2.6 deg above its row.
-- The comparator's smallest ring margin (0.16 mV at ss_hot) was measured at code 0 only.
-- `calib_fsm` has no reset synchroniser. The release is safe with the hold counts in use (HOLD - 1 is odd, so the first edge after release changes only the counter's lowest bit). `cal_fail` rises two cycles before `done` and must be read with `done`.
+- `ci_time`: CI takes about 46 minutes on 8 cores against the 30-minute aim, half of it in the 52 comparator runs.
+- `fast_supply_ramp_vce`: with a 1 us supply ramp the array's V_CE reaches 1.667 V at ss_cold (1.5 V is the limit for the bench's 10 us ramp). Run outside CI.
+- `crossings_ota_cmp`: the crossings were not rerun on the present OTA and comparator.
+- `hbt_stage_wire_resistance`: Magic gives no wire resistance to an npn13G2, so the straps' effective resistance from the layout script stands in at the array's ports.
+
+What we noticed and left as it is:
+
+- The extracted array runs with the kit's self-heating (selft=1), the schematic without it. At the cold corners the run-mode transients of fe then leave their operating point within 0.2 us, and fe reruns such a record from other node sets (doc/failures.md).
+- The ringing tile's walk ends at code 15 at every corner, so its guard of two codes is cut short there. A tile that rings a little more would end in `cal_fail`.
+- The model's tables below are from `make model-records` on revision 293436a, before the OTA's pair and tail were changed; they were not rerun. The model's block figures in CI (g_md 7.72 to 10.89 mS) are from this revision.
+- The model rises 5 to 8 % faster than the transistors and has 0.6 to 0.7 of their noise below 30 kHz (bias mirrors and the 1/f noise of R_F are not in it), so its S/N reads about 15 % high.
+- `calib_fsm` has no reset synchroniser. The release is safe with the hold counts in use. `cal_fail` rises two cycles before `done` and must be read with `done`.
 - The flow and its timing use the PDK's Liberty files, which are newer than the OpenROAD platform's copies.
