@@ -263,11 +263,12 @@ The pulse, noise and loop-gain plots are drawn by `make plots` (benches/plots.tc
 
 ## Open items
 
-Every row of the specification is built and met in the clean-clone run named in the README. `signoff/pending` holds four items:
+Every row of the specification is built and met in the clean-clone run named in the README. `signoff/pending` holds five items:
 
 - `ci_time`: CI takes about 46 minutes on 8 cores against the 30-minute aim, half of it in the 52 comparator runs.
 - `fast_supply_ramp_vce`: with a 1 us supply ramp the array's V_CE reaches 1.667 V at ss_cold (1.5 V is the limit for the bench's 10 us ramp). Run outside CI.
 - `crossings_ota_cmp`: the crossings were not rerun on the present OTA and comparator.
+- `cmp_range_sweep`: the comparator's fixed-level sweep ran at 1.1, 1.2, 2.3 and 2.4 V only.
 - `hbt_stage_wire_resistance`: Magic gives no wire resistance to an npn13G2, so the straps' effective resistance from the layout script stands in at the array's ports.
 
 What we noticed and left as it is:
