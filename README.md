@@ -91,7 +91,7 @@ The comparator's slope bank and threshold steering switch through transmission g
 
 The array's straps are stacked to TopMetal2 and leave at their middle, 0.047 ohm (emitters) and 0.044 ohm (bases) by the layout script's own figures. They stand in as resistors at the array's ports, because Magic gives no wire resistance to an npn13G2; that is listed in `signoff/pending` with a reason that starts with 'tool:'. A ladder of the eight devices from the same geometry gives the same noise and G1 as the lumped stand-in to five digits (benches/hbt_ladder.sp, run by hand at tt and ss_hot).
 
-The first clean-clone run of this revision took 46.2 minutes on 8 cores (revision 2f052bb: channel rows 2256 s, its six planted faults 383 s, the rest about 7 minutes with `make`'s single-photoelectron run); it ended SIGNOFF FAIL because two of 52 fe points (ss_cold and ff_cold, 20 nF) lost their run-mode operating point, which revision 6089d56 mends (doc/failures.md). A second clean-clone run, of revision 6089d56, met every row of the channel (47 of 47 items, 2198 s, every fe point measured); its planted faults and the core were still running when this paragraph was written. The figures of the table are from the first run, where they were measured; the second gives the same wherever both measured. An fe point takes 90 to 150 CPU-seconds at the corners and 55 to 100 in a mismatch sample, a point on the ringing tile 300 to 350, and a comparator run about 200 (six comparators a run, both levels, 16 codes). The 52 comparator runs are about half the channel's CPU time, so CI is over its 30-minute aim; that is listed in `signoff/pending` as `ci_time`.
+The first clean-clone run of this revision took 46.2 minutes on 8 cores (revision 2f052bb: channel rows 2256 s, its six planted faults 383 s, the rest about 7 minutes with `make`'s single-photoelectron run); it ended SIGNOFF FAIL because two of 52 fe points (ss_cold and ff_cold, 20 nF) lost their run-mode operating point, which revision 6089d56 mends (doc/failures.md). A second clean-clone run, of revision 6089d56, took 45.9 minutes (2753 s) on 8 cores with nothing else running: channel rows 2198 s (47 of 47 items), planted faults 426 s, 152 passed and 0 failed, and both configurations SIGNOFF PASS. The figures of the table are from the first run, where they were measured; the second gives the same wherever both measured. An fe point takes 90 to 150 CPU-seconds at the corners and 55 to 100 in a mismatch sample, a point on the ringing tile 300 to 350, and a comparator run about 200 (six comparators a run, both levels, 16 codes). The 52 comparator runs are about half the channel's CPU time, so CI is over its 30-minute aim; that is listed in `signoff/pending` as `ci_time`.
 
 The six planted faults of the channel and the core's bank fault were caught in both runs. With the OTA tail at half width (`signoff sim` on a patched copy) the peak ratio falls to 0.484 at tt and 0.480 at ss_hot (10 nF), caught by the peak-ratio row at typical, and the model bench's g_md falls below 6.9 mS. With the flag read before the latch is cleared the logic bench counts 202 failures.
 
