@@ -43,9 +43,9 @@ proc channel {reset} {
     lappend lines "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
         "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
         "vrst rst_s 0 $reset" "rrst rst_s rst_d 100" \
-        "ven en_s 0 0" "ren en_s cmp_en_d 100" \
+        "ven en_s 0 0" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
         "cflag flag_d 0 5f" \
-        "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe"
+        "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe"
     return [join $lines \n]
 }
 
@@ -58,7 +58,7 @@ if {$fixedLevel eq ""} {
     set deck [join [list "cmp channel node names" [channel $vddDig] \
         ".control" "set num_threads=1" "op" "print all" "quit" ".endc" ".end"] \n]
     set log [bench::ngspice names $deck]
-    set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
+    set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
     set release "pwl(0 $vddDig 0.2u $vddDig 0.201u 0)"
     set deck [join [list "cmp channel leaving reset" [channel $release] \

@@ -77,7 +77,7 @@ proc static_logic {code reset {inject ""}} {
         "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
         "vinj inj_s 0 [expr {$inject eq "" ? 0 : "pwl(0 0 $inject 0 [expr {$inject + 1e-9}] $vddDig)"}]" \
         "rinj inj_s inj_d 100" \
-        "ven en_s 0 0" "ren en_s cmp_en_d 100" \
+        "ven en_s 0 0" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
         "cflag flag_d 0 5f"
     return [join $lines \n]
 }
@@ -88,10 +88,10 @@ proc static_logic {code reset {inject ""}} {
 # calibration, when the channel has settled at its code. The names come from
 # an operating point in the follower state.
 set deck [join [list "fe node names" [common] [static_logic 0 1] \
-    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe" \
+    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
     ".control" "set num_threads=1" "op" "print all" "quit" ".endc" ".end"] \n]
 set log [bench::ngspice names $deck]
-set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
+set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
 
 # CALIBRATION WITH THE LOGIC ACTING
@@ -115,7 +115,8 @@ set deck [join [list "fe calibration" [common] \
     ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
     "cdone done_a 0 5f" \
     "cfail fail_a 0 5f" \
-    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe" \
+    "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
+    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
     ".control" \
     "set num_threads=1" \
     "save all" \
@@ -181,7 +182,7 @@ proc run_mode {name c analyses {charge ""} {inject ""} {nodesets nodeset.inc}} {
     set deck [join [list "fe run mode, code $c" [common $charge] [static_logic $c 0 $inject] \
         ".include $probe" \
         ".include [file join $dir $nodesets]" \
-        "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe_probe" \
+        "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe_probe" \
         "vi outp fb dc 0 ac 0" \
         "ii 0 outp dc 0 ac 0" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
@@ -376,7 +377,7 @@ set slowest [expr {abs($cd - 5e-9) < 1e-12}]
 if {$slowest} {
     set deck [join [list "fe code 15 from the follower state" [common $charge 10e-6] \
         [string map [list "vrst rst_s 0 0" "vrst rst_s 0 pwl(0 $vddDig 0.5u $vddDig 0.501u 0)"] [static_logic 15 0]] \
-        "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe" \
+        "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(outp) v(outn) v(in)" \
         "tran 0.5n 18u 0 2n" \

@@ -476,10 +476,10 @@ set channel [concat $stdcellLines [list \
     "vnin ser in 0" \
     "vcode code_s 0 0" \
     "rc3 code_s code_d3 100" "rc2 code_s code_d2 100" "rc1 code_s code_d1 100" "rc0 code_s code_d0 100" \
-    "rrst code_s rst_d 100" "rinj code_s inj_d 100" "ren code_s cmp_en_d 100" \
+    "rrst code_s rst_d 100" "rinj code_s inj_d 100" "ren code_s cmp_en_d 100" "rpd code_s pd_d 100" \
     "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
     "cflag flag_d 0 5f" \
-    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe"] \
+    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe"] \
     $channelSets]
 set log [bench::ngspice channel [deck "model: the channel's transistors" $channel {
     "save v(outp) v(outn)"

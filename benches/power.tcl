@@ -70,9 +70,9 @@ set deck [join [list "akari channel idle power" \
     "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
     "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
     "vrst rst_s 0 pwl(0 $vddDig 0.5u $vddDig 0.501u 0)" "rrst rst_s rst_d 100" \
-    "ven en_s 0 0" "ren en_s cmp_en_d 100" \
+    "ven en_s 0 0" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
     "cflag flag_d 0 5f" \
-    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe" \
+    "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
     ".control" \
     "set num_threads=1" \
     "tran 5n 12u 0 10n" \

@@ -106,7 +106,7 @@ proc logic {reset {code 0}} {
     lappend lines "vrst rst_s 0 [expr {$reset ? $vddDig : 0}]" "rrst rst_s rst_d 100" \
         "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
         "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
-        "ven en_s 0 0" "ren en_s cmp_en_d 100" \
+        "ven en_s 0 0" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
         "cflag flag_d 0 5f"
     return [join $lines \n]
 }
@@ -133,7 +133,8 @@ proc calibration {} {
         "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_cmp_en d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d done_a fail_a\] to_analog" \
         ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
         "cdone done_a 0 5f" \
-        "cfail fail_a 0 5f"] \n]
+        "cfail fail_a 0 5f" \
+        "vpd pd_s 0 0" "rpd pd_s pd_d 100"] \n]
 }
 
 proc deck {title parts control} {
@@ -141,14 +142,14 @@ proc deck {title parts control} {
         "set wr_singlescale" "set wr_vecnames" {*}$control "quit" ".endc" ".end"] \n]
 }
 
-set instance "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0"
+set instance "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0"
 
 # NODE NAMES
 # Names of the channel's nodes from an operating point in the follower state,
 # for the node sets of the run-mode operating point.
 set log [bench::ngspice names [deck "startup node names" \
     [list [common 0] [logic 1] ".include $top" "$instance akari_fe"] {"op" "print all"}]]
-set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
+set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
 # SUPPLY RAMP WITH THE LOGIC ACTING
 # Steps of 20 ns at most have stopped on the first inj edge with 'timestep

@@ -61,14 +61,14 @@ proc logic {reset} {
     lappend lines "rrst rst_s rst_d 100" \
         "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
         "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
-        "ven en_s 0 0" "ren en_s cmp_en_d 100" \
+        "ven en_s 0 0" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
         "cflag flag_d 0 5f"
     return [join $lines \n]
 }
 
 proc deck {title parts control} {
     return [join [list $title {*}$parts \
-        "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig 0 akari_fe" \
+        "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         {*}$control "quit" ".endc" ".end"] \n]
 }
@@ -83,7 +83,7 @@ proc in_run_mode {log suffix} {
 
 # NODE NAMES
 set log [bench::ngspice names [deck "supply node names" [list [common] [logic high]] {"op" "print all"}]]
-set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s code_s0 code_s1 code_s2 code_s3 vtest_src ser}]
+set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src ser}]
 
 # RUN MODE
 # The run-mode operating point has a second solution with the outputs at the

@@ -1,6 +1,6 @@
 * akari front-end channel
 .subckt akari_fe in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d
-+ flag_d vdd vdd_dig vss
++ pd_d flag_d vdd vdd_dig vss
 
 * BIAS
 xbias ibias ib_ota ib_hbt ib_cmp vdd vss bias_gen
@@ -29,6 +29,7 @@ xbufi inj_b inj_d vdd_dig vss sg13g2_buf_1
 xbufc clr_b clr_d vdd_dig vss sg13g2_buf_1
 xbufr rst_b rst_d vdd_dig vss sg13g2_buf_1
 xbufe cmp_en_b cmp_en_d vdd_dig vss sg13g2_buf_1
+xbufp pd_b pd_d vdd_dig vss sg13g2_buf_1
 xup3 code_b3 code_h3 vdd vdd_dig vss lvl_up
 xup2 code_b2 code_h2 vdd vdd_dig vss lvl_up
 xup1 code_b1 code_h1 vdd vdd_dig vss lvl_up
@@ -37,6 +38,7 @@ xupi inj_b inj_h vdd vdd_dig vss lvl_up
 xupc clr_b clr_h vdd vdd_dig vss lvl_up
 xupr rst_b rst_h vdd vdd_dig vss lvl_up
 xupe cmp_en_b cmp_en_h vdd vdd_dig vss lvl_up
+xupp pd_b pd_h vdd vdd_dig vss lvl_up
 xdn flag_h flag_b vdd vdd_dig vss lvl_dn
 xbuff flag_d flag_b vdd_dig vss sg13g2_buf_1
 .ends akari_fe

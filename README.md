@@ -31,7 +31,7 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 | cmp_os | xschem | sig clr en code3 code2 code1 code0 flag ibias vdd vss |
 | bias_gen | xschem | ibias ib_ota ib_hbt ib_cmp vdd vss |
 | lvl_up, lvl_dn | xschem | a y vdd vdd_dig vss |
-| akari_fe | SPICE top | in outp outn ibias vtest code_d3..0 inj_d clr_d rst_d cmp_en_d flag_d vdd vdd_dig vss |
+| akari_fe | SPICE top | in outp outn ibias vtest code_d3..0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig vss |
 | calib_fsm | SystemVerilog | clk rst_n flag code[3:0] inj clr cmp_en amp_rst done cal_fail |
 
 ## Results
