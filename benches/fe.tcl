@@ -65,7 +65,12 @@ proc common {{charge 0} {start 1e-6}} {
     return [join $lines \n]
 }
 
-proc static_logic {code reset {inject ""}} {
+# With inject set, inj rises then and stays high. With a test charge as
+# well, cmp_en and clr lead it as in the logic's test-charge sequence at
+# 20 MHz: cmp_en rises 65 cycles ahead of inj and clr falls one cycle ahead.
+# inj and clr hold past the 16-cycle window, whose end the records read
+# nothing after.
+proc static_logic {code reset {inject ""} {testCharge 0}} {
     global vddDig
     set lines {}
     foreach bit {3 2 1 0} {
@@ -73,11 +78,22 @@ proc static_logic {code reset {inject ""}} {
         lappend lines "vcode$bit code_s$bit 0 $level" "rcode$bit code_s$bit code_d$bit 100"
     }
     set level [expr {$reset ? $vddDig : 0}]
+    set clr $vddDig
+    set en 0
+    set inj 0
+    if {$inject ne "" && $testCharge} {
+        set wake [expr {$inject - 65*50e-9}]
+        set release [expr {$inject - 50e-9}]
+        set en "pwl(0 0 $wake 0 [expr {$wake + 1e-9}] $vddDig)"
+        set clr "pwl(0 $vddDig $release $vddDig [expr {$release + 1e-9}] 0)"
+    }
+    if {$inject ne ""} {
+        set inj "pwl(0 0 $inject 0 [expr {$inject + 1e-9}] $vddDig)"
+    }
     lappend lines "vrst rst_s 0 $level" "rrst rst_s rst_d 100" \
-        "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
-        "vinj inj_s 0 [expr {$inject eq "" ? 0 : "pwl(0 0 $inject 0 [expr {$inject + 1e-9}] $vddDig)"}]" \
-        "rinj inj_s inj_d 100" \
-        "ven en_s 0 0" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
+        "vclr clr_s 0 $clr" "rclr clr_s clr_d 100" \
+        "vinj inj_s 0 $inj" "rinj inj_s inj_d 100" \
+        "ven en_s 0 $en" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
         "cflag flag_d 0 5f"
     return [join $lines \n]
 }
@@ -174,12 +190,12 @@ close $channel
 # The bench copies the top with a Tian probe between outp and the bank.
 set probe [bench::probe_copy $top]
 
-proc run_mode {name c analyses {charge ""} {inject ""} {nodesets nodeset.inc}} {
+proc run_mode {name c analyses {charge ""} {inject ""} {nodesets nodeset.inc} {testCharge 0}} {
     global dir probe
     if {$charge eq ""} {
         set charge $::charge
     }
-    set deck [join [list "fe run mode, code $c" [common $charge] [static_logic $c 0 $inject] \
+    set deck [join [list "fe run mode, code $c" [common $charge] [static_logic $c 0 $inject $testCharge] \
         ".include $probe" \
         ".include [file join $dir $nodesets]" \
         "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe_probe" \
@@ -209,10 +225,10 @@ proc run_mode {name c analyses {charge ""} {inject ""} {nodesets nodeset.inc}} {
 # than 0.3 V from the differential output at the end of the calibration has
 # left its operating point, and is run once more from the other node sets;
 # the record that starts nearer that level is kept. Returns the record.
-proc run_settled {name c analyses {charge ""} {inject ""}} {
+proc run_settled {name c analyses {charge ""} {inject ""} {testCharge 0}} {
     set best ""
     foreach nodesets {nodeset.inc nodeset_other.inc} {
-        run_mode $name $c $analyses $charge $inject $nodesets
+        run_mode $name $c $analyses $charge $inject $nodesets $testCharge
         set record [measure::read_wrdata pulse.txt 2]
         lassign $record t y
         set first [lsearch -bisect -real $t 0.5e-6]
@@ -239,7 +255,7 @@ proc run_settled {name c analyses {charge ""} {inject ""}} {
 # What is left of that start decays with R_F C_F of the code, so a term
 # A exp(-t/(R_F C_F)) fitted to 0.5 to 0.95 us, before the charge, is taken
 # off the whole record.
-proc settled {record code} {
+proc settled {record code {fitFrom 0.5e-6} {fitTo 0.95e-6}} {
     lassign $record t y
     set first [lsearch -bisect -real $t 0.5e-6]
     set t [lrange $t $first end]
@@ -251,7 +267,10 @@ proc settled {record code} {
     set sxx 0.0
     set sxy 0.0
     foreach time $t value $y {
-        if {$time > 0.95e-6} {
+        if {$time < $fitFrom} {
+            continue
+        }
+        if {$time > $fitTo} {
             break
         }
         set x [expr {exp(-$time/$tau)}]
@@ -349,18 +368,51 @@ if {$code != 0} {
     set crossing0 [dict get [loop_margin loop.txt] f_hz]
 }
 
+# TEST CHARGE
+# The injector's step, with no SiPM charge, fired as the logic fires a test
+# charge for gain monitoring, at the chosen code. The step is read 0.45 to
+# 0.75 us after the edge, after the ring has died and before the window ends,
+# with the R_F C_F decay taken off, and set against 2 C_inj V_test / C_F of
+# the design values.
+set chargeEdge 4e-6
+proc test_charge {name c} {
+    global chargeEdge transient record
+    set analyses [string map [list "tran 0.5n $record 0 1n" "tran 0.5n [expr {$chargeEdge + 0.8e-6}] 0 1n"] $transient]
+    lassign [settled [run_settled $name $c $analyses 0 $chargeEdge 1] $c 2.5e-6 3.93e-6] t y
+    set first [lsearch -bisect -real $t 3.5e-6]
+    set base [measure::baseline [lrange $t $first end] [lrange $y $first end] [expr {$chargeEdge - 0.05e-6}]]
+    set y [lmap v $y {expr {$v - $base}}]
+    set tau [expr {200e3*$::resScale*[feedback_cap $c]}]
+    set step [measure::decayed_step $t $y [expr {$chargeEdge + 3e-9}] $tau 0.45e-6 0.75e-6]
+    return [expr {$step/(2*1e-12*1.5/(8e-12 + (15 - $c)*2e-12))}]
+}
+set tpRatio [test_charge testcharge $code]
+
 # TEST STEP AT THE RESET CODE
-# The injector's step, with no SiPM charge, as the comparator sees it during
-# the first trial, to set beside the pulse's overshoot at the same code.
-set stepRecord [expr {min($record, 6e-6)}]
-lassign [settled [run_settled teststep 0 [string map [list "tran 0.5n $record 0 1n" "tran 0.5n $stepRecord 0 1n"] $transient] 0 1e-6] 0] ts ys
-set baseTest [measure::baseline $ts $ys 0.9e-6]
-# The record ends 4 to 5 us after the step, so on slow tiles the tail window
-# stops half a microsecond before its end.
-set riseTest [measure::rise_time $ts $ys $baseTest]
-set osTest [measure::overshoot $ts $ys -baseline $baseTest -from [expr {10*$riseTest}] \
-    -to [expr {min(40*$riseTest, $stepRecord - 1.5e-6)}]]
-set stepTest [dict get [measure::peak $ts [lmap v $ys {expr {$v - $baseTest}}]] value]
+# Where the walk has left code 0, the step at code 0 as the comparator sees
+# it in the first trial, to set beside the pulse's overshoot there. The record
+# ends 4 to 5 us after the step, so on slow tiles the tail window stops half
+# a microsecond before its end.
+if {$code != 0} {
+    set stepRecord [expr {min($record, 6e-6)}]
+    lassign [settled [run_settled teststep 0 [string map [list "tran 0.5n $record 0 1n" "tran 0.5n $stepRecord 0 1n"] $transient] 0 1e-6] 0] ts ys
+    set baseTest [measure::baseline $ts $ys 0.9e-6]
+    set riseTest [measure::rise_time $ts $ys $baseTest]
+    set osTest [measure::overshoot $ts $ys -baseline $baseTest -from [expr {10*$riseTest}] \
+        -to [expr {min(40*$riseTest, $stepRecord - 1.5e-6)}]]
+    set stepTest [dict get [measure::peak $ts [lmap v $ys {expr {$v - $baseTest}}]] value]
+}
+
+# ONE HUNDRED PHOTOELECTRONS
+# The range row is set at 10 nF, so the run is made there alone, and only to
+# 3 us, past the peak.
+set hundred [expr {abs($cd - 10e-9) < 1e-12}]
+if {$hundred} {
+    lassign [settled [run_settled pulse100 $code [string map [list "tran 0.5n $record 0 1n" "tran 0.5n 3e-6 0 1n"] $transient] [expr {100*$charge}]] $code] t100 y100
+    set base100 [measure::baseline $t100 $y100 0.9e-6]
+    set peak100 [dict get [measure::peak $t100 [lmap v $y100 {expr {$v - $base100}}]] value]
+    set linearity [expr {$peak100/(100*$peakValue)}]
+}
 
 # CROSSOVER AT CODE 15
 # With vpark a low impedance, the crossover follows C_F across the bank.
@@ -410,8 +462,15 @@ puts [format "peak_ratio = %.4f" $ratio]
 puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
 puts [format "overshoot_pct = %.3f" $overshoot]
 puts [format "os_reset_pct = %.3f" $osReset]
-puts [format "os_test_reset_pct = %.3f" $osTest]
-puts [format "test_step_mv = %.2f" [expr {1e3*$stepTest}]]
+if {$code != 0} {
+    puts [format "os_test_reset_pct = %.3f" $osTest]
+    puts [format "test_step_mv = %.2f" [expr {1e3*$stepTest}]]
+}
+puts [format "tp_ratio = %.4f" $tpRatio]
+if {$hundred} {
+    puts [format "peak_100pe_v = %.4f" $peak100]
+    puts [format "linearity_100pe = %.4f" $linearity]
+}
 puts [format "reset_ringing_kept = %d" [expr {$osReset > 10 && $code == 0}]]
 puts [format "pm_deg = %.2f" [dict get $margin pm_deg]]
 puts [format "pm_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]

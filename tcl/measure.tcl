@@ -206,6 +206,47 @@ proc ::measure::peak {t y {sign 1}} {
     return [dict create value $best time $bestTime]
 }
 
+# Step of a record that decays with tau after its edge, read as the
+# time-weighted mean of y*exp((t - edge)/tau) from edge + from to edge + to,
+# so a window after the ring has died gives the step at the edge.
+proc ::measure::decayed_step {t y edge tau from to} {
+    set me measure::decayed_step
+    Signal $me $t $y
+    Scalar $me edge $edge
+    Scalar $me tau $tau 1
+    Scalar $me from $from
+    Scalar $me to $to
+    if {$to <= $from} {
+        error "$me: the window ends at $to s, not after its start at $from s"
+    }
+    set start [expr {$edge + $from}]
+    set end [expr {$edge + $to}]
+    if {[lindex $t end] < $end} {
+        error "$me: the record ends at [lindex $t end] s, before the window's end at $end s"
+    }
+    set area 0.0
+    set span 0.0
+    set lastTime ""
+    foreach time $t value $y {
+        set corrected [expr {$value*exp(($time - $edge)/$tau)}]
+        if {$lastTime ne "" && $time > $start && $lastTime < $end} {
+            set left [expr {max($lastTime, $start)}]
+            set right [expr {min($time, $end)}]
+            set fraction [expr {($time - $lastTime) > 0 ? 1.0/($time - $lastTime) : 0.0}]
+            set atLeft [expr {$lastCorrected + ($corrected - $lastCorrected)*($left - $lastTime)*$fraction}]
+            set atRight [expr {$lastCorrected + ($corrected - $lastCorrected)*($right - $lastTime)*$fraction}]
+            set area [expr {$area + 0.5*($right - $left)*($atLeft + $atRight)}]
+            set span [expr {$span + $right - $left}]
+        }
+        set lastTime $time
+        set lastCorrected $corrected
+    }
+    if {$span <= 0} {
+        error "$me: no samples in the window from $start s to $end s"
+    }
+    return [expr {$area/$span}]
+}
+
 proc ::measure::Cross {t u index level} {
     set t0 [lindex $t $index]
     set t1 [lindex $t $index+1]

@@ -243,6 +243,31 @@ test rise-1.7 {flat record fails} -body {
     measure::rise_time {0 1 2} {0.3 0.3 0.3}
 } -returnCodes error -match glob -result {*flat record*}
 
+# DECAYED STEP
+
+test step-1.1 {exponential decay after the edge gives the step at the edge} -body {
+    set t [Times 3e-6 2e-9]
+    set y [lmap time $t {expr {$time < 1e-6 ? 0.0 : 0.079*exp(-($time - 1e-6)/7.6e-6)}}]
+    measure::decayed_step $t $y 1e-6 7.6e-6 0.45e-6 0.75e-6
+} -match within -result {0.079 1e-6}
+
+test step-1.2 {ringing that has died before the window does not count} -body {
+    set t [Times 2e-6 1e-9]
+    set y [lmap time $t {
+        set x [expr {$time - 0.2e-6}]
+        expr {$x < 0 ? 0.0 : 0.05*(1 - exp(-$x/20e-9)*cos(2*$::pi*30e6*$x))*exp(-$x/1.6e-6)}
+    }]
+    measure::decayed_step $t $y 0.2e-6 1.6e-6 0.5e-6 0.75e-6
+} -match within -result {0.05 1e-5}
+
+test step-1.3 {window past the record fails} -body {
+    measure::decayed_step {0 1e-6 2e-6} {0 1 1} 1e-6 1e-6 0.5e-6 1.5e-6
+} -returnCodes error -match glob -result {*before the window's end*}
+
+test step-1.4 {empty window fails} -body {
+    measure::decayed_step {0 1e-6 2e-6} {0 1 1} 1e-6 1e-6 0.5e-6 0.5e-6
+} -returnCodes error -match glob -result {*not after its start*}
+
 # OVERSHOOT
 
 foreach zeta {0.4 0.6 0.8} {
@@ -648,7 +673,7 @@ foreach {call message} $cases {
         measure::$name {*}$arguments
     } -returnCodes error -match glob -result "*$message*"
 }
-foreach name {read_wrdata baseline peak rise_time overshoot lowpass noise_rms snr
+foreach name {read_wrdata baseline peak decayed_step rise_time overshoot lowpass noise_rms snr
         unity_crossings phase_margin tian_loop_gain} {
     test input-2.$name "$name: missing argument" -body {
         measure::$name
