@@ -101,7 +101,7 @@ cosim-smoke: cosim
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/smoke/
 	ln -sfn .. build/smoke/build
 	cd build/smoke && PDK=ihp-sg13g2 ngspice -b ../../benches/cosim_smoke.sp > cosim_smoke.log 2>&1
-	grep -E '^(low|high)_|^failures ' build/smoke/cosim_smoke.log
+	grep -E '^(low|high|forced)_|^failures ' build/smoke/cosim_smoke.log
 
 # MODEL RECORDS (outside CI): the C_D sweep, the noise spectrum from 1 Hz to
 # 1 GHz and the peak from 1 to 100 photoelectrons, at every corner

@@ -5,7 +5,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # CALIBRATION LOGIC IN ICARUS
-test logic-1.1 {calib_fsm keeps code 0 when clean, two codes above the first clean one after a flag, and walks to cal_fail} -body {
+test logic-1.1 {calib_fsm keeps code 0 when clean, two codes above the first clean one after a flag, walks to cal_fail, keeps a forced code, and runs a test charge and a recalibration} -body {
     set log [exec make -s -C $root --no-print-directory rtl-sim 2>@1]
     expr {"PASS" in [split $log \n] && "FAIL" ni [split $log \n]}
 } -result 1

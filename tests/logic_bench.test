@@ -117,5 +117,13 @@ test bench-1.4 {a comparator left on in run mode is caught} -setup {
     expr {[logic::figure $output failures] > 0}
 } -result 1
 
+test bench-1.5 {a test charge that wakes the comparator only at its arming cycle is caught} -setup {
+    set project [patched_copy cmp_en_test_late [file join $testsDirectory cases cmp_en_test_late.patch]]
+    set directory [makeDirectory cmp_en_test_late_run]
+} -body {
+    set output [logic_bench $project $directory]
+    expr {[logic::figure $output failures] > 0}
+} -result 1
+
 cleanupTests
 file delete -force $scratch

@@ -10,6 +10,7 @@ module channel_model #(
   input  logic       clr,
   input  logic       cmp_en,
   input  logic       amp_rst,
+  input  logic       pd,
   input  int         first_clean,   // lowest code whose test step does not ring
   input  int         arrival_ps,    // overshoot after each inj edge
   output logic       flag
@@ -20,6 +21,7 @@ module channel_model #(
   logic    waking = 1'b0;
   int      wakes = 0;    // rises of cmp_en
   int      woken = 0;    // rise whose wake time has passed
+  bit      latch_set = 1'b0;  // latch set since cmp_en last rose
   realtime settled_at = 0.0;
 
   // SETTLING RAMP
@@ -37,6 +39,7 @@ module channel_model #(
   // flag reads high, and a latch released in that time is set.
   always @(posedge cmp_en) begin
     wakes++;
+    latch_set = 1'b0;
     waking = 1'b1;
     if (clr === 1'b0) latch = 1'b1;
     woken <= #(WAKE_NS) wakes;
@@ -67,7 +70,10 @@ module channel_model #(
   always @(negedge clr or amp_rst)
     if (clr === 1'b0 && cmp_en === 1'b1 && (unsettled() || waking)) latch = 1'b1;
 
-  assign flag = (cmp_en === 1'b0) ? 1'b0
+  always @(posedge latch) latch_set = 1'b1;
+
+  // Powered down, every bias is off and the flag is low whatever cmp_en does.
+  assign flag = (pd === 1'b1 || cmp_en === 1'b0) ? 1'b0
               : (cmp_en !== 1'b1) ? 1'bx
               : waking ? 1'b1 : latch;
 

@@ -21,16 +21,17 @@ set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# Both inputs are asynchronous to clk. Each is given a zero input delay, so
-# that every port has a clock, and the exceptions below then bound the path
-# from the pin itself.
-set_input_delay -clock clk 0.0 [get_ports {flag rst_n}]
+# Every input but clk is asynchronous to clk. Each is given a zero input
+# delay, so that every port has a clock, and the exceptions below then bound
+# the path from the pin itself.
+set async_inputs [get_ports {flag rst_n pd cal_start force_en force_code* tp_req}]
+set_input_delay -clock clk 0.0 $async_inputs
 
-# flag is the comparator's latch and changes at any time, so only its first
-# synchroniser stage sees it. The path keeps a bound of a fifth of the period
-# and has no hold check.
-set_max_delay -ignore_clock_latency [expr {0.2 * $clk_period}] -from [get_ports flag]
-set_false_path -hold -from [get_ports flag]
+# flag and the slow-control inputs change at any time, so only their first
+# synchroniser stage sees them. Each path keeps a bound of a fifth of the
+# period and has no hold check.
+set_max_delay -ignore_clock_latency [expr {0.2 * $clk_period}] -from [get_ports {flag cal_start force_en force_code* tp_req}]
+set_false_path -hold -from [get_ports {flag cal_start force_en force_code* tp_req}]
 
 # rst_n is released asynchronously to clk. Of the FSM's registers, the first
 # edge after the release changes count[0] alone (HOLD - 1 is odd), so one that
@@ -38,3 +39,10 @@ set_false_path -hold -from [get_ports flag]
 # keeps the same bound as flag and has no removal check.
 set_max_delay -ignore_clock_latency [expr {0.2 * $clk_period}] -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# pd asserts the reset of its two synchroniser flops, and through them of
+# every register, asynchronously. Its release is seen by the first flop only,
+# and the second flop's release of the other registers is timed as a normal
+# recovery path. pd keeps the same bound as rst_n.
+set_max_delay -ignore_clock_latency [expr {0.2 * $clk_period}] -from [get_ports pd]
+set_false_path -hold -from [get_ports pd]

@@ -14,6 +14,7 @@ module calib_fsm_tb;
   localparam int DONE_CYCLE = HOLD + WAIT + (STOP_CODE + 1) * CODE_STEP + 2;
   localparam int LIMIT      = HOLD + WAIT + 17 * CODE_STEP;
   localparam int WAKE_CYCLE = HOLD + WAIT - WAKE;  // first cycle with cmp_en high
+  localparam int FORCED     = 11;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -26,6 +27,13 @@ module calib_fsm_tb;
   logic       stuck_inj, stuck_clr, stuck_cmp_en, stuck_amp_rst, stuck_done, stuck_cal_fail;
   logic       clean_inj, clean_clr, clean_cmp_en, clean_amp_rst, clean_done, clean_cal_fail;
   logic       late_inj, late_clr, late_cmp_en, late_amp_rst, late_done, late_cal_fail;
+  logic [3:0] forced_code;
+  logic       forced_inj, forced_clr, forced_cmp_en, forced_amp_rst, forced_done, forced_cal_fail;
+  logic       cal_start = 1'b0;
+  logic       tp_req = 1'b0;
+  bit         startup = 1'b1;  // start-up checks of the dut, until its requests
+  int         forced_done_cycle = -1;
+  int         pulses = 0;
   int         late_inj_cycles = 0;
   int         errors = 0;
   int         cycle = 0;
@@ -35,22 +43,33 @@ module calib_fsm_tb;
 
   // DEVICES UNDER TEST
   calib_fsm dut (
-    .clk, .rst_n, .flag, .code, .inj, .clr, .cmp_en, .amp_rst, .done, .cal_fail
+    .clk, .rst_n, .flag, .pd(1'b0), .cal_start, .force_en(1'b0), .force_code(4'd0), .tp_req,
+    .code, .inj, .clr, .cmp_en, .amp_rst, .done, .cal_fail
   );
 
   calib_fsm stuck (
-    .clk, .rst_n, .flag(1'b1), .code(stuck_code), .inj(stuck_inj), .clr(stuck_clr),
+    .clk, .rst_n, .flag(1'b1), .pd(1'b0), .cal_start(1'b0), .force_en(1'b0), .force_code(4'd0),
+    .tp_req(1'b0), .code(stuck_code), .inj(stuck_inj), .clr(stuck_clr),
     .cmp_en(stuck_cmp_en), .amp_rst(stuck_amp_rst), .done(stuck_done), .cal_fail(stuck_cal_fail)
   );
 
   calib_fsm clean (
-    .clk, .rst_n, .flag(1'b0), .code(clean_code), .inj(clean_inj), .clr(clean_clr),
+    .clk, .rst_n, .flag(1'b0), .pd(1'b0), .cal_start(1'b0), .force_en(1'b0), .force_code(4'd0),
+    .tp_req(1'b0), .code(clean_code), .inj(clean_inj), .clr(clean_clr),
     .cmp_en(clean_cmp_en), .amp_rst(clean_amp_rst), .done(clean_done), .cal_fail(clean_cal_fail)
   );
 
   calib_fsm late (
-    .clk, .rst_n, .flag(late_flag), .code(late_code), .inj(late_inj), .clr(late_clr),
+    .clk, .rst_n, .flag(late_flag), .pd(1'b0), .cal_start(1'b0), .force_en(1'b0), .force_code(4'd0),
+    .tp_req(1'b0), .code(late_code), .inj(late_inj), .clr(late_clr),
     .cmp_en(late_cmp_en), .amp_rst(late_amp_rst), .done(late_done), .cal_fail(late_cal_fail)
+  );
+
+  // Every trial would flag, so a walk in forced mode ends in cal_fail.
+  calib_fsm forced (
+    .clk, .rst_n, .flag(1'b1), .pd(1'b0), .cal_start(1'b0), .force_en(1'b1), .force_code(4'(FORCED)),
+    .tp_req(1'b0), .code(forced_code), .inj(forced_inj), .clr(forced_clr), .cmp_en(forced_cmp_en),
+    .amp_rst(forced_amp_rst), .done(forced_done), .cal_fail(forced_cal_fail)
   );
 
   // LATCH MODEL
@@ -101,7 +120,10 @@ module calib_fsm_tb;
       // reduction XOR is used instead.
       if ((^{code, inj, clr, cmp_en, amp_rst, done, cal_fail}) === 1'bx)
         fail("unknown output");
-      check_enable("guard walk", cmp_en, STOP_CODE + 1);
+      if (startup) check_enable("guard walk", cmp_en, STOP_CODE + 1);
+      if (forced_cmp_en || forced_inj || !forced_clr) fail("walk or comparator wake in forced mode");
+      if (forced_done && forced_done_cycle < 0) forced_done_cycle = cycle;
+      if (inj && !inj_last) pulses++;
       check_enable("stuck flag", stuck_cmp_en, 16);
       check_enable("clean walk", clean_cmp_en, 1);
       check_enable("walk clean at the top", late_cmp_en, LATE_CODE + 1);
@@ -124,7 +146,7 @@ module calib_fsm_tb;
       end
       if (!inj && !clr && !(inj_last == 1'b0 && clr_last == 1'b1))
         fail("clr low outside the arming cycle");
-      if (done_last && (!done || code != code_last || inj || !clr || cmp_en))
+      if (startup && done_last && (!done || code != code_last || inj || !clr || cmp_en))
         fail("outputs moved after done");
       if (done && !done_last) done_cycle = cycle;
       code_last = code;
@@ -169,11 +191,32 @@ module calib_fsm_tb;
       fail($sformatf("walk clean at %0d gave code %0d, done %b, cal_fail %b",
                      LATE_CODE, late_code, late_done, late_cal_fail));
 
+    if (forced_done_cycle != HOLD + WAIT + 1 || forced_code != 4'(FORCED) || forced_cal_fail)
+      fail($sformatf("forced code %0d gave done at cycle %0d, cal_fail %b", forced_code,
+                     forced_done_cycle, forced_cal_fail));
+
+    // Test charge and recalibration of the dut
+    startup = 1'b0;
+    pulses  = 0;
+    #7 tp_req = 1'b1;
+    repeat (WAKE + CODE_STEP) @(negedge clk);
+    tp_req = 1'b0;
+    if (pulses != 1 || !done || code != STOP_CODE + GUARD)
+      fail($sformatf("test charge gave %0d pulses, done %b, code %0d", pulses, done, code));
+    #7 cal_start = 1'b1;
+    repeat (4) @(negedge clk);
+    cal_start = 1'b0;
+    if (done) fail("done not cleared by cal_start");
+    wait (done || cycle > 2 * LIMIT);
+    if (!done || code != STOP_CODE + GUARD || cal_fail)
+      fail($sformatf("recalibration gave code %0d, done %b, cal_fail %b", code, done, cal_fail));
+
     $display("code = %0d", code);
     $display("done_cycle = %0d", done_cycle);
     $display("stuck_code = %0d", stuck_code);
     $display("clean_code = %0d", clean_code);
     $display("late_code = %0d", late_code);
+    $display("forced_done_cycle = %0d", forced_done_cycle);
     if (errors == 0) $display("PASS");
     else $display("FAIL (%0d errors)", errors);
     $finish;
