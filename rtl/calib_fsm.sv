@@ -62,6 +62,7 @@ module calib_fsm #(
   // falls. The two flops are reset by pd alone, so that a release of rst_n
   // with pd low starts the hold on the next edge as before. rst_n stays a
   // direct reset because the benches count the start-up from its release.
+  // The flops power up unknown and need two clock edges with rst_n low.
   logic pd_meta, pd_clear;
   logic reset_n;
 
@@ -117,7 +118,8 @@ module calib_fsm #(
   end
 
   // REQUESTS
-  // A request that comes during a walk, a wait or a test charge is dropped.
+  // A request that comes during a walk, a wait or a test charge is dropped,
+  // and cal_start wins over a tp_req seen on the same cycle.
   assign run_mode    = state == ST_DONE && done;
   assign recalibrate = run_mode && start_sync && !start_last;
   assign test_charge = run_mode && test_sync && !test_last && !recalibrate;

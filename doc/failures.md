@@ -231,3 +231,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** one mismatch sample (tt, 5 nF) stopped in the calibration walk with 'timestep too small' on an extracted npn13G2.
 - **Cause:** not found; the extracted array runs with the kit's self-heating, which the schematic does not.
 - **Fix:** a calibration that stops that way is run once more with a 5 ns largest step instead of 10 ns. At reltol 1e-3 the same sample stopped again; with the finer step, and at reltol 5e-5, it finished with code 0 (its deck run by hand).
+
+## Cosimulation library with a deck still on the 3-bit input list
+- **Failure:** with `akari_cosim` grown to 11 inputs, the old smoke deck (`afsm [d_flag d_rst_n d_clk] ...`) ran to the end and measured no `done`, no `cmp_en` and code 0 in both runs (failures = 4).
+- **Cause:** d_cosim only prints "mismatched XSPICE/co-simulator input counts: 3/11" and goes on, and the logic never left its reset state. Why the three listed inputs did not reach din[2:0] was not examined.
+- **Fix:** every deck that loads the library lists all 11 inputs, MSB first: `[d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk]`. The smoke deck does, and a deck that keeps the old list must be treated as broken even though ngspice exits with status 0.
