@@ -110,28 +110,46 @@ set log [bench::ngspice names $deck]
 set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
 
+# LOGIC UNDER COSIM
+# The clock reaches nothing but the logic, so it comes from a digital
+# oscillator: an analog clock through a bridge cost most of the run's CPU time.
+# As in the startup bench, the bridges drive the buffers with 5 ns edges.
+# pd reaches the logic from pd_d, and the other slow-control inputs are held
+# by sources, with force_en high where a code is forced.
+proc logic_cosim {{forceCode ""}} {
+    global vddDig cosim
+    set force [expr {$forceCode eq "" ? 0 : $vddDig}]
+    set lines [list \
+        "vctl ctl 0 0.5" \
+        "aclk ctl d_clk clock" \
+        ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[20e6 20e6\] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)" \
+        "vrstn rstn_s 0 pwl(0 0 100n 0 101n $vddDig)" \
+        "rrstn rstn_s rst_n 50" \
+        "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
+        "vlow slow_low 0 0" \
+        "vforce force_s 0 $force"]
+    foreach bit {3 2 1 0} {
+        set level [expr {$forceCode ne "" && ($forceCode >> $bit) & 1 ? $vddDig : 0}]
+        lappend lines "vfc$bit fc_s$bit 0 $level"
+    }
+    lappend lines \
+        "ain \[rst_n flag_d pd_d slow_low force_s fc_s3 fc_s2 fc_s1 fc_s0 slow_low\] \[d_rst_n d_flag d_pd d_cal_start d_force_en d_fc3 d_fc2 d_fc1 d_fc0 d_tp_req\] to_logic" \
+        ".model to_logic adc_bridge(in_low=[expr {$vddDig/2}] in_high=[expr {$vddDig/2}])" \
+        "afsm \[d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk\] \[d_cmp_en d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
+        ".model calib d_cosim(simulation=\"$cosim\")" \
+        "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_cmp_en d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d done_a fail_a\] to_analog" \
+        ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
+        "cdone done_a 0 5f" \
+        "cfail fail_a 0 5f" \
+        "cflag flag_d 0 5f"
+    return [join $lines \n]
+}
+
 # CALIBRATION WITH THE LOGIC ACTING
 # The logic starts in reset with amp_rst asserted, so the operating point is the
 # follower state with C_D charged; the fast library shortens only the hold.
-# The clock reaches nothing but the logic, so it comes from a digital
-# oscillator: an analog clock through a bridge cost most of the run's CPU time.
-# As in the startup bench, the bridges drive the buffers with 5 ns edges and
-# the transient runs at 10 ns at most.
-set deck [join [list "fe calibration" [common] \
-    "vctl ctl 0 0.5" \
-    "aclk ctl d_clk clock" \
-    ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[20e6 20e6\] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)" \
-    "vrstn rstn_s 0 pwl(0 0 100n 0 101n $vddDig)" \
-    "rrstn rstn_s rst_n 50" \
-    "ain \[rst_n flag_d\] \[d_rst_n d_flag\] to_logic" \
-    ".model to_logic adc_bridge(in_low=[expr {$vddDig/2}] in_high=[expr {$vddDig/2}])" \
-    "afsm \[d_flag d_rst_n d_clk\] \[d_cmp_en d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
-    ".model calib d_cosim(simulation=\"$cosim\")" \
-    "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_cmp_en d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d done_a fail_a\] to_analog" \
-    ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
-    "cdone done_a 0 5f" \
-    "cfail fail_a 0 5f" \
-    "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
+# The transient runs at 10 ns at most.
+set deck [join [list "fe calibration" [common] [logic_cosim] \
     "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
     ".control" \
     "set num_threads=1" \
@@ -421,33 +439,41 @@ set crossing15 [dict get [loop_margin loop.txt] f_hz]
 
 # SLOWEST CODE
 # The calibration keeps code 0 on most tiles, so the bank's other codes are
-# exercised here with every unit parked. The run-mode operating point is
-# reached from the follower state: the reset is released at 0.5 us and the
-# pulse arrives at 10 us, after more than five times R_F C_F(15). Its rows are
-# set at 5 nF, so the run is made there alone to save CPU time.
+# exercised here with every unit parked, code 15 forced through the logic.
+# The logic releases amp_rst with the forced code at the end of its hold
+# (about 1.8 us with the fast library), and the pulse arrives at 11.5 us, more
+# than five times R_F C_F(15) later, while the logic still waits to raise
+# done. Its rows are set at 5 nF, so the run is made there alone to save CPU
+# time.
 set slowest [expr {abs($cd - 5e-9) < 1e-12}]
 if {$slowest} {
-    set deck [join [list "fe code 15 from the follower state" [common $charge 10e-6] \
-        [string map [list "vrst rst_s 0 0" "vrst rst_s 0 pwl(0 $vddDig 0.5u $vddDig 0.501u 0)"] [static_logic 15 0]] \
+    set deck [join [list "fe code 15 forced by the logic" [common $charge 11.5e-6] [logic_cosim 15] \
         "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save v(outp) v(outn) v(in)" \
-        "tran 0.5n 18u 0 2n" \
+        "save v(outp) v(outn) v(in) v(rst_d) v(code_d3) v(code_d2) v(code_d1) v(code_d0)" \
+        "tran 0.5n 19.5u 0 2n" \
         "let out = v(outn) - v(outp)" \
-        "meas tran in_run find v(in) at=9.9u" \
-        "print in_run" \
+        "meas tran in_run find v(in) at=11.4u" \
+        "meas tran reset_end when v(rst_d)=[expr {$vddDig/2}] fall=1" \
+        "let forced = (v(code_d0)\[length(time) - 1\] gt [expr {$vddDig/2}]) + 2*(v(code_d1)\[length(time) - 1\] gt [expr {$vddDig/2}]) + 4*(v(code_d2)\[length(time) - 1\] gt [expr {$vddDig/2}]) + 8*(v(code_d3)\[length(time) - 1\] gt [expr {$vddDig/2}])" \
+        "print in_run reset_end forced" \
         "wrdata pulse.txt out" \
         "quit" ".endc" ".end"] \n]
     set log [bench::ngspice pulse15 $deck]
     set inRun [bench::logged $log in_run]
+    set forced [expr {int([bench::logged $log forced])}]
+    set resetEnd [bench::logged $log reset_end]
+    if {$forced != 15 || $resetEnd > 3e-6} {
+        error "fe: the logic did not force code 15 by 3 us (code $forced, amp_rst released at $resetEnd s)"
+    }
     if {$inRun < 0.55 || $inRun > 0.95} {
         error "fe: code 15 did not reach run mode (in = $inRun V)"
     }
     lassign [measure::read_wrdata pulse.txt 2] t15 y15
-    set first [lsearch -bisect -real $t15 9.5e-6]
+    set first [lsearch -bisect -real $t15 11e-6]
     set t15 [lrange $t15 $first end]
     set y15 [lrange $y15 $first end]
-    set base15 [measure::baseline $t15 $y15 9.99e-6]
+    set base15 [measure::baseline $t15 $y15 11.49e-6]
     set peak15 [dict get [measure::peak $t15 [lmap v $y15 {expr {$v - $base15}}]] value]
     set ratio15 [expr {$peak15/(2*$charge/[feedback_cap 15])}]
     set rise15 [measure::rise_time $t15 $y15 $base15]

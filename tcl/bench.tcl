@@ -87,7 +87,9 @@ proc ::bench::ngspice {run deck {stops 0}} {
 
     # A stop condition ends a transient with an interruption message, so that
     # message counts only for runs that may stop and did.
-    set patterns {{Error} {[Tt]imestep too small} {[Ff]atal}}
+    # d_cosim only warns when the deck's vectors and the library's differ, and
+    # the logic then never leaves reset.
+    set patterns {{Error} {[Tt]imestep too small} {[Ff]atal} {mismatched XSPICE/co-simulator}}
     if {!($stops && [regexp {condition met: stop} $log])} {
         lappend patterns {[Ss]imulation interrupted} {doAnalyses}
     }

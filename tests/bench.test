@@ -51,6 +51,32 @@ test names-1.1 {node names less the skipped ones, too few fails} -body {
 } -returnCodes error -match glob -result {*gave only 1 nodes*}
 
 # PROBE COPY
+# NGSPICE RUNS
+test run-1.1 {a deck whose logic vector does not match the cosim library fails} -setup {
+    set library [file join $root build cosim akari_cosim_fast.so]
+    set directory [makeDirectory mismatch]
+    set here [pwd]
+    cd $directory
+} -body {
+    if {![file isfile $library]} {
+        error "no $library: run make cosim first"
+    }
+    set deck [join [list "three of eleven logic inputs" \
+        "vctl ctl 0 0.5" "aclk ctl d_clk clock" \
+        ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[20e6 20e6\] duty_cycle=0.5 init_phase=180)" \
+        "vin in 0 0" "ain \[in in\] \[d_flag d_rst_n\] to_logic" \
+        ".model to_logic adc_bridge(in_low=0.5 in_high=0.5)" \
+        "afsm \[d_flag d_rst_n d_clk\] \[d_cmp_en d_cal_fail d_done d_amp_rst d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
+        ".model calib d_cosim(simulation=\"$library\")" \
+        "aout \[d_done\] \[done\] to_analog" \
+        ".model to_analog dac_bridge(out_low=0 out_high=1.2)" \
+        "rdone done 0 1k" \
+        ".control" "tran 10n 200n" "quit" ".endc" ".end"] \n]
+    bench::ngspice mismatch $deck
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*mismatched XSPICE/co-simulator*}
+
 test probe-1.1 {the bank input becomes the first port} -setup {
     set directory [makeDirectory probe]
     set top [makeFile [join {
