@@ -2,7 +2,7 @@ bias_gen outputs at 0.9 V and 1.8 V
 
 Vvdd vdd 0 {vdd}
 Ibias vdd ibias 20u
-Xbias ibias ib_ota ib_hbt ib_cmp vdd 0 bias_gen
+Xbias ibias ib_ota ib_hbt ib_cmp 0 vdd 0 bias_gen
 
 * LOADS
 Vload load 0 0.9

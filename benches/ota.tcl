@@ -40,10 +40,10 @@ if {![llength $lines] || ![regexp -nocase {^\.ends\M} [lindex $lines end]]} {
     error "ota: no whole .subckt ota_fc in $netlist"
 }
 set first [lindex $lines 0]
-if {![regexp -nocase {^\.subckt\s+ota_fc\s+inp\s+inn\s+outp\s+outn\s+ibias\s+vdd\s+vss\s*$} $first]} {
+if {![regexp -nocase {^\.subckt\s+ota_fc\s+inp\s+inn\s+outp\s+outn\s+ibias\s+pd\s+vdd\s+vss\s*$} $first]} {
     error "ota: ota_fc has other ports than expected: $first"
 }
-set probe [list ".subckt ota_fc_broken inp inn outp outn ibias vdd vss vcmfb cmg fl"]
+set probe [list ".subckt ota_fc_broken inp inn outp outn ibias pd vdd vss vcmfb cmg fl"]
 set gates 0
 foreach line [lrange $lines 1 end-1] {
     set words [regexp -all -inline {\S+} $line]
@@ -78,10 +78,10 @@ proc open_circuit {gate drain extra} {
         "ihbt 0 ib_hbt 20u" \
         "iota 0 ib_ota 20u" \
         "xhbt in col vdd 0 hbt_stage" \
-        "xref col cref vpark 0 ib_hbt vdd 0 hbt_bias" \
+        "xref col cref vpark 0 ib_hbt 0 vdd 0 hbt_bias" \
         "vcp inp col dc 0 ac 0" \
         "vcn inn cref dc 0 ac 0" \
-        "xota inp inn outp outn ib_ota vdd_ota 0 vcmfb cmg fl ota_fc_broken" \
+        "xota inp inn outp outn ib_ota 0 vdd_ota 0 vcmfb cmg fl ota_fc_broken" \
         "vfl fl 0 dc $drain" \
         "vg cmg 0 dc $gate ac 0" \
         "xbank outp in vpark 0 0 0 0 0 vdd 0 cf_bank" \
@@ -185,10 +185,10 @@ if {![llength $lines] || ![regexp -nocase {^\.ends\M} [lindex $lines end]]} {
     error "ota: no whole .subckt ota_fc in $netlist"
 }
 set first [lindex $lines 0]
-if {![regexp -nocase {^\.subckt\s+ota_fc\s+inp\s+inn\s+outp\s+outn\s+ibias\s+vdd\s+vss\s*$} $first]} {
+if {![regexp -nocase {^\.subckt\s+ota_fc\s+inp\s+inn\s+outp\s+outn\s+ibias\s+pd\s+vdd\s+vss\s*$} $first]} {
     error "ota: ota_fc has other ports than expected: $first"
 }
-set probe [list ".subckt ota_fc_probe inp inn outp outn ibias vdd vss cm cmg"]
+set probe [list ".subckt ota_fc_probe inp inn outp outn ibias pd vdd vss cm cmg"]
 set gates 0
 foreach line [lrange $lines 1 end-1] {
     set words [regexp -all -inline {\S+} $line]
@@ -227,10 +227,10 @@ proc circuit {hold} {
         "ihbt 0 ib_hbt 20u" \
         "iota 0 ib_ota 20u" \
         "xhbt in col vdd 0 hbt_stage" \
-        "xref col cref vpark 0 ib_hbt vdd 0 hbt_bias" \
+        "xref col cref vpark 0 ib_hbt 0 vdd 0 hbt_bias" \
         "vcp inp col dc 0 ac 0" \
         "vcn inn cref dc 0 ac 0" \
-        "xota inp inn opin outn ib_ota vdd_ota 0 cm cmg ota_fc_probe" \
+        "xota inp inn opin outn ib_ota 0 vdd_ota 0 cm cmg ota_fc_probe" \
         "vmeas outp opin dc 0" \
         "vi cm cmg dc 0 ac 0" \
         "ii 0 cm dc 0 ac 0" \

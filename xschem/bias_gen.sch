@@ -20,11 +20,11 @@ N 20 170 20 150 {lab=ibias}
 N 20 230 20 250 {lab=vss}
 N -20 200 -40 200 {lab=ibias}
 N 20 200 120 200 {lab=vss}
-N 540 170 540 150 {lab=gate}
+N 540 170 540 150 {lab=drain2}
 N 540 230 540 250 {lab=vss}
 N 500 200 480 200 {lab=ibias}
 N 540 200 640 200 {lab=vss}
-N 1060 170 1060 150 {lab=cascode}
+N 1060 170 1060 150 {lab=drain3}
 N 1060 230 1060 250 {lab=vss}
 N 1020 200 1000 200 {lab=ibias}
 N 1060 200 1160 200 {lab=vss}
@@ -68,6 +68,7 @@ C {ipin.sym} -360 -200 0 0 {name=p1 lab=ibias}
 C {opin.sym} 2640 -200 0 0 {name=p2 lab=ib_ota}
 C {opin.sym} 2640 -160 0 0 {name=p3 lab=ib_hbt}
 C {opin.sym} 2640 -120 0 0 {name=p4 lab=ib_cmp}
+C {ipin.sym} -360 -80 0 0 {name=p99 lab=pd}
 C {iopin.sym} -360 -160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -360 -120 0 0 {name=p6 lab=vss}
 T {CASCODE BIAS} -80 -600 0 0 0.3 0.3 {}
@@ -114,7 +115,7 @@ near 1 %} 210 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M2 l=8u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=2.72p ps=33.36u pd=16.68u}
-C {lab_pin.sym} 540 150 1 0 {name=l17 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 540 150 1 0 {name=l17 sig_type=std_logic lab=drain2}
 C {lab_pin.sym} 540 250 3 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 640 200 0 1 {name=l20 sig_type=std_logic lab=vss}
@@ -122,7 +123,7 @@ T {matches M1} 730 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 200 0 0 {name=M3 l=8u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=2.72p ps=33.36u pd=16.68u}
-C {lab_pin.sym} 1060 150 1 0 {name=l21 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1060 150 1 0 {name=l21 sig_type=std_logic lab=drain3}
 C {lab_pin.sym} 1060 250 3 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 200 0 0 {name=l23 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1160 200 0 1 {name=l24 sig_type=std_logic lab=vss}
@@ -195,3 +196,51 @@ C {lab_pin.sym} 260 610 3 0 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 560 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 400 510 1 0 {name=l59 sig_type=std_logic lab=ib_cmp}
 C {lab_pin.sym} 400 610 3 0 {name=l60 sig_type=std_logic lab=vss}
+T {POWER-DOWN} -80 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MINVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 20 870 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} -20 900 0 0 {name=l902 lab=pd}
+C {lab_pin.sym} 20 930 0 1 {name=l903 lab=pdb}
+C {lab_pin.sym} 20 900 0 1 {name=l904 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 900 0 0 {name=MINVN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 440 870 0 1 {name=l905 lab=pdb}
+C {lab_pin.sym} 400 900 0 0 {name=l906 lab=pd}
+C {lab_pin.sym} 440 930 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} 440 900 0 1 {name=l908 lab=vss}
+T {pdb for the switches that close in run mode} 510 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MS2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.4p ad=1.4p ps=4.7u pd=4.7u}
+C {lab_pin.sym} 20 1070 0 1 {name=l909 lab=gate}
+C {lab_pin.sym} -20 1100 0 0 {name=l910 lab=pdb}
+C {lab_pin.sym} 20 1130 0 1 {name=l911 lab=drain2}
+C {lab_pin.sym} 20 1100 0 1 {name=l912 lab=vss}
+T {opens the reference branch, ibias still flows in M1} 90 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1100 0 0 {name=MS3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.4p ad=1.4p ps=4.7u pd=4.7u}
+C {lab_pin.sym} 440 1070 0 1 {name=l913 lab=cascode}
+C {lab_pin.sym} 400 1100 0 0 {name=l914 lab=pdb}
+C {lab_pin.sym} 440 1130 0 1 {name=l915 lab=drain3}
+C {lab_pin.sym} 440 1100 0 1 {name=l916 lab=vss}
+T {opens the cascode branch} 510 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MUG l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 20 1270 0 1 {name=l917 lab=vdd}
+C {lab_pin.sym} -20 1300 0 0 {name=l918 lab=pdb}
+C {lab_pin.sym} 20 1330 0 1 {name=l919 lab=gate}
+C {lab_pin.sym} 20 1300 0 1 {name=l920 lab=vdd}
+T {gate to vdd turns off every mirror} 90 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1300 0 0 {name=MUC l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 440 1270 0 1 {name=l921 lab=vdd}
+C {lab_pin.sym} 400 1300 0 0 {name=l922 lab=pdb}
+C {lab_pin.sym} 440 1330 0 1 {name=l923 lab=cascode}
+C {lab_pin.sym} 440 1300 0 1 {name=l924 lab=vdd}
+T {cascode to vdd} 510 1280 0 0 0.2 0.2 {}

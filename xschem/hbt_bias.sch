@@ -9,6 +9,7 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=cref}
 C {opin.sym} -400 120 0 0 {name=p4 lab=vpark}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=clamp_en}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -400 320 0 0 {name=p99 lab=pd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RIN w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -27,7 +28,7 @@ C {lab_pin.sym} 1280 430 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 1280 400 0 1 {name=l141 lab=vss}
 T {replica at the array density (10 uA per Nx)} 1350 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RPK w=2u l=186u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 0 570 0 1 {name=l142 lab=parktop}
 C {lab_pin.sym} 0 630 0 1 {name=l143 lab=vpark}
 T {24 kohm, 100 uA into the park replica at 3.3 V, tracks R_P} 90 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 600 0 0 {name=QPK model=npn13G2 spiceprefix=X Nx=8 selft=0
@@ -53,12 +54,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 420 800 0 0 {name=MREP l=0.45u w=2u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.7p ad=0.7p ps=2.7u pd=2.7u}
 C {lab_pin.sym} 440 770 0 1 {name=l154 lab=vrep}
-C {lab_pin.sym} 400 800 0 0 {name=l155 lab=gref}
-C {lab_pin.sym} 440 830 0 1 {name=l156 lab=gref}
+C {lab_pin.sym} 400 800 0 0 {name=l155 lab=greplica}
+C {lab_pin.sym} 440 830 0 1 {name=l156 lab=greplica}
 C {lab_pin.sym} 440 800 0 1 {name=l157 lab=vrep}
 T {clamp replica, 1 uA, on the unfiltered level} 510 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 840 800 0 0 {name=RPD w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 770 0 1 {name=l158 lab=gref}
+C {lab_pin.sym} 840 770 0 1 {name=l158 lab=greplica}
 C {lab_pin.sym} 840 830 0 1 {name=l159 lab=vss}
 T {sets the replica current} 930 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MPUP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -121,3 +122,51 @@ C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CLAG model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 0 1370 0 1 {name=l188 lab=lag}
 C {lab_pin.sym} 0 1430 0 1 {name=l189 lab=vss}
 T {1 pF sets the delay, so RLAG can be small and quiet} 90 1380 0 0 0.2 0.2 {}
+T {POWER-DOWN} -80 1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MINVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 20 1570 0 1 {name=l925 lab=vdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l926 lab=pd}
+C {lab_pin.sym} 20 1630 0 1 {name=l927 lab=pdb}
+C {lab_pin.sym} 20 1600 0 1 {name=l928 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1600 0 0 {name=MINVN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 440 1570 0 1 {name=l929 lab=pdb}
+C {lab_pin.sym} 400 1600 0 0 {name=l930 lab=pd}
+C {lab_pin.sym} 440 1630 0 1 {name=l931 lab=vss}
+C {lab_pin.sym} 440 1600 0 1 {name=l932 lab=vss}
+T {pdb for the switches that close in run mode} 510 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPKS l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7p ad=7p ps=20.7u pd=20.7u}
+C {lab_pin.sym} 20 1770 0 1 {name=l933 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l934 lab=pd}
+C {lab_pin.sym} 20 1830 0 1 {name=l935 lab=parktop}
+C {lab_pin.sym} 20 1800 0 1 {name=l936 lab=vdd}
+T {park replica off, 1 % of RPK in run mode} 90 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1800 0 0 {name=MISO l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.7p ad=0.7p ps=2.7u pd=2.7u}
+C {lab_pin.sym} 440 1770 0 1 {name=l937 lab=gref}
+C {lab_pin.sym} 400 1800 0 0 {name=l938 lab=pdb}
+C {lab_pin.sym} 440 1830 0 1 {name=l939 lab=greplica}
+C {lab_pin.sym} 440 1800 0 1 {name=l940 lab=vss}
+T {keeps the replica and MREP's well off the held gate} 510 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MHOLD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 20 1970 0 1 {name=l941 lab=vdd}
+C {lab_pin.sym} -20 2000 0 0 {name=l942 lab=pdb}
+C {lab_pin.sym} 20 2030 0 1 {name=l943 lab=gref}
+C {lab_pin.sym} 20 2000 0 1 {name=l944 lab=vdd}
+T {MPUP off while col sits at vdd} 90 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2000 0 0 {name=MGCL l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 440 1970 0 1 {name=l945 lab=vdd}
+C {lab_pin.sym} 400 2000 0 0 {name=l946 lab=pdb}
+C {lab_pin.sym} 440 2030 0 1 {name=l947 lab=gcl}
+C {lab_pin.sym} 440 2000 0 1 {name=l948 lab=vdd}
+T {MCL off, clamp_en is high in power-down} 510 1980 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=ibias}
+C {ipin.sym} -400 280 0 0 {name=p99 lab=pd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -196,7 +197,7 @@ C {lab_pin.sym} 420 1170 0 1 {name=l190 lab=outn}
 C {lab_pin.sym} 420 1230 0 1 {name=l191 lab=cm}
 T {1.5 pF, shunts the sense resistor noise above 130 kHz} 510 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RR1 w=0.5u l=350u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1170 0 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 840 1170 0 1 {name=l192 lab=divtop}
 C {lab_pin.sym} 840 1230 0 1 {name=l193 lab=vcmref}
 T {common mode at 0.42 vdd, 2 uA} 930 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RR2 w=0.5u l=257.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -287,3 +288,59 @@ C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CBPC model=cap_cmim w=37u l=37u m=1 
 C {lab_pin.sym} 0 2170 0 1 {name=l236 lab=vdd}
 C {lab_pin.sym} 0 2230 0 1 {name=l237 lab=vbpc}
 T {2 pF to vdd} 90 2180 0 0 0.2 0.2 {}
+T {POWER-DOWN} -80 2400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2500 0 0 {name=MINVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 20 2470 0 1 {name=l949 lab=vdd}
+C {lab_pin.sym} -20 2500 0 0 {name=l950 lab=pd}
+C {lab_pin.sym} 20 2530 0 1 {name=l951 lab=pdb}
+C {lab_pin.sym} 20 2500 0 1 {name=l952 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2500 0 0 {name=MINVN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 440 2470 0 1 {name=l953 lab=pdb}
+C {lab_pin.sym} 400 2500 0 0 {name=l954 lab=pd}
+C {lab_pin.sym} 440 2530 0 1 {name=l955 lab=vss}
+C {lab_pin.sym} 440 2500 0 1 {name=l956 lab=vss}
+T {pdb for the switches that close in run mode} 510 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MBPU l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 20 2670 0 1 {name=l957 lab=vdd}
+C {lab_pin.sym} -20 2700 0 0 {name=l958 lab=pdb}
+C {lab_pin.sym} 20 2730 0 1 {name=l959 lab=vbp}
+C {lab_pin.sym} 20 2700 0 1 {name=l960 lab=vdd}
+T {tail, sources and CMFB tail off} 90 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2700 0 0 {name=MBND l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.35p ad=0.35p ps=1.7u pd=1.7u}
+C {lab_pin.sym} 440 2670 0 1 {name=l961 lab=vbn}
+C {lab_pin.sym} 400 2700 0 0 {name=l962 lab=pd}
+C {lab_pin.sym} 440 2730 0 1 {name=l963 lab=vss}
+C {lab_pin.sym} 440 2700 0 1 {name=l964 lab=vss}
+T {sinks off} 510 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2700 0 0 {name=MDIV l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.5p ad=3.5p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 860 2670 0 1 {name=l965 lab=vdd}
+C {lab_pin.sym} 820 2700 0 0 {name=l966 lab=pd}
+C {lab_pin.sym} 860 2730 0 1 {name=l967 lab=divtop}
+C {lab_pin.sym} 860 2700 0 1 {name=l968 lab=vdd}
+T {opens the vcmref divider, 0.5 kohm against 1.6 Mohm} 930 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MOFFP l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.4p ad=1.4p ps=4.7u pd=4.7u}
+C {lab_pin.sym} 20 2870 0 1 {name=l969 lab=outp}
+C {lab_pin.sym} -20 2900 0 0 {name=l970 lab=pd}
+C {lab_pin.sym} 20 2930 0 1 {name=l971 lab=vss}
+C {lab_pin.sym} 20 2900 0 1 {name=l972 lab=vss}
+T {outp low, so in and the array bases go low through the reset switch} 90 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2900 0 0 {name=MOFFN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.4p ad=1.4p ps=4.7u pd=4.7u}
+C {lab_pin.sym} 440 2870 0 1 {name=l973 lab=outn}
+C {lab_pin.sym} 400 2900 0 0 {name=l974 lab=pd}
+C {lab_pin.sym} 440 2930 0 1 {name=l975 lab=vss}
+C {lab_pin.sym} 440 2900 0 1 {name=l976 lab=vss}
+T {outn low} 510 2880 0 0 0.2 0.2 {}
