@@ -231,3 +231,159 @@ proc ::bench::supply_copy {top} {
     close $channel
     return [list $path $meters]
 }
+
+# CHANNEL DECKS
+
+proc ::bench::deck {title parts control} {
+    return [join [list $title {*}$parts ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" {*}$control "quit" ".endc" ".end"] \n]
+}
+
+# A level, or a ramp from 0 that starts and ends at the times in ramp, so that
+# the transient's own operating point has every capacitor discharged.
+proc ::bench::level {value {ramp {}}} {
+    if {[llength $ramp] == 0} {
+        return $value
+    }
+    lassign $ramp start end
+    return "pwl(0 0 $start 0 $end $value)"
+}
+
+# Supplies, bias, test level, output loads and the tile, for the channel top
+# as instance x1. config is the dictionary of bench::setup.
+proc ::bench::channel_sources {config cd rs {ramp {}}} {
+    dict with config {}
+    return [join [list \
+        ".include $header" \
+        ".include $netlist" \
+        ".include $stdcells" \
+        ".option method=gear reltol=1e-4 rshunt=1e12" \
+        "vsup vdd 0 [level $vdd $ramp]" \
+        "vdig vdd_dig 0 [level $vddDig $ramp]" \
+        "ibias 0 ibias [level 20u $ramp]" \
+        "rbias ibias 0 10meg" \
+        "vtsrc vtest_src 0 1.5" \
+        "rtest vtest_src vtest 10" \
+        "cout_p outp 0 2p" \
+        "cout_n outn 0 2p" \
+        ".include [file join $root spice sipm.spice]" \
+        "xsipm in sipm cd=$cd rs=$rs q=0"] \n]
+}
+
+# Static logic levels through 100 ohm: the reset line, the code and pd
+proc ::bench::static_logic {vddDig reset {code 0} {pd 0}} {
+    set lines {}
+    foreach bit {3 2 1 0} {
+        set high [expr {($code >> $bit) & 1 ? $vddDig : 0}]
+        lappend lines "vcode$bit code_s$bit 0 $high" "rcode$bit code_s$bit code_d$bit 100"
+    }
+    lappend lines "vrst rst_s 0 [expr {$reset ? $vddDig : 0}]" "rrst rst_s rst_d 100" \
+        "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
+        "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
+        "ven en_s 0 0" "ren en_s cmp_en_d 100" \
+        "vpd pd_s 0 [expr {$pd ? $vddDig : 0}]" "rpd pd_s pd_d 100" \
+        "cflag flag_d 0 5f"
+    return [join $lines \n]
+}
+
+proc ::bench::channel_instance {} {
+    return "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe"
+}
+
+# The hold of a cosim library, from the rule that builds it
+proc ::bench::cosim_hold {rules library} {
+    variable benchName
+    set channel [open $rules]
+    set text [read $channel]
+    close $channel
+    regsub -all {[.]} $library {\\.} quoted
+    if {![regexp -line "$quoted:\\s*COSIM_HOLD\\s*:=\\s*(\\d+)\\s*\$" $text -> hold]} {
+        error "$benchName: no COSIM_HOLD for $library in $rules"
+    }
+    return $hold
+}
+
+# The calibration logic under d_cosim with its clock from a digital
+# oscillator, and rst_n rising at resetEnd. inputs is the logic's input
+# vector, most significant first, and bridged pairs each analog node read by
+# the logic with its digital net.
+proc ::bench::calibration {cosim clock vddDig resetEnd inputs {bridged {rst_n d_rst_n flag_d d_flag}}} {
+    set analog {}
+    set digital {}
+    foreach {node net} $bridged {
+        lappend analog $node
+        lappend digital $net
+    }
+    return [join [list \
+        "vctl ctl 0 0.5" \
+        "aclk ctl d_clk clock" \
+        ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[[expr {1/$clock}] [expr {1/$clock}]\] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)" \
+        "vrstn rstn_s 0 pwl(0 0 $resetEnd 0 [expr {$resetEnd + 1e-9}] $vddDig)" \
+        "rrstn rstn_s rst_n 50" \
+        "ain \[$analog\] \[$digital\] to_logic" \
+        ".model to_logic adc_bridge(in_low=[expr {$vddDig/2}] in_high=[expr {$vddDig/2}])" \
+        "afsm \[$inputs\] \[d_cmp_en d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
+        ".model calib d_cosim(simulation=\"$cosim\")" \
+        "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_cmp_en d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d done_a fail_a\] to_analog" \
+        ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
+        "cdone done_a 0 5f" \
+        "cfail fail_a 0 5f"] \n]
+}
+
+# SETTLING
+
+# Time after which every output stays within 1 % of its run-mode value, and
+# the output that gets there last. series is a dictionary of waveforms on the
+# time points t, finals their run-mode values. Each must end within half its
+# band and move by less than that over the last tail seconds, or nothing
+# settled and the call fails. The time is never earlier than from.
+proc ::bench::settle_time {t series finals tail from} {
+    variable benchName
+    set count [llength $t]
+    if {$count < 2} {
+        error "$benchName: settling needs a waveform, got $count points"
+    }
+    set stop [lindex $t end]
+    set settled $from
+    set last none
+    dict for {node y} $series {
+        if {[llength $y] != $count} {
+            error "$benchName: $node has [llength $y] points, the time axis $count"
+        }
+        if {![dict exists $finals $node]} {
+            error "$benchName: no run-mode value of $node"
+        }
+        set final [dict get $finals $node]
+        set band [expr {0.01*abs($final)}]
+        set low Inf
+        set high -Inf
+        foreach time $t v $y {
+            if {$time >= $stop - $tail} {
+                set low [expr {min($low, $v)}]
+                set high [expr {max($high, $v)}]
+            }
+        }
+        if {abs([lindex $y end] - $final) > $band/2 || $high - $low > $band/2} {
+            error [format "%s: %s ends at %.4f V, run mode has %.4f V, and it moves by %.3g V in the last %g us" \
+                $benchName $node [lindex $y end] $final [expr {$high - $low}] [expr {$tail*1e6}]]
+        }
+        for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+            if {abs([lindex $y $index] - $final) > $band} {
+                break
+            }
+        }
+        if {$index < 0} {
+            continue
+        }
+        set y0 [expr {abs([lindex $y $index] - $final)}]
+        set y1 [expr {abs([lindex $y $index+1] - $final)}]
+        set t0 [lindex $t $index]
+        set t1 [lindex $t $index+1]
+        set crossing [expr {$t0 + ($y0 - $band)/($y0 - $y1)*($t1 - $t0)}]
+        if {$crossing > $settled} {
+            set settled $crossing
+            set last $node
+        }
+    }
+    return [list $settled $last]
+}

@@ -117,5 +117,87 @@ test meters-1.2 {an instance with no supply fails} -setup {
     cd $here
 } -returnCodes error -match glob -result {*instance xr of the top has no supply*}
 
+# CHANNEL DECK PARTS
+test level-1.1 {a level, and a ramp from 0} -body {
+    list [bench::level 3.3] [bench::level 3.3 {1e-6 1.1e-5}]
+} -result {3.3 {pwl(0 0 1e-6 0 1.1e-5 3.3)}}
+
+test static-1.1 {code bits, most significant first, and pd high} -body {
+    set lines [split [bench::static_logic 1.2 1 5 1] \n]
+    list [lindex $lines 0] [lindex $lines 2] [lindex $lines 4] [lindex $lines 6] \
+        [lsearch -inline $lines "vrst *"] [lsearch -inline $lines "vpd *"]
+} -result {{vcode3 code_s3 0 0} {vcode2 code_s2 0 1.2} {vcode1 code_s1 0 0} {vcode0 code_s0 0 1.2} {vrst rst_s 0 1.2} {vpd pd_s 0 1.2}}
+
+test calibration-1.1 {bridged nodes in order and the input vector as given} -body {
+    set lines [split [bench::calibration /lib.so 50e-9 1.2 12e-6 {d_pd d_flag d_rst_n d_clk} \
+        {rst_n d_rst_n flag_d d_flag pd_d d_pd}] \n]
+    list [lsearch -inline $lines "ain *"] [lsearch -inline $lines "afsm *"] \
+        [regexp {freq_array=\[(\S+) (\S+)\]} [lsearch -inline $lines ".model clock *"] -> low high] \
+        [expr {$low == 2e7 && $high == 2e7}]
+} -result {{ain [rst_n flag_d pd_d] [d_rst_n d_flag d_pd] to_logic} {afsm [d_pd d_flag d_rst_n d_clk] [d_cmp_en d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0] calib} 1 1}
+
+# COSIM HOLD
+test hold-1.1 {each library's hold, not its neighbour's} -setup {
+    set rules [makeFile [join {
+        "x/akari_cosim.so: COSIM_HOLD := 1800"
+        "x/akari_cosim_fast.so: COSIM_HOLD := 32"} \n] rules.inc]
+} -body {
+    list [bench::cosim_hold $rules akari_cosim.so] [bench::cosim_hold $rules akari_cosim_fast.so]
+} -result {1800 32}
+
+test hold-1.2 {a library with no hold fails} -setup {
+    set rules [makeFile "x/akari_cosim.so: COSIM_HOLD := 1800" rules2.inc]
+} -body {
+    bench::cosim_hold $rules akari_cosim_slow.so
+} -returnCodes error -match glob -result {*no COSIM_HOLD for akari_cosim_slow.so*}
+
+# SETTLING
+# Two first-order settlings on a 10 ns grid: a falls from 0 to 1 V with
+# 1 us, so it enters its 1 % band at ln(100) us; b rises from 2 V to 1 V with
+# 2 us and enters at 2 ln(100) us.
+proc settle_case {tauA tauB {end 40e-6}} {
+    set t {}
+    set a {}
+    set b {}
+    for {set i 0} {$i <= int($end/1e-8)} {incr i} {
+        set time [expr {$i*1e-8}]
+        lappend t $time
+        lappend a [expr {1.0 - exp(-$time/$tauA)}]
+        lappend b [expr {1.0 + exp(-$time/$tauB)}]
+    }
+    return [list $t [dict create a $a b $b]]
+}
+
+test settle-1.1 {the later of two outputs, in either order} -body {
+    lassign [settle_case 1e-6 2e-6] t series
+    lassign [bench::settle_time $t $series {a 1.0 b 1.0} 10e-6 0] first lastFirst
+    lassign [settle_case 2e-6 1e-6] t series
+    lassign [bench::settle_time $t $series {a 1.0 b 1.0} 10e-6 0] second lastSecond
+    list [format %.3f [expr {$first*1e6}]] $lastFirst [format %.3f [expr {$second*1e6}]] $lastSecond
+} -result {9.210 b 9.210 a}
+
+test settle-1.2 {never earlier than the given start} -body {
+    lassign [settle_case 1e-6 1e-6] t series
+    lassign [bench::settle_time $t $series {a 1.0 b 1.0} 10e-6 20e-6] time last
+    list [format %.1f [expr {$time*1e6}]] $last
+} -result {20.0 none}
+
+test settle-1.3 {an output still moving fails} -body {
+    lassign [settle_case 1e-6 20e-6] t series
+    bench::settle_time $t $series {a 1.0 b 1.0} 10e-6 0
+} -returnCodes error -match glob -result {*b ends at*}
+
+test settle-1.4 {an output away from its run-mode value fails} -body {
+    lassign [settle_case 1e-6 1e-6] t series
+    bench::settle_time $t $series {a 1.0 b 1.1} 10e-6 0
+} -returnCodes error -match glob -result {*b ends at 1.0000 V, run mode has 1.1000 V*}
+
+test settle-1.5 {a missing run-mode value or a short waveform fails} -body {
+    lassign [settle_case 1e-6 1e-6] t series
+    list [catch {bench::settle_time $t $series {a 1.0} 10e-6 0} message] $message \
+        [catch {bench::settle_time $t [dict create a {1 2}] {a 1.0} 10e-6 0} message] $message \
+        [catch {bench::settle_time {} {} {} 10e-6 0} message] $message
+} -match glob -result {1 {*no run-mode value of b} 1 {*a has 2 points, the time axis 4001} 1 {*settling needs a waveform, got 0 points}}
+
 cleanupTests
 file delete -force $scratch

@@ -1,0 +1,192 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh benches/wake.tcl, from the project root, under signoff.
+
+set root [pwd]
+lappend auto_path [file join $root tcl]
+package require akari::measure
+package require akari::bench
+
+# SETTINGS
+set config [bench::setup wake]
+dict with config {}
+set cd [bench::value [bench::setting CD 20n]]
+set rs 2.0
+set cosim [file join $root build cosim akari_cosim.so]
+if {![file isfile $cosim]} {
+    error "wake: missing $cosim"
+}
+set hold [bench::cosim_hold [file join $root rtl Makefile.inc] akari_cosim.so]
+
+# The logic reads pd as din[3]. A library built before pd was added has three
+# inputs, and there rst_n is held low while pd is high instead.
+set channel [open [file join $root rtl akari_cosim.sv]]
+set source [read $channel]
+close $channel
+if {![regexp {input\s+logic\s+\[(\d+):0\]\s+din\M} $source -> msb]} {
+    error "wake: no din vector in rtl/akari_cosim.sv"
+}
+switch -- $msb {
+    2 {set logicPd 0}
+    10 {set logicPd 1}
+    default {error "wake: din\[$msb:0\] of akari_cosim has no known layout"}
+}
+
+# Supply ramp, power-down and run lengths, in seconds. pd is high from the
+# start and falls at release. The run lasts until one code past the first
+# trial could have been judged, then 40 us more.
+set rampStart 1e-6
+set rampEnd 11e-6
+set resetEnd 12e-6
+set release 41e-6
+set window 5e-6
+set clock 50e-9
+set wait 1024
+set trial 33
+set stop [expr {$release + ($hold + $wait + 2*$trial + 4)*$clock + 40e-6}]
+set tail 20e-6
+set half [expr {$vddDig/2}]
+set ramp [list $rampStart $rampEnd]
+
+# DECK PARTS
+proc power_down {} {
+    global vddDig rampStart rampEnd release
+    return [join [list \
+        "vpd pd_s 0 pwl(0 0 $rampStart 0 $rampEnd $vddDig $release $vddDig [expr {$release + 1e-9}] 0)" \
+        "rpd pd_s pd_d 100"] \n]
+}
+
+proc logic {} {
+    global cosim clock vddDig resetEnd logicPd
+    if {$logicPd} {
+        set low {d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start}
+        set bridged [list rst_n d_rst_n flag_d d_flag pd_d d_pd]
+        foreach net $low {
+            lappend bridged 0 $net
+        }
+        return [bench::calibration $cosim $clock $vddDig $resetEnd \
+            [list {*}$low d_pd d_flag d_rst_n d_clk] $bridged]
+    }
+    return [join [list \
+        [bench::calibration $cosim $clock $vddDig $resetEnd {d_flag d_rst_n d_clk} \
+            {rst_n d_rst_ramp flag_d d_flag pd_d d_pd}] \
+        "agate \[d_rst_ramp ~d_pd\] d_rst_n reset_gate" \
+        ".model reset_gate d_and(rise_delay=1e-9 fall_delay=1e-9)"] \n]
+}
+
+set instance [bench::channel_instance]
+
+# NODE NAMES
+# Names of the channel's nodes from an operating point in the follower state,
+# for the node sets of the run-mode operating point.
+set log [bench::ngspice names [bench::deck "wake node names" \
+    [list [bench::channel_sources $config $cd $rs] [bench::static_logic $vddDig 1] \
+        ".include $top" $instance] {"op" "print all"}]]
+set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
+
+# POWER-DOWN AND WAKE-UP
+# Steps of 10 ns at most, as in the start-up bench.
+set saved {v(in) v(outp) v(outn) v(x1.col) v(done_a)}
+set log [bench::ngspice wake [bench::deck "wake from power-down" \
+    [list [bench::channel_sources $config $cd $rs $ramp] [power_down] [logic] \
+        ".include $top" $instance] \
+    [list "save all" \
+        "tran 10n $stop 0 10n" \
+        "let last = length(time) - 1" \
+        "let idd = -i(vsup)" \
+        "let idig = -i(vdig)" \
+        "meas tran idd_early avg idd from=[expr {$release - 2*$window}] to=[expr {$release - $window}]" \
+        "meas tran idd_late avg idd from=[expr {$release - $window}] to=$release" \
+        "meas tran idig_pd avg idig from=[expr {$release - $window}] to=$release" \
+        "meas tran in_pd find v(in) at=$release" \
+        "meas tran outp_pd find v(outp) at=$release" \
+        "meas tran done_pd max v(done_a) from=$rampEnd to=$release" \
+        "meas tran rst_pd min v(x1.rst_h) from=$rampEnd to=$release" \
+        "meas tran cmp_pd max v(x1.cmp_en_h) from=$rampEnd to=$release" \
+        "meas tran done_at when v(done_a)=$half rise=1" \
+        "let code = (v(code_d0)\[last\] gt $half) + 2*(v(code_d1)\[last\] gt $half) + 4*(v(code_d2)\[last\] gt $half) + 8*(v(code_d3)\[last\] gt $half)" \
+        "let done = v(done_a)\[last\] gt $half" \
+        "let fail = v(fail_a)\[last\] gt $half" \
+        "print code done fail" \
+        {*}[bench::print_last $names] \
+        "wrdata wake.txt $saved"]]]
+
+# Power-down state
+set iddEarly [bench::logged $log idd_early]
+set iddLate [bench::logged $log idd_late]
+set iddPd [expr {max($iddEarly, $iddLate)}]
+set idigPd [bench::logged $log idig_pd]
+set outpPd [bench::logged $log outp_pd]
+if {$iddPd < 0} {
+    error "wake: vdd delivers [format %.3g $iddPd] A in power-down"
+}
+if {[bench::logged $log done_pd] > $half} {
+    error "wake: done rose in power-down"
+}
+if {[bench::logged $log rst_pd] < $vdd/2} {
+    error "wake: amp_rst fell in power-down"
+}
+if {[bench::logged $log cmp_pd] > $vdd/2} {
+    error "wake: cmp_en rose in power-down"
+}
+set inPd [bench::logged $log in_pd]
+if {abs($inPd) > 0.1} {
+    error "wake: in is at $inPd V in power-down, the array is not off"
+}
+
+# Wake-up
+if {[bench::logged $log done] != 1} {
+    error "wake: done is not high at [format %.1f [expr {$stop*1e6}]] us"
+}
+set doneTime [bench::logged $log done_at]
+if {$doneTime <= $release} {
+    error "wake: done rose at [format %.3f [expr {$doneTime*1e6}]] us, before the release"
+}
+set code [expr {int([bench::logged $log code])}]
+set failed [expr {int([bench::logged $log fail])}]
+set channel [open nodeset.inc w]
+puts $channel [bench::nodesets $log $names]
+close $channel
+lassign [measure::read_wrdata wake.txt 6] t vin voutp voutn vcol vdone
+
+# Largest V_CE of the array once it conducts again
+set vceMax -Inf
+foreach time $t v $vcol base $vin {
+    if {$time > $release && $base > 0.5 && $v > $vceMax} {
+        set vceMax $v
+    }
+}
+if {$vceMax == -Inf} {
+    error "wake: the array's base never rose above 0.5 V after the release"
+}
+
+# RUN MODE AT THE CHOSEN CODE
+set log [bench::ngspice run [bench::deck "wake run mode" \
+    [list [bench::channel_sources $config $cd $rs] [bench::static_logic $vddDig 0 $code] \
+        ".include $top" $instance ".include [file join $dir nodeset.inc]"] \
+    [list "op" "print v(in) v(outp) v(outn)"]]]
+set finals [dict create in [bench::logged $log v(in)] outp [bench::logged $log v(outp)] \
+    outn [bench::logged $log v(outn)]]
+if {[dict get $finals in] < 0.6 || [dict get $finals in] > 0.9} {
+    error "wake: v(in) in run mode is [dict get $finals in] V, outside 0.6 to 0.9 V"
+}
+
+# SETTLING
+lassign [bench::settle_time $t [dict create outp $voutp outn $voutn in $vin] $finals $tail $doneTime] \
+    settleTime settleNode
+
+# FACTS
+set channel [open facts.txt w]
+puts $channel [format "power-down: vdd %.4g uA (%.4g uA in the window before), vdd_dig %.4g uA, in %.4f V, outp %.4f V" \
+    [expr {$iddLate*1e6}] [expr {$iddEarly*1e6}] [expr {$idigPd*1e6}] $inPd $outpPd]
+puts $channel [format "release at %.3f us, done at %.3f us, code %d, cal_fail %d, last to settle: %s" \
+    [expr {$release*1e6}] [expr {$doneTime*1e6}] $code $failed $settleNode]
+puts $channel "logic pd input: [expr {$logicPd ? {din[3]} : {rst_n held low while pd is high}}]"
+close $channel
+
+# FIGURES
+puts [format "idd_pd_ua = %.4f" [expr {$iddPd*1e6}]]
+puts [format "wake_us = %.2f" [expr {($settleTime - $release)*1e6}]]
+puts [format "wake_done_us = %.2f" [expr {($doneTime - $release)*1e6}]]
+puts [format "code = %d" $code]
+puts [format "vce_wake_v = %.4f" $vceMax]
+puts [format "cpu_s = %.1f" [bench::cpu]]
