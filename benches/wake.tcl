@@ -48,6 +48,8 @@ set half [expr {$vddDig/2}]
 set ramp [list $rampStart $rampEnd]
 
 # DECK PARTS
+# The 20 uA into ibias stands for the chip's own bias. It still flows into
+# bias_gen's diode in power-down and is not part of the current from vdd.
 proc power_down {} {
     global vddDig rampStart rampEnd release
     return [join [list \

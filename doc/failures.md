@@ -231,3 +231,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** one mismatch sample (tt, 5 nF) stopped in the calibration walk with 'timestep too small' on an extracted npn13G2.
 - **Cause:** not found; the extracted array runs with the kit's self-heating, which the schematic does not.
 - **Fix:** a calibration that stops that way is run once more with a 5 ns largest step instead of 10 ns. At reltol 1e-3 the same sample stopped again; with the finer step, and at reltol 5e-5, it finished with code 0 (its deck run by hand).
+
+## Clamp gates held high in power-down
+- **Failure:** the first plan for power-down pulled `gref` to vdd, so that the clamps `MPUP` and `MCL` stay off while `col` sits at vdd. Read from the netlist before any run, this forward-biases the drain junction of `MREP`, whose well is on `vrep`, and vdd would then feed the replica through the pull-up (`vrep` near 2.6 V, some 100 uA through `RREF` and `QR`).
+- **Cause:** `gref` is both the replica's output and the clamps' gate.
+- **Fix:** `MISO` (an NMOS closed in run mode) separates the clamps' gate `gref` from the replica's own node `greplica`. In power-down `MHOLD` and `MGCL` hold `gref` and `gcl` at vdd while `greplica` rests at vss through `RPD`, which therefore draws nothing from vdd. The wake bench measured 0.029 uA from vdd in power-down at tt.
