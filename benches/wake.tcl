@@ -86,9 +86,12 @@ set log [bench::ngspice names [bench::deck "wake node names" \
 set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
 # POWER-DOWN AND WAKE-UP
-# Steps of 10 ns at most, as in the start-up bench.
+# Steps of 10 ns at most, as in the start-up bench. At ss_cold the run
+# stopped with 'timestep too small' on an array device at the end of the first
+# test charge and finished with an 8 ns largest step, so a run that stops that
+# way is tried once more with it.
 set saved {v(in) v(outp) v(outn) v(x1.col) v(done_a)}
-set log [bench::ngspice wake [bench::deck "wake from power-down" \
+set deck [bench::deck "wake from power-down" \
     [list [bench::channel_sources $config $cd $rs $ramp] [power_down] [logic] \
         ".include $top" $instance] \
     [list "save all" \
@@ -110,7 +113,16 @@ set log [bench::ngspice wake [bench::deck "wake from power-down" \
         "let fail = v(fail_a)\[last\] gt $half" \
         "print code done fail" \
         {*}[bench::print_last $names] \
-        "wrdata wake.txt $saved"]]]
+        "wrdata wake.txt $saved"]]
+if {[catch {bench::ngspice wake $deck} log]} {
+    set channel [open wake.err]
+    set stops [read $channel]
+    close $channel
+    if {![string match "*imestep too small*" $stops]} {
+        error $log
+    }
+    set log [bench::ngspice wake_fine [string map [list "tran 10n $stop 0 10n" "tran 10n $stop 0 8n"] $deck]]
+}
 
 # Power-down state
 set iddEarly [bench::logged $log idd_early]
