@@ -236,3 +236,8 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the first plan for power-down pulled `gref` to vdd, so that the clamps `MPUP` and `MCL` stay off while `col` sits at vdd. Read from the netlist before any run, this forward-biases the drain junction of `MREP`, whose well is on `vrep`, and vdd would then feed the replica through the pull-up (`vrep` near 2.6 V, some 100 uA through `RREF` and `QR`).
 - **Cause:** `gref` is both the replica's output and the clamps' gate.
 - **Fix:** `MISO` (an NMOS closed in run mode) separates the clamps' gate `gref` from the replica's own node `greplica`. In power-down `MHOLD` and `MGCL` hold `gref` and `gcl` at vdd while `greplica` rests at vss through `RPD`, which therefore draws nothing from vdd. The wake bench measured 0.029 uA from vdd in power-down at tt.
+
+## Wake-up run stopped at ss_cold
+- **Failure:** the wake bench at ss_cold, 20 nF stopped with 'timestep too small' on an extracted npn13G2 at 183.85 us, as `inj` fell at the end of the first test charge, so `done` was never read.
+- **Cause:** not found. It is the same kind of stop on an array device as in the calibration above.
+- **Fix:** a wake run that stops that way is run once more with an 8 ns largest step in place of 10 ns. That deck, run by hand, reached `done` at 183.96 us.
