@@ -236,3 +236,12 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** with `akari_cosim` grown to 11 inputs, the old smoke deck (`afsm [d_flag d_rst_n d_clk] ...`) ran to the end and measured no `done`, no `cmp_en` and code 0 in both runs (failures = 4).
 - **Cause:** d_cosim only prints "mismatched XSPICE/co-simulator input counts: 3/11" and goes on, and the logic never left its reset state. Why the three listed inputs did not reach din[2:0] was not examined.
 - **Fix:** every deck that loads the library lists all 11 inputs, MSB first: `[d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk]`. The smoke deck does, and a deck that keeps the old list must be treated as broken even though ngspice exits with status 0.
+## Clamp gates held high in power-down
+- **Failure:** the first plan for power-down pulled `gref` to vdd, so that the clamps `MPUP` and `MCL` stay off while `col` sits at vdd. Read from the netlist before any run, this forward-biases the drain junction of `MREP`, whose well is on `vrep`, and vdd would then feed the replica through the pull-up (`vrep` near 2.6 V, some 100 uA through `RREF` and `QR`).
+- **Cause:** `gref` is both the replica's output and the clamps' gate.
+- **Fix:** `MISO` (an NMOS closed in run mode) separates the clamps' gate `gref` from the replica's own node `greplica`. In power-down `MHOLD` and `MGCL` hold `gref` and `gcl` at vdd while `greplica` rests at vss through `RPD`, which therefore draws nothing from vdd. The wake bench measured 0.029 uA from vdd in power-down at tt.
+
+## Wake-up run stopped at ss_cold
+- **Failure:** the wake bench at ss_cold, 20 nF stopped with 'timestep too small' on an extracted npn13G2 at 183.85 us, as `inj` fell at the end of the first test charge, so `done` was never read.
+- **Cause:** not found. It is the same kind of stop on an array device as in the calibration above.
+- **Fix:** a wake run that stops that way is run once more with an 8 ns largest step in place of 10 ns. That deck, run by hand, reached `done` at 183.96 us.
