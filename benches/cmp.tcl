@@ -210,8 +210,8 @@ set wake [list "cmp sleep and wake-up" \
     "rbref ibr 0 10meg" \
     "rbref2 ibr2 0 10meg" \
     "vload ibo 0 1" \
-    "xbias ibr ibo ibo ib_src vdd 0 bias_gen" \
-    "xbias2 ibr2 ibo ibo ib2 vdd 0 bias_gen" \
+    "xbias ibr ibo ibo ib_src 0 vdd 0 bias_gen" \
+    "xbias2 ibr2 ibo ibo ib2 0 vdd 0 bias_gen" \
     "vmeter ib_src ib 0" \
     "bring sring 0 v = $level0 + ring(1.5/38, 0.591, 16e6/sqrt(1 - 0.591*0.591), 1.2*200e-9*38, t1) + ring(1.5/38, 0.591, 16e6/sqrt(1 - 0.591*0.591), 1.2*200e-9*38, t2)" \
     "bclean sclean 0 v = $level0 + crit(1.5/38, 32e6, 0.8*200e-9*38, t1) + crit(1.5/38, 32e6, 0.8*200e-9*38, t2)" \

@@ -111,44 +111,28 @@ set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_
 
 
 # LOGIC UNDER COSIM
-# The clock reaches nothing but the logic, so it comes from a digital
-# oscillator: an analog clock through a bridge cost most of the run's CPU time.
-# As in the startup bench, the bridges drive the buffers with 5 ns edges.
 # pd reaches the logic from pd_d, and the other slow-control inputs are held
 # by sources, with force_en high where a code is forced.
 proc logic_cosim {{forceCode ""}} {
     global vddDig cosim
-    set force [expr {$forceCode eq "" ? 0 : $vddDig}]
-    set lines [list \
-        "vctl ctl 0 0.5" \
-        "aclk ctl d_clk clock" \
-        ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[20e6 20e6\] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)" \
-        "vrstn rstn_s 0 pwl(0 0 100n 0 101n $vddDig)" \
-        "rrstn rstn_s rst_n 50" \
-        "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
-        "vlow slow_low 0 0" \
-        "vforce force_s 0 $force"]
+    set lines [list "vpd pd_s 0 0" "rpd pd_s pd_d 100" "cflag flag_d 0 5f" \
+        "vforce force_s 0 [expr {$forceCode eq "" ? 0 : $vddDig}]"]
+    set bridged {rst_n d_rst_n flag_d d_flag pd_d d_pd 0 d_cal_start force_s d_force_en}
     foreach bit {3 2 1 0} {
         set level [expr {$forceCode ne "" && ($forceCode >> $bit) & 1 ? $vddDig : 0}]
         lappend lines "vfc$bit fc_s$bit 0 $level"
+        lappend bridged fc_s$bit d_fc$bit
     }
-    lappend lines \
-        "ain \[rst_n flag_d pd_d slow_low force_s fc_s3 fc_s2 fc_s1 fc_s0 slow_low\] \[d_rst_n d_flag d_pd d_cal_start d_force_en d_fc3 d_fc2 d_fc1 d_fc0 d_tp_req\] to_logic" \
-        ".model to_logic adc_bridge(in_low=[expr {$vddDig/2}] in_high=[expr {$vddDig/2}])" \
-        "afsm \[d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk\] \[d_cmp_en d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
-        ".model calib d_cosim(simulation=\"$cosim\")" \
-        "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_cmp_en d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d done_a fail_a\] to_analog" \
-        ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
-        "cdone done_a 0 5f" \
-        "cfail fail_a 0 5f" \
-        "cflag flag_d 0 5f"
+    lappend bridged 0 d_tp_req
+    lappend lines [bench::calibration $cosim 50e-9 $vddDig 100e-9 \
+        {d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk} $bridged]
     return [join $lines \n]
 }
 
 # CALIBRATION WITH THE LOGIC ACTING
 # The logic starts in reset with amp_rst asserted, so the operating point is the
 # follower state with C_D charged; the fast library shortens only the hold.
-# The transient runs at 10 ns at most.
+# As in the startup bench, the transient runs at 10 ns at most.
 set deck [join [list "fe calibration" [common] [logic_cosim] \
     "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
     ".control" \

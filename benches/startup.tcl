@@ -120,22 +120,13 @@ proc logic {reset {code 0}} {
 # buffers with 5 ns edges.
 proc calibration {} {
     global vddDig cosim resetEnd clock
-    return [join [list \
-        "vctl ctl 0 0.5" \
-        "aclk ctl d_clk clock" \
-        ".model clock d_osc(cntl_array=\[0 1\] freq_array=\[[expr {1/$clock}] [expr {1/$clock}]\] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)" \
-        "vrstn rstn_s 0 pwl(0 0 $resetEnd 0 [expr {$resetEnd + 1e-9}] $vddDig)" \
-        "rrstn rstn_s rst_n 50" \
-        "vlow slow_low 0 0" \
-        "ain \[rst_n flag_d pd_d slow_low slow_low slow_low slow_low slow_low slow_low slow_low\] \[d_rst_n d_flag d_pd d_cal_start d_force_en d_fc3 d_fc2 d_fc1 d_fc0 d_tp_req\] to_logic" \
-        ".model to_logic adc_bridge(in_low=[expr {$vddDig/2}] in_high=[expr {$vddDig/2}])" \
-        "afsm \[d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk\] \[d_cmp_en d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0\] calib" \
-        ".model calib d_cosim(simulation=\"$cosim\")" \
-        "aout \[d_code3 d_code2 d_code1 d_code0 d_inj d_clr d_amp_rst d_cmp_en d_done d_cal_fail\] \[code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d done_a fail_a\] to_analog" \
-        ".model to_analog dac_bridge(out_low=0 out_high=$vddDig t_rise=5n t_fall=5n)" \
-        "cdone done_a 0 5f" \
-        "cfail fail_a 0 5f" \
-        "vpd pd_s 0 0" "rpd pd_s pd_d 100"] \n]
+    set bridged {rst_n d_rst_n flag_d d_flag pd_d d_pd}
+    foreach net {d_cal_start d_force_en d_fc3 d_fc2 d_fc1 d_fc0 d_tp_req} {
+        lappend bridged 0 $net
+    }
+    return [join [list "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
+        [bench::calibration $cosim $clock $vddDig $resetEnd \
+            {d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk} $bridged]] \n]
 }
 
 proc deck {title parts control} {

@@ -17,18 +17,11 @@ if {![file isfile $cosim]} {
 }
 set hold [bench::cosim_hold [file join $root rtl Makefile.inc] akari_cosim.so]
 
-# The logic reads pd as din[3]. A library built before pd was added has three
-# inputs, and there rst_n is held low while pd is high instead.
-set channel [open [file join $root rtl akari_cosim.sv]]
-set source [read $channel]
-close $channel
-if {![regexp {input\s+logic\s+\[(\d+):0\]\s+din\M} $source -> msb]} {
-    error "wake: no din vector in rtl/akari_cosim.sv"
-}
-switch -- $msb {
-    2 {set logicPd 0}
-    10 {set logicPd 1}
-    default {error "wake: din\[$msb:0\] of akari_cosim has no known layout"}
+# With -standby the run stops as pd falls and prints the standby current
+# alone, a short run for the standby row and its fault.
+set standbyOnly [expr {$argv eq "-standby"}]
+if {!$standbyOnly && [llength $argv]} {
+    error "wake: unknown arguments $argv"
 }
 
 # Supply ramp, power-down and run lengths, in seconds. pd is high from the
@@ -58,21 +51,14 @@ proc power_down {} {
 }
 
 proc logic {} {
-    global cosim clock vddDig resetEnd logicPd
-    if {$logicPd} {
-        set low {d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start}
-        set bridged [list rst_n d_rst_n flag_d d_flag pd_d d_pd]
-        foreach net $low {
-            lappend bridged 0 $net
-        }
-        return [bench::calibration $cosim $clock $vddDig $resetEnd \
-            [list {*}$low d_pd d_flag d_rst_n d_clk] $bridged]
+    global cosim clock vddDig resetEnd
+    set low {d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start}
+    set bridged [list rst_n d_rst_n flag_d d_flag pd_d d_pd]
+    foreach net $low {
+        lappend bridged 0 $net
     }
-    return [join [list \
-        [bench::calibration $cosim $clock $vddDig $resetEnd {d_flag d_rst_n d_clk} \
-            {rst_n d_rst_ramp flag_d d_flag pd_d d_pd}] \
-        "agate \[d_rst_ramp ~d_pd\] d_rst_n reset_gate" \
-        ".model reset_gate d_and(rise_delay=1e-9 fall_delay=1e-9)"] \n]
+    return [bench::calibration $cosim $clock $vddDig $resetEnd \
+        [list {*}$low d_pd d_flag d_rst_n d_clk] $bridged]
 }
 
 set instance [bench::channel_instance]
@@ -90,6 +76,9 @@ set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_
 # stopped with 'timestep too small' on an array device at the end of the first
 # test charge and finished with an 8 ns largest step, so a run that stops that
 # way is tried once more with it.
+if {$standbyOnly} {
+    set stop $release
+}
 set saved {v(in) v(outp) v(outn) v(x1.col) v(done_a)}
 set deck [bench::deck "wake from power-down" \
     [list [bench::channel_sources $config $cd $rs $ramp] [power_down] [logic] \
@@ -107,13 +96,12 @@ set deck [bench::deck "wake from power-down" \
         "meas tran done_pd max v(done_a) from=$rampEnd to=$release" \
         "meas tran rst_pd min v(x1.rst_h) from=$rampEnd to=$release" \
         "meas tran cmp_pd max v(x1.cmp_en_h) from=$rampEnd to=$release" \
-        "meas tran done_at when v(done_a)=$half rise=1" \
         "let code = (v(code_d0)\[last\] gt $half) + 2*(v(code_d1)\[last\] gt $half) + 4*(v(code_d2)\[last\] gt $half) + 8*(v(code_d3)\[last\] gt $half)" \
         "let done = v(done_a)\[last\] gt $half" \
         "let fail = v(fail_a)\[last\] gt $half" \
         "print code done fail" \
-        {*}[bench::print_last $names] \
-        "wrdata wake.txt $saved"]]
+        {*}[expr {$standbyOnly ? {} : [list "meas tran done_at when v(done_a)=$half rise=1" \
+            {*}[bench::print_last $names] "wrdata wake.txt $saved"]}]]]
 if {[catch {bench::ngspice wake $deck} log]} {
     set channel [open wake.err]
     set stops [read $channel]
@@ -145,6 +133,12 @@ if {[bench::logged $log cmp_pd] > $vdd/2} {
 set inPd [bench::logged $log in_pd]
 if {abs($inPd) > 0.1} {
     error "wake: in is at $inPd V in power-down, the array is not off"
+}
+if {$standbyOnly} {
+    puts [format "idd_pd_ua = %.4f" [expr {$iddPd*1e6}]]
+    puts [format "idig_pd_ua = %.4f" [expr {$idigPd*1e6}]]
+    puts [format "cpu_s = %.1f" [bench::cpu]]
+    exit 0
 }
 
 # Wake-up
@@ -194,7 +188,6 @@ puts $channel [format "power-down: vdd %.4g uA (%.4g uA in the window before), v
     [expr {$iddLate*1e6}] [expr {$iddEarly*1e6}] [expr {$idigPd*1e6}] $inPd $outpPd]
 puts $channel [format "release at %.3f us, done at %.3f us, code %d, cal_fail %d, last to settle: %s" \
     [expr {$release*1e6}] [expr {$doneTime*1e6}] $code $failed $settleNode]
-puts $channel "logic pd input: [expr {$logicPd ? {din[3]} : {rst_n held low while pd is high}}]"
 close $channel
 
 # FIGURES

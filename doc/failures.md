@@ -236,6 +236,7 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** with `akari_cosim` grown to 11 inputs, the old smoke deck (`afsm [d_flag d_rst_n d_clk] ...`) ran to the end and measured no `done`, no `cmp_en` and code 0 in both runs (failures = 4).
 - **Cause:** d_cosim only prints "mismatched XSPICE/co-simulator input counts: 3/11" and goes on, and the logic never left its reset state. Why the three listed inputs did not reach din[2:0] was not examined.
 - **Fix:** every deck that loads the library lists all 11 inputs, MSB first: `[d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk]`. The smoke deck does, and a deck that keeps the old list must be treated as broken even though ngspice exits with status 0.
+
 ## Clamp gates held high in power-down
 - **Failure:** the first plan for power-down pulled `gref` to vdd, so that the clamps `MPUP` and `MCL` stay off while `col` sits at vdd. Read from the netlist before any run, this forward-biases the drain junction of `MREP`, whose well is on `vrep`, and vdd would then feed the replica through the pull-up (`vrep` near 2.6 V, some 100 uA through `RREF` and `QR`).
 - **Cause:** `gref` is both the replica's output and the clamps' gate.
