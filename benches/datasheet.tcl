@@ -211,6 +211,40 @@ foreach corner $corners {
 lappend lines ""
 dict set sections comparator [join $lines \n]
 
+# MODES AND RANGE
+# Per-corner values of the rows of each mode, from the sign-off's values.
+proc corner_table {measured label rows} {
+    set lines [list "" "Figures of $label, at each corner." "" \
+        "| row | tt | ss_hot | ss_cold | ff_cold |" "|---|---|---|---|---|"]
+    foreach {name title} $rows {
+        if {![dict exists $measured $name]} {
+            error "datasheet: no values of $name"
+        }
+        set cells {}
+        foreach corner $::corners {
+            set value ""
+            foreach point [dict get $measured $name] {
+                if {[lindex [split [lindex $point 0]] 0] eq $corner && ![string match "*sample*" [lindex $point 0]]} {
+                    set value [number [lindex $point 1]]
+                }
+            }
+            lappend cells $value
+        }
+        lappend lines "| $title | [join $cells { | }] |"
+    }
+    lappend lines ""
+    return [join $lines \n]
+}
+dict set sections modes [corner_table $measured $label {
+    standby_current "current from vdd in power-down (uA)"
+    wake_time "release of pd to outputs within 1 % of run mode, 20 nF (us)"
+    test_charge_ratio "test-charge step over its design value, code 0, 10 nF"
+    ring_test_charge_ratio "test-charge step over its design value, ringing tile at its chosen code"
+}]
+dict set sections range [corner_table $measured $label {
+    range_100pe "peak of 100 photoelectrons over 100 times one, 10 nF"
+}]
+
 # MODEL SWEEP
 proc read_csv {path} {
     if {![file isfile $path]} {

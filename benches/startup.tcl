@@ -16,13 +16,7 @@ if {![file isfile $cosim]} {
     error "startup: missing $cosim"
 }
 
-# The hold of the library under test, from the rule that builds it
-set channel [open [file join $root rtl Makefile.inc]]
-set rules [read $channel]
-close $channel
-if {![regexp -line {akari_cosim\.so:\s*COSIM_HOLD\s*:=\s*(\d+)} $rules -> hold]} {
-    error "startup: no COSIM_HOLD for akari_cosim.so in rtl/Makefile.inc"
-}
+set hold [bench::cosim_hold [file join $root rtl Makefile.inc] akari_cosim.so]
 
 # Supply ramp, reset release and run lengths, in seconds. The logic sits in
 # reset through the ramp and is released 1 us after it. The run lasts until
@@ -68,47 +62,13 @@ proc within {what number low high} {
 # DECK PARTS
 # A ramped source is at 0 until the ramp starts, so the transient's own
 # operating point has every capacitor, C_D included, discharged.
-proc level {value ramp} {
-    global rampStart rampEnd
-    if {$ramp} {
-        return "pwl(0 0 $rampStart 0 $rampEnd $value)"
-    }
-    return $value
-}
-
 proc common {ramp} {
-    global header netlist stdcells root vdd vddDig cd rs
-    return [join [list \
-        ".include $header" \
-        ".include $netlist" \
-        ".include $stdcells" \
-        ".option method=gear reltol=1e-4 rshunt=1e12" \
-        "vsup vdd 0 [level $vdd $ramp]" \
-        "vdig vdd_dig 0 [level $vddDig $ramp]" \
-        "ibias 0 ibias [level 20u $ramp]" \
-        "rbias ibias 0 10meg" \
-        "vtsrc vtest_src 0 1.5" \
-        "rtest vtest_src vtest 10" \
-        "cout_p outp 0 2p" \
-        "cout_n outn 0 2p" \
-        ".include [file join $root spice sipm.spice]" \
-        "xsipm in sipm cd=$cd rs=$rs q=0"] \n]
+    global config cd rs rampStart rampEnd
+    return [bench::channel_sources $config $cd $rs [expr {$ramp ? [list $rampStart $rampEnd] : {}}]]
 }
 
-# Static logic levels through 100 ohm
 proc logic {reset {code 0}} {
-    global vddDig
-    set lines {}
-    foreach bit {3 2 1 0} {
-        set high [expr {($code >> $bit) & 1 ? $vddDig : 0}]
-        lappend lines "vcode$bit code_s$bit 0 $high" "rcode$bit code_s$bit code_d$bit 100"
-    }
-    lappend lines "vrst rst_s 0 [expr {$reset ? $vddDig : 0}]" "rrst rst_s rst_d 100" \
-        "vclr clr_s 0 $vddDig" "rclr clr_s clr_d 100" \
-        "vinj inj_s 0 0" "rinj inj_s inj_d 100" \
-        "ven en_s 0 0" "ren en_s cmp_en_d 100" "vpd pd_s 0 0" "rpd pd_s pd_d 100" \
-        "cflag flag_d 0 5f"
-    return [join $lines \n]
+    return [bench::static_logic $::vddDig $reset $code]
 }
 
 # The calibration logic under d_cosim, wired as in the fe bench, with its
@@ -129,17 +89,12 @@ proc calibration {} {
             {d_tp_req d_fc3 d_fc2 d_fc1 d_fc0 d_force_en d_cal_start d_pd d_flag d_rst_n d_clk} $bridged]] \n]
 }
 
-proc deck {title parts control} {
-    return [join [list $title {*}$parts ".control" "set num_threads=1" \
-        "set wr_singlescale" "set wr_vecnames" {*}$control "quit" ".endc" ".end"] \n]
-}
-
-set instance "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0"
+set instance [lrange [bench::channel_instance] 0 end-1]
 
 # NODE NAMES
 # Names of the channel's nodes from an operating point in the follower state,
 # for the node sets of the run-mode operating point.
-set log [bench::ngspice names [deck "startup node names" \
+set log [bench::ngspice names [bench::deck "startup node names" \
     [list [common 0] [logic 1] ".include $top" "$instance akari_fe"] {"op" "print all"}]]
 set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
 
@@ -148,7 +103,7 @@ set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_
 # too small' (ss_cold), so the transient runs at 10 ns at most.
 set half [expr {$vddDig/2}]
 set ramped {v(in) v(outp) v(outn) v(x1.col) v(vdd) v(x1.rst_h) v(done_a)}
-set log [bench::ngspice ramp [deck "startup supply ramp to done" \
+set log [bench::ngspice ramp [bench::deck "startup supply ramp to done" \
     [list [common 1] [calibration] ".include $top" "$instance akari_fe"] \
     [list "save all" \
         "tran 10n $stop 0 10n" \
@@ -191,7 +146,7 @@ foreach time $t v $vcol supply $vsupply reset $vreset {
 # RUN MODE AT THE CHOSEN CODE
 # Plain op in run mode may find the solution with outp at the top rail, so it
 # starts from node sets taken at the end of the ramp run.
-set log [bench::ngspice run [deck "startup run mode" \
+set log [bench::ngspice run [bench::deck "startup run mode" \
     [list [common 0] [logic 0 $code] ".include $top" "$instance akari_fe" \
         ".include [file join $dir nodeset.inc]"] \
     [list "op" "print v(in) v(outp) v(outn) v(x1.col) v(x1.vpark)" {*}[lmap name $clamps {string cat "print " $name}]]]]
@@ -204,48 +159,17 @@ set ends [dict create in [bench::logged $log v(in)] outp [bench::logged $log v(o
     outn [bench::logged $log v(outn)]]
 
 # SETTLING
-# Each output must end within half its 1 % band of the run-mode value and must
-# not move by more than that over the last 20 us.
-set settleTime $doneTime
-set settleNode done
-foreach node {outp outn in} y [list $voutp $voutn $vin] {
-    set final [dict get $ends $node]
-    set band [expr {0.01*abs($final)}]
-    set low Inf
-    set high -Inf
-    foreach time $t v $y {
-        if {$time >= $stop - $tail} {
-            set low [expr {min($low, $v)}]
-            set high [expr {max($high, $v)}]
-        }
-    }
-    if {abs([lindex $y end] - $final) > $band/2 || $high - $low > $band/2} {
-        error [format "startup: %s ends at %.4f V, run mode has %.4f V, and it moves by %.3g V in the last %g us" \
-            $node [lindex $y end] $final [expr {$high - $low}] [expr {$tail*1e6}]]
-    }
-    for {set index [expr {[llength $y] - 1}]} {$index >= 0} {incr index -1} {
-        if {abs([lindex $y $index] - $final) > $band} {
-            break
-        }
-    }
-    if {$index >= 0} {
-        set y0 [expr {abs([lindex $y $index] - $final)}]
-        set y1 [expr {abs([lindex $y $index+1] - $final)}]
-        set t0 [lindex $t $index]
-        set t1 [lindex $t $index+1]
-        set crossing [expr {$t0 + ($y0 - $band)/($y0 - $y1)*($t1 - $t0)}]
-        if {$crossing > $settleTime} {
-            set settleTime $crossing
-            set settleNode $node
-        }
-    }
+lassign [bench::settle_time $t [dict create outp $voutp outn $voutn in $vin] $ends $tail $doneTime] \
+    settleTime settleNode
+if {$settleTime == $doneTime} {
+    set settleNode done
 }
 
 # TIAN PROBE COPY
 set probe [bench::probe_copy $top]
 
 # RESET-MODE LOOP
-set log [bench::ngspice follower [deck "startup follower loop" \
+set log [bench::ngspice follower [bench::deck "startup follower loop" \
     [list [common 0] [logic 1] ".include $probe" \
         "x1 fb [lrange $instance 1 end] akari_fe_probe" \
         "vi outp fb dc 0 ac 0" \

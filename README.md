@@ -18,21 +18,22 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
  SiPM tile (C_D, R_S, 0.4 pC pulse)
 
  calib_fsm (SystemVerilog, 1.2 V) -- kit buffers -- lvl_up --> code[3:0], inj, clr, amp_rst, cmp_en
+ pd (slow control) -- kit buffer -- lvl_up --> bias_gen, hbt_bias, ota_fc; pd also resets calib_fsm
  cmp_os flag --> lvl_dn -- kit buffer --> calib_fsm
 ```
 
 | cell | kind | ports |
 |---|---|---|
 | hbt_stage | xschem, drawn | in col vdd vss |
-| hbt_bias | xschem | col cref vpark clamp_en ibias vdd vss |
-| ota_fc | xschem | inp inn outp outn ibias vdd vss |
+| hbt_bias | xschem | col cref vpark clamp_en ibias pd vdd vss |
+| ota_fc | xschem | inp inn outp outn ibias pd vdd vss |
 | cf_bank | xschem, drawn | out in vpark code3 code2 code1 code0 rst vdd vss |
 | injector | xschem | in inj vtest vdd vss |
 | cmp_os | xschem | sig clr en code3 code2 code1 code0 flag ibias vdd vss |
-| bias_gen | xschem | ibias ib_ota ib_hbt ib_cmp vdd vss |
+| bias_gen | xschem | ibias ib_ota ib_hbt ib_cmp pd vdd vss |
 | lvl_up, lvl_dn | xschem | a y vdd vdd_dig vss |
 | akari_fe | SPICE top | in outp outn ibias vtest code_d3..0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig vss |
-| calib_fsm | SystemVerilog | clk rst_n flag code[3:0] inj clr cmp_en amp_rst done cal_fail |
+| calib_fsm | SystemVerilog | clk rst_n flag pd cal_start force_en force_code[3:0] tp_req code[3:0] inj clr cmp_en amp_rst done cal_fail |
 
 ## Results
 

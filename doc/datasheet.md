@@ -16,13 +16,28 @@ The input core (the array with R_P, and the bank) is drawn in Magic and simulate
 | vtest | analog input | 1.5 V level of the test charge |
 | code_d3..code_d0 | logic inputs (vdd_dig) | bank code from the logic |
 | inj_d, clr_d, rst_d | logic inputs (vdd_dig) | test-charge strobe, comparator clear, loop reset (`amp_rst`) |
-| cmp_en_d | logic input (vdd_dig) | comparator enable: high only while the calibration walks, low in run mode, where the comparator draws no current and holds its flag low |
+| cmp_en_d | logic input (vdd_dig) | comparator enable: high only while the calibration walks or a test charge is fired, low in run mode, where the comparator draws no current and holds its flag low |
+| pd_d | logic input (vdd_dig) | power-down: every bias of the channel off, outputs pulled to vss, the array off; the same line resets the logic |
 | flag_d | logic output (vdd_dig) | latched overshoot flag |
 | vdd | supply | 3.0 to 3.6 V analog supply |
 | vdd_dig | supply | 1.08 to 1.32 V logic supply |
 | vss | ground | |
 
-The logic block `calib_fsm` has ports clk (20 MHz), rst_n, flag, code[3:0], inj, clr, cmp_en, amp_rst, done and cal_fail. `cmp_en` rises 64 cycles before the end of the settling wait, so the comparator's bias and offset stores have settled 80 cycles before the first `clr` release, and falls with the last `inj`, two cycles before `done`.
+The logic block `calib_fsm` has these ports:
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 20 MHz |
+| rst_n | input | asynchronous reset, low active |
+| flag | input | comparator latch, asynchronous |
+| pd | input | power-down, asynchronous; asserts the logic's reset at once and releases it two clock edges after it falls |
+| cal_start | input | rising edge in run mode runs the walk again |
+| force_en, force_code[3:0] | inputs | static configuration: skip the walk and use force_code |
+| tp_req | input | rising edge in run mode fires one test charge |
+| code[3:0], inj, clr, amp_rst, cmp_en | outputs | to the analog blocks through kit buffers and lvl_up |
+| done, cal_fail | outputs | readable by the slow control; `cal_fail` rises two cycles before `done` and is read with it |
+
+The slow-control inputs pass two-flop synchronisers, and `cal_start` and `tp_req` act on their rising edge. `cmp_en` rises 64 cycles before the end of the settling wait, so the comparator's bias and offset stores have settled 80 cycles before the first `clr` release, and falls with the last `inj`, two cycles before `done`.
 
 ## Operating conditions
 
@@ -178,6 +193,36 @@ The comparator's test steps sit at the level that `outn` has in the channel at e
 <!-- end of comparator -->
 
 Outside CI, `make cmp-range` places the steps at fixed levels. At 1.1, 1.2, 2.3 and 2.4 V it missed no ring and flagged no clean step at any of the four corners (nominal, schematic comparator, one run each). The levels from 1.3 to 2.2 V were not run that way; they lie between those points and include the channel's own levels above, which pass.
+
+## Modes
+
+A detector's slow control drives five inputs of the logic besides its reset. They are asynchronous to the clock and pass two-flop synchronisers, so every time below is counted from the logic's own clock edges at 20 MHz. Requests that arrive while a wait, a walk or a test charge is running are dropped, not queued, and `cal_start` wins where both requests arrive in the same cycle.
+
+- **Power-down (`pd`).** The analog side takes `pd_d` through a kit buffer and `lvl_up`. In `bias_gen` the mirror branches are cut and the mirror gates pulled to vdd, in `ota_fc` the bias lines are pulled to their rails, the `vcmref` divider is opened and both outputs are pulled to vss, and in `hbt_bias` the park replica is opened and the clamp gates are held at vdd. The logic is held in its reset state, so `amp_rst` is high and the reset switch ties `in` to `outp` at 0 V: the array carries no current. The 20 uA reference still flows into `bias_gen`'s diode, because it comes from the chip's own bias and not from vdd. With the array's bases at 0 V, `col` rests at vdd, so V_CB is up to 3.6 V with no current flowing. On release the whole start-up sequence runs.
+- **Recalibration (`cal_start`).** In run mode the walk runs again from code 0 without a power cycle, and `done` is low until it ends.
+- **Forced code (`force_en`, `force_code`).** Read at the end of the hold and at `cal_start`: the walk is skipped, the code is loaded as `amp_rst` is released (or at once on `cal_start`), and `done` rises after the settling wait with the comparator asleep. `cal_fail` is never set in this mode.
+- **Test charge (`tp_req`).** In run mode one test charge is fired with the comparator awake and its flag ignored. `done`, the code and `cal_fail` are unchanged.
+
+| mode | sequence | cycles |
+|---|---|---|
+| start-up walk | `amp_rst` high for the hold, the wait, then the walk | `amp_rst` falls at 1800, `cmp_en` rises at 2760, first `clr` release at 2840 and `inj` at 2841, `done` at 2826 + 33n for n codes walked after the first (2826 to 3321) |
+| forced start-up | `force_code` loaded as `amp_rst` falls, wait with `cmp_en` low | `amp_rst` falls at 1800, `done` at 2825 |
+| power-down | reset state at once while `pd` is high | after `pd` falls, the logic's first cycle is the third clock edge, then as at start-up |
+| recalibration | at R `done` falls and `cmp_en` rises, code 0 at R+65 | first `clr` release at R+80, `done` at R+66+33n for n codes walked |
+| forced recalibration | at R `done` falls and the code is reloaded | `done` at R+1025 |
+| test charge | `cmp_en` rises at R, `clr` low at R+64, `inj` high from R+65 to R+80 | `clr` rises and `cmp_en` falls at R+81 |
+
+Cycle 1 is the first rising edge after `rst_n` is released, and R is the third rising edge after `cal_start` or `tp_req` rises. One code of the walk takes 33 cycles (16 of gap, one to arm and 16 of window).
+
+The test charge turns into a gain as follows. Its differential step S is read 0.45 to 0.75 us after the `inj` edge, after the ring has died, with each sample multiplied by exp(t/(R_F·C_F)) to take off the decay, and averaged. S is 2·C_inj·V_test/C_F(code), and the channel's gain for a tile charge is 2/C_F, so the gain is S/(C_inj·V_test): with 1 pF and 1.5 V, a step of 78.9 mV at code 0 is 52.6 mV/pC. The injector's 1 pF and the bank are the same cap_cmim, so their ratio holds over the corners, and a drift of S over time is a drift of the channel's gain.
+
+<!-- modes: generated by benches/datasheet.tcl -->
+<!-- end of modes -->
+
+## Output range
+
+<!-- range: generated by benches/datasheet.tcl -->
+<!-- end of range -->
 
 ## Model
 
