@@ -406,14 +406,40 @@ if {$code != 0} {
 }
 
 # ONE HUNDRED PHOTOELECTRONS
-# The range row is set at 10 nF, so the run is made there alone, and only to
-# 3 us, past the peak.
+# The range row is set at 10 nF, so the runs are made there alone, to 3 us,
+# past the peak. One, a hundred and no photoelectrons run from the same node
+# sets, and each pulse is its record less the charge-free one, so that what
+# is left of the start cancels: at the cold corners the run-mode records
+# start up to 0.7 V off with either set of node sets. The set whose
+# charge-free record starts nearer the calibration's last output is used,
+# and its offset is printed.
 set hundred [expr {abs($cd - 10e-9) < 1e-12}]
 if {$hundred} {
-    lassign [settled [run_settled pulse100 $code [string map [list "tran 0.5n $record 0 1n" "tran 0.5n 3e-6 0 1n"] $transient] [expr {100*$charge}]] $code] t100 y100
-    set base100 [measure::baseline $t100 $y100 0.9e-6]
-    set peak100 [dict get [measure::peak $t100 [lmap v $y100 {expr {$v - $base100}}]] value]
-    set linearity [expr {$peak100/(100*$peakValue)}]
+    set short [string map [list "tran 0.5n $record 0 1n" "tran 0.5n 3e-6 0 1n"] $transient]
+    set best ""
+    foreach nodesets {nodeset.inc nodeset_other.inc} {
+        run_mode range_zero_[file rootname $nodesets] $code $short 0 "" $nodesets
+        lassign [measure::read_wrdata pulse.txt 2] t y
+        set offset [expr {abs([lindex $y [lsearch -bisect -real $t 0.5e-6]] - $restOutput)}]
+        if {$best eq "" || $offset < [lindex $best 0]} {
+            set best [list $offset $nodesets $t $y]
+        }
+        if {$offset < 0.3} {
+            break
+        }
+    }
+    lassign $best rangeOffset nodesets t0 y0
+    set peaks {}
+    foreach {name q} [list one $charge hundred [expr {100*$charge}]] {
+        run_mode range_$name $code $short $q "" $nodesets
+        lassign [measure::read_wrdata pulse.txt 2] t y
+        set first [lsearch -bisect -real $t 0.9e-6]
+        set t [lrange $t $first end]
+        set pulse [measure::difference $t [lrange $y $first end] $t0 $y0]
+        lappend peaks [dict get [measure::peak $t $pulse] value]
+    }
+    lassign $peaks peakOne peak100
+    set linearity [expr {$peak100/(100*$peakOne)}]
 }
 
 # CROSSOVER AT CODE 15
@@ -480,6 +506,7 @@ puts [format "tp_ratio = %.4f" $tpRatio]
 if {$hundred} {
     puts [format "peak_100pe_v = %.4f" $peak100]
     puts [format "linearity_100pe = %.4f" $linearity]
+    puts [format "range_start_offset_v = %.3f" $rangeOffset]
 }
 puts [format "reset_ringing_kept = %d" [expr {$osReset > 10 && $code == 0}]]
 puts [format "pm_deg = %.2f" [dict get $margin pm_deg]]

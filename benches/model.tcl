@@ -80,7 +80,7 @@ set blocks [list \
     "ihbt 0 ib_hbt 20u" \
     "iota 0 ib_ota 20u" \
     "xhbt in col vdd 0 hbt_stage" \
-    "xref col cref vpark 0 ib_hbt 0 vdd 0 hbt_bias" \
+    "xref col cref vpark 0 ib_hbt in 0 vdd 0 hbt_bias" \
     "xota col cref outp outn ib_ota 0 vdd 0 ota_fc" \
     "xbank outp in vpark 0 0 0 0 0 vdd 0 cf_bank" \
     "cload_p outp 0 2p" \
@@ -157,7 +157,7 @@ set hbtCircuit [concat [list \
     "vsup vdd 0 $vdd" \
     "ihbt 0 ib_hbt 20u" \
     "xhbt in col vdd 0 hbt_stage" \
-    "xref col cref vpark 0 ib_hbt 0 vdd 0 hbt_bias" \
+    "xref col cref vpark 0 ib_hbt rest_in 0 vdd 0 hbt_bias" \
     "vhold in 0 dc $vin ac 0" \
     "icol 0 col dc 0 ac 0"] [nodeset_lines $nodesets {col col cref cref vpark vpark ib_hbt ib_hbt} {xhbt xhbt xref xref}]]
 set log [bench::ngspice hbt [deck "model: hbt_stage" $hbtCircuit {
@@ -219,7 +219,7 @@ set log [bench::ngspice hbt_cin [deck "model: hbt_stage input" [concat [list \
     "vsup vdd 0 $vdd" \
     "ihbt 0 ib_hbt 20u" \
     "xhbt in col vdd 0 hbt_stage" \
-    "xref col cref vpark 0 ib_hbt 0 vdd 0 hbt_bias" \
+    "xref col cref vpark 0 ib_hbt rest_in 0 vdd 0 hbt_bias" \
     "vhold in 0 dc $vin ac 1" \
     "vcolh col 0 dc $vcol"] [nodeset_lines $nodesets {col col cref cref vpark vpark ib_hbt ib_hbt} {xhbt xhbt xref xref}]] {
     "ac lin 1 1meg 1meg"

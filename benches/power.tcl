@@ -95,7 +95,7 @@ set log [bench::ngspice power $deck]
 # RUN MODE CHECK
 set in [bench::logged $log in_end]
 set outp [bench::logged $log outp_end]
-if {$in < 0.6 || $in > 0.9 || $outp < 0.7 || $outp > 1.4} {
+if {$in < 0.6 || $in > 0.9 || $outp < 0.7 || $outp > 1.8} {
     error "power: the channel is not in run mode at 12 us (in $in V, outp $outp V)"
 }
 

@@ -151,7 +151,7 @@ set log [bench::ngspice run [bench::deck "startup run mode" \
         ".include [file join $dir nodeset.inc]"] \
     [list "op" "print v(in) v(outp) v(outn) v(x1.col) v(x1.vpark)" {*}[lmap name $clamps {string cat "print " $name}]]]]
 within "v(in) in run mode" [bench::logged $log v(in)] 0.6 0.9
-within "outp in run mode" [bench::logged $log v(outp)] 0.7 1.4
+within "outp in run mode" [bench::logged $log v(outp)] 0.7 1.8
 set clampRun [clamp_current $log]
 set vceRun [bench::logged $log v(x1.col)]
 set vparkError [expr {[bench::logged $log v(x1.vpark)] - [bench::logged $log v(in)]}]

@@ -76,7 +76,7 @@ proc deck {title parts control} {
 proc in_run_mode {log suffix} {
     set in [bench::logged $log v(in)$suffix]
     set outp [bench::logged $log v(outp)$suffix]
-    if {$in < 0.6 || $in > 0.9 || $outp < 0.7 || $outp > 1.4} {
+    if {$in < 0.6 || $in > 0.9 || $outp < 0.7 || $outp > 1.8} {
         error "supply: the channel is not in run mode (in $in V, outp $outp V)"
     }
 }

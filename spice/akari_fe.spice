@@ -12,7 +12,7 @@ xhbt in_strap col vdd vss_strap hbt_stage
 * figures that layout/hbt_stage.tcl prints from its geometry.
 rstrap_in in in_strap 0.0441
 rstrap_vss vss_strap vss 0.0470
-xref col cref vpark rst_h ib_hbt pd_h vdd vss hbt_bias
+xref col cref vpark rst_h ib_hbt in pd_h vdd vss hbt_bias
 xota col cref outp outn ib_ota pd_h vdd vss ota_fc
 xbank outp in vpark code_h3 code_h2 code_h1 code_h0 rst_h vdd vss cf_bank
 

@@ -67,7 +67,7 @@ proc ::cmp::run_mode {in outp outn} {
             error "cmp: operating point value \"$value\""
         }
     }
-    if {$in < 0.6 || $in > 0.9 || $outp < 0.7 || $outp > 1.4} {
+    if {$in < 0.6 || $in > 0.9 || $outp < 0.7 || $outp > 1.8} {
         error "cmp: the channel is not in run mode (in $in V, outp $outp V, outn $outn V)"
     }
     return $outn

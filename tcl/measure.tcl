@@ -247,6 +247,32 @@ proc ::measure::decayed_step {t y edge tau from to} {
     return [expr {$area/$span}]
 }
 
+# A record less a reference record, the reference interpolated linearly onto
+# the record's time points. The reference must span the record.
+proc ::measure::difference {t y tRef yRef} {
+    set me measure::difference
+    Signal $me $t $y
+    Signal $me $tRef $yRef
+    if {[lindex $t 0] < [lindex $tRef 0] || [lindex $t end] > [lindex $tRef end]} {
+        error "$me: the reference spans [lindex $tRef 0] to [lindex $tRef end] s, not the record's [lindex $t 0] to [lindex $t end] s"
+    }
+    set last [expr {[llength $tRef] - 1}]
+    set result {}
+    foreach time $t value $y {
+        set k [lsearch -bisect -real $tRef $time]
+        if {$k >= $last} {
+            set reference [lindex $yRef $last]
+        } else {
+            set t0 [lindex $tRef $k]
+            set t1 [lindex $tRef $k+1]
+            set y0 [lindex $yRef $k]
+            set reference [expr {$t1 > $t0 ? $y0 + ([lindex $yRef $k+1] - $y0)*($time - $t0)/($t1 - $t0) : $y0}]
+        }
+        lappend result [expr {$value - $reference}]
+    }
+    return $result
+}
+
 proc ::measure::Cross {t u index level} {
     set t0 [lindex $t $index]
     set t1 [lindex $t $index+1]

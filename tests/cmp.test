@@ -84,6 +84,10 @@ test run-1.2 {outputs at the rails fail} -body {
     cmp::run_mode 0.02 3.2 0.1
 } -returnCodes error -match glob -result {*not in run mode*}
 
+test run-1.5 {outp at the rest level that RX sets at ss_hot passes} -body {
+    cmp::run_mode 0.667 1.47 1.33
+} -result 1.33
+
 test run-1.3 {the follower state's input fails} -body {
     cmp::run_mode 1.2 1.05 1.8
 } -returnCodes error -match glob -result {*not in run mode*}

@@ -268,6 +268,21 @@ test step-1.4 {empty window fails} -body {
     measure::decayed_step {0 1e-6 2e-6} {0 1 1} 1e-6 1e-6 0.5e-6 0.5e-6
 } -returnCodes error -match glob -result {*not after its start*}
 
+# DIFFERENCE
+
+test difference-1.1 {a reference on other time points is interpolated} -body {
+    set tRef [Times 1e-6 3e-9]
+    set yRef [lmap time $tRef {expr {0.2 + 1e5*$time}}]
+    set t [Times 0.9e-6 1e-9]
+    set y [lmap time $t {expr {0.2 + 1e5*$time + ($time > 0.5e-6 ? 0.01 : 0)}}]
+    set d [measure::difference $t $y $tRef $yRef]
+    list [lindex $d 10] [lindex $d end]
+} -match within -result {0 1e-12 0.01 1e-12}
+
+test difference-1.2 {a reference shorter than the record fails} -body {
+    measure::difference {0 1 2} {0 0 0} {0 1} {0 0}
+} -returnCodes error -match glob -result {*not the record's*}
+
 # OVERSHOOT
 
 foreach zeta {0.4 0.6 0.8} {
@@ -673,7 +688,7 @@ foreach {call message} $cases {
         measure::$name {*}$arguments
     } -returnCodes error -match glob -result "*$message*"
 }
-foreach name {read_wrdata baseline peak decayed_step rise_time overshoot lowpass noise_rms snr
+foreach name {read_wrdata baseline peak decayed_step difference rise_time overshoot lowpass noise_rms snr
         unity_crossings phase_margin tian_loop_gain} {
     test input-2.$name "$name: missing argument" -body {
         measure::$name

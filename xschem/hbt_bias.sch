@@ -9,6 +9,7 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=cref}
 C {opin.sym} -400 120 0 0 {name=p4 lab=vpark}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=clamp_en}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -400 360 0 0 {name=p98 lab=in}
 C {ipin.sym} -400 320 0 0 {name=p99 lab=pd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
@@ -170,3 +171,8 @@ C {lab_pin.sym} 400 2000 0 0 {name=l946 lab=pdb}
 C {lab_pin.sym} 440 2030 0 1 {name=l947 lab=gcl}
 C {lab_pin.sym} 440 2000 0 1 {name=l948 lab=vdd}
 T {MCL off, clamp_en is high in power-down} 510 1980 0 0 0.2 0.2 {}
+T {REST LEVEL OF OUTP} -80 2120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 20 2200 0 0 {name=RX w=0.5u l=1280u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 2170 0 1 {name=l949 lab=in}
+C {lab_pin.sym} 20 2230 0 1 {name=l950 lab=vss}
+T {R_F/0.3: V_BE/RX through R_F lifts outp by 0.3 V_BE, so outp clears the OTA's floor on 100 photoelectrons at ff_cold} 110 2180 0 0 0.2 0.2 {}

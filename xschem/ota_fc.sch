@@ -196,11 +196,11 @@ C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CS2 model=cap_cmim w=32u l=32u m=1
 C {lab_pin.sym} 420 1170 0 1 {name=l190 lab=outn}
 C {lab_pin.sym} 420 1230 0 1 {name=l191 lab=cm}
 T {1.5 pF, shunts the sense resistor noise above 130 kHz} 510 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RR1 w=0.5u l=350u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 840 1200 0 0 {name=RR1 w=0.5u l=340.2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1170 0 1 {name=l192 lab=divtop}
 C {lab_pin.sym} 840 1230 0 1 {name=l193 lab=vcmref}
-T {common mode at 0.42 vdd, 2 uA} 930 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RR2 w=0.5u l=257.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {common mode at 0.44 vdd, 2 uA, so outn keeps its level with outp lifted by RX in hbt_bias} 930 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 1200 0 0 {name=RR2 w=0.5u l=267.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1170 0 1 {name=l194 lab=vcmref}
 C {lab_pin.sym} 1260 1230 0 1 {name=l195 lab=vss}
 T {divider bottom} 1350 1180 0 0 0.2 0.2 {}

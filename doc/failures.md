@@ -246,3 +246,11 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** the wake bench at ss_cold, 20 nF stopped with 'timestep too small' on an extracted npn13G2 at 183.85 us, as `inj` fell at the end of the first test charge, so `done` was never read.
 - **Cause:** not found. It is the same kind of stop on an array device as in the calibration above.
 - **Fix:** a wake run that stops that way is run once more with an 8 ns largest step in place of 10 ns. That deck, run by hand, reached `done` at 183.96 us.
+
+## 100 photoelectrons compressed at ff_cold and expanded at ss_cold
+- **Failure:** with `outp` at its built rest level (V_BE + I_B·R_F), the differential peak of 40 pC over 100 times that of 0.4 pC (10 nF, code 0, fe bench) was 1.0017 at tt, 1.0065 at ss_hot, 1.0228 at ss_cold and 0.9537 at ff_cold, against 0.98 to 1.02.
+- **Cause:** at ff_cold `outp` rests at 0.90 V and a 1.17 V swing takes it into the OTA's floor. At ss_cold the large pulse expands by about 2 % at every rest level tried, because the loop's large-signal gain rises (not isolated further).
+- **Attempts:**
+  - A servo that held `outp` at 0.46 vdd and sank the difference from `in` (a helper's branch, not kept): 1.0189, 1.0107, 1.0332 and 1.0224 at tt, ss_hot, ss_cold and ff_cold. It also lost the supply row over 0.1 to 10 MHz (2.148 mV/V at ss_hot, 3.379 at tt, because `outp` followed the divider inside the servo's band), halved S/N at 10 nF (67.9 to 32.5 at tt, from the servo's low-frequency noise) and fe at tt, 20 nF lost its run-mode start.
+  - A resistor RX from `in` to vss (R_F/RX = 0.3, 0.4 and 0.5) with `vcmref` unchanged: ss_cold 1.0204, 1.0248 and 1.0334, ff_cold 1.0206, 1.0161 and 1.0161 (study copies of the top, `signoff sim` at 10 nF).
+- **Fix:** RX = R_F/0.3 in `hbt_bias`, which lifts `outp` by 0.3 V_BE, with `vcmref` raised from 0.424 to 0.44 vdd so that `outn` keeps nearly its level for the comparator. On a study copy: 1.0158, 1.0112, 1.0181 and 1.0183 at tt, ss_hot, ss_cold and ff_cold, with the single-photoelectron rows as before. The margin at the cold corners is under 0.2 %.
