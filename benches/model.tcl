@@ -543,7 +543,22 @@ proc model_point {name cd {q ""} {from 1k} {to 100meg}} {
         "tran 0.5n $record 0 1n" \
         "let out = v(outn) - v(outp)" \
         "wrdata ${name}_pulse.txt out"]]
-    lassign [pulse_figures ${name}_pulse.txt $q 0] t y base peak rise
+    # The model's record creeps by a few mV after its operating point at large
+    # C_D (2.5 mV in the first us at tt, 100 nF), which is of the order of the
+    # tail, so a charge-free record of the same deck is taken off the pulse.
+    bench::ngspice ${name}_zero [model_deck "model at $cd F, no charge" $cd $rs 0 [list \
+        "save v(outp) v(outn)" \
+        "tran 0.5n $record 0 1n" \
+        "let out = v(outn) - v(outp)" \
+        "wrdata ${name}_zero.txt out"]]
+    lassign [measure::read_wrdata ${name}_pulse.txt 2] t y
+    lassign [measure::read_wrdata ${name}_zero.txt 2] t0 y0
+    set channel [open ${name}_net.txt w]
+    foreach time $t value [measure::difference $t $y $t0 $y0] {
+        puts $channel [format " %.8e %.8e" $time $value]
+    }
+    close $channel
+    lassign [pulse_figures ${name}_net.txt $q 0] t y base peak rise
     set overshoot [measure::overshoot $t $y -baseline $base]
     lassign [measure::read_wrdata ${name}_noise.txt 3] fn onoise inoise
     set en ""

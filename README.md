@@ -141,7 +141,7 @@ The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse o
 
 ## Sign-off and open items
 
-The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and six planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (single_pe_typical in the channel, and the model bench's g_md row), and the flag read before the latch is cleared (logic_bench). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. `signoff/pending` holds five items: `ci_time` (CI over its 30-minute aim), `fast_supply_ramp_vce` (V_CE above 1.5 V with a 1 us supply ramp, outside CI), `crossings_ota_cmp` (the crossings not rerun on the changed OTA and comparator), `cmp_range_sweep` (the fixed-level sweep of the comparator run at its ends only) and `hbt_stage_wire_resistance`, whose reason starts with 'tool:' because Magic's resistance extraction cannot serve the array, with the straps' stand-in and its test named. `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
+The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and seven planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (single_pe_typical in the channel, and the model bench's g_md row), the flag read before the latch is cleared (logic_bench), and the park replica left on in power-down (standby_current, on the standby bench, which is the wake bench stopped as `pd` falls). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. `signoff/pending` holds six items: `ci_time` (CI over its 30-minute aim), `fast_supply_ramp_vce` (V_CE above 1.5 V with a 1 us supply ramp, outside CI), `crossings_ota_cmp` (the crossings not rerun on the changed OTA, comparator, power-down switches and rest level), `cmp_range_sweep` (the fixed-level sweep of the comparator run at its ends only), `pd_array_vcb` (the array's V_CB in power-down not judged against the kit's breakdown figure) and `hbt_stage_wire_resistance`, whose reason starts with 'tool:' because Magic's resistance extraction cannot serve the array, with the straps' stand-in and its test named. `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
 
 ## Setting up and running
 
@@ -164,7 +164,7 @@ make check    # the project's tests (tests/all.tcl), then signoff run on signoff
 | rtl/ | calibration logic, cosimulation top and their make rules |
 | model/ | Verilog-A model of the channel |
 | flow/ | the stock flow's configuration and constraints for calib_fsm |
-| benches/ | fe, startup, supply, power, ota, cmp, model, logic, flow, hbt and bank benches, cell benches, crossings and records configurations, plot and datasheet scripts |
+| benches/ | fe, startup, wake (and standby), supply, power, ota, cmp, model, logic, flow, hbt and bank benches, cell benches, crossings and records configurations, plot and datasheet scripts |
 | tcl/ | measurement library (package akari::measure) |
 | tests/ | tcltest cases, the Icarus testbench and the planted faults |
 | signoff/ | sign-off configurations (akari: the channel, core: the drawn input core), locked limits and the pending list |

@@ -254,3 +254,8 @@ Each entry is a failure met while building the first cut of the channel, with it
   - A servo that held `outp` at 0.46 vdd and sank the difference from `in` (a helper's branch, not kept): 1.0189, 1.0107, 1.0332 and 1.0224 at tt, ss_hot, ss_cold and ff_cold. It also lost the supply row over 0.1 to 10 MHz (2.148 mV/V at ss_hot, 3.379 at tt, because `outp` followed the divider inside the servo's band), halved S/N at 10 nF (67.9 to 32.5 at tt, from the servo's low-frequency noise) and fe at tt, 20 nF lost its run-mode start.
   - A resistor RX from `in` to vss (R_F/RX = 0.3, 0.4 and 0.5) with `vcmref` unchanged: ss_cold 1.0204, 1.0248 and 1.0334, ff_cold 1.0206, 1.0161 and 1.0161 (study copies of the top, `signoff sim` at 10 nF).
 - **Fix:** RX = R_F/0.3 in `hbt_bias`, which lifts `outp` by 0.3 V_BE, with `vcmref` raised from 0.424 to 0.44 vdd so that `outn` keeps nearly its level for the comparator. On a study copy: 1.0158, 1.0112, 1.0181 and 1.0183 at tt, ss_hot, ss_cold and ff_cold, with the single-photoelectron rows as before. The margin at the cold corners is under 0.2 %.
+
+## Model record creeping at 100 nF
+- **Failure:** in the clean-clone CI run of fac0b51 the model bench at tt stopped in its sweep: the model's 100 nF record returned below its baseline inside the overshoot's tail window.
+- **Cause:** the model's record creeps by about 2.5 mV in the first microsecond after its operating point (0.5137 to 0.5161 V), which is of the order of the pulse's tail at 100 nF. With RX the rest level moved and the creep came out on the other side of the baseline.
+- **Fix:** each sweep point takes a charge-free record of the same model deck off its pulse. All four corners then passed (`signoff sim`, model bench).
