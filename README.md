@@ -41,60 +41,69 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.687 nV/rtHz | ss_hot | met |
+| input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.689 nV/rtHz | ss_hot | met |
 | input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.518 nV/rtHz | tt | met |
 | input noise at 1 MHz, 5 nF (project row) | at most 1.0 nV/rtHz | 0.727 nV/rtHz | ss_hot | met |
 | S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.3 | tt | met |
-| phase margin, calibrated code | at least 45 deg | 82.1 deg | ss_cold, 5 nF | met |
+| phase margin, calibrated code | at least 45 deg | 82.2 deg | ss_cold, 5 nF | met |
 | rise time 10-90 %, 10 nF | at most 100 ns | 88.2 ns | ss_hot | met |
 | rise time 10-90 %, 10 nF, with 10 ns kept for the blocks still to be drawn (project row) | at most 90 ns | 88.2 ns | ss_hot | met |
-| overshoot after calibration | at most 10 % | 1.26 % | ss_cold, 10 nF | met |
-| supply power at 3.3 V, comparator asleep | at most 18 mW | 17.71 mW | tt | met |
-| V_CE of the array, ramp to steady state | at most 1.5 V | 1.387 V | ss_cold | met |
-| single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.964 | tt | met |
+| overshoot after calibration | at most 10 % | 3.11 % | ss_cold, 20 nF | met |
+| supply power at 3.3 V, comparator asleep | at most 18 mW | 17.69 mW | tt | met |
+| V_CE of the array, ramp to steady state | at most 1.5 V | 1.386 V | ss_cold | met |
+| single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.965 | tt | met |
 | single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.938 | ss_hot, 20 nF | met |
-| overshoot over 6 mismatch samples at tt, 5 nF | at most 10 % | 1.10 % | tt | met |
-| rise over 6 mismatch samples at tt, 10 nF | at most 100 ns | 73.8 ns | tt | met |
-| overshoot over 6 mismatch samples at ss_hot, 5 nF (project row) | at most 10 % | 0.015 % | ss_hot | met |
-| rise over 6 mismatch samples at ss_hot, 10 nF (project row) | at most 100 ns | 89.4 ns | ss_hot | met |
+| overshoot over 6 mismatch samples at tt, 5 nF | at most 10 % | 0.42 % | tt | met |
+| rise over 6 mismatch samples at tt, 10 nF | at most 100 ns | 73.3 ns | tt | met |
+| overshoot over 6 mismatch samples at ss_hot, 5 nF (project row) | at most 10 % | 0.028 % | ss_hot | met |
+| rise over 6 mismatch samples at ss_hot, 10 nF (project row) | at most 100 ns | 88.3 ns | ss_hot | met |
 | comparator asleep after `done` in every fe run (project rows) | cmp_en low | low | every corner and tile | met |
-| common-mode loop phase margin, loop broken | at least 45 deg | 70.0 deg | ff_cold | met |
+| common-mode loop phase margin, loop broken | at least 45 deg | 67.7 deg | ss_cold | met |
 | follower-mode loop phase margin, 20 nF | at least 45 deg | 95.5 deg | ss_hot | met |
-| start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 154.0 us | every corner | met |
-| supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.746 mV/V | ss_hot | met |
-| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.770 mV/V | ss_hot | met |
+| start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 153.9 us | every corner | met |
+| current from vdd in power-down (project row) | at most 10 uA | 0.033 uA | ss_hot | met |
+| release of `pd` to `done`, outputs within 1 %, 20 nF (project row) | at most 200 us | 143.1 us | every corner | met |
+| test-charge step over 2 C_inj V_test / C_F, code 0, 10 nF (project row) | 0.95 to 1.05 | 0.989 | tt | met |
+| test-charge step on the ringing tile at its chosen code (project row) | 0.95 to 1.05 | 0.987 to 1.008 | ff_cold, ss_hot | met |
+| 100 photoelectrons over 100 times one, 10 nF (project row) | 0.98 to 1.02 | 0.984 to 1.019 | ff_cold, ss_cold | met |
+| supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.751 mV/V | ss_hot | met |
+| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.776 mV/V | ss_hot | met |
 | comparator at `outn`'s level and 0.1 V below: 10 % ring flagged at codes 0 to 15 (project row) | none missed | 0 | every corner | met |
 | comparator at both levels: 3 % and clean steps never flagged (project row) | none flagged | 0 | every corner | met |
 | comparator over 24 mismatch samples at tt and 24 at ss_hot, both levels (project rows) | none missed, none flagged | 0, 0 | tt, ss_hot | met |
-| comparator asleep: current from vdd, from ibias, flag (project rows) | at most 10 nA, 10 nA, 0.3 V | 0.734 nA, 0.009 nA, 0 V | ff_cold, ss_hot | met |
+| comparator asleep: current from vdd, from ibias, flag (project rows) | at most 10 nA, 10 nA, 0.3 V | 0.733 nA, 0.009 nA, 0 V | ff_cold, ss_hot | met |
 | comparator 3 us after waking: code-0 ring flagged, clean step not (project rows) | | met | every corner | met |
-| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 5.88 % | ff_cold | met |
+| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 4.36 % | ss_cold | met |
 | ringing tile: phase margin after calibration (project row, 5 deg kept for the blocks still to be drawn) | at least 50 deg | 62.6 deg | ff_cold | met |
 | ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | kept nowhere | every corner | met |
 | low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 78.3 deg, 0 % (code 14) | tt | met |
-| code 15 at 5 nF (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.871, 120.0 ns | tt, ss_hot | met |
+| code 15 at 5 nF, forced through the logic (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.868, 119.3 ns | ff_cold, ss_hot | met |
 | array noise alone, extracted with the straps (core) | at most 1.5 nV/rtHz | 0.696 nV/rtHz | ss_hot | met |
 | C_F against design, 16 codes, extracted (core) | at most 20 % | 1.12 % | ff_cold | met |
 | model against the transistors, 0.4 pC peak at 10 nF | at most 10 % | 0.529 % | ss_hot | met |
 | model S/N after 300 kHz low-pass at 50 nF (stretch) | at least 4 | 21.6 | tt (model) | met |
-| OTA g_md from its block run (project row and goal) | 6.9 to 12.0 mS | 7.72 to 10.89 mS | ss_hot, ff_cold | met |
+| OTA g_md from its block run (project row and goal) | 6.9 to 12.0 mS | 7.73 to 10.90 mS | ss_hot, ff_cold | met |
 | logic testbench failures | 0 | 0 | RTL | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | RTL | met |
 | routing and antenna violations of calib_fsm | 0 | 0 | flow | met |
-| worst slack, slow corner, 5 % derate | at least 0 ns | 0.330 ns (hold) | 1.08 V, 125 C | met |
-| worst slack, fast corner, 5 % derate | at least 0 ns | 0.101 ns (hold) | 1.32 V, -40 C | met |
+| worst slack, slow corner, 5 % derate | at least 0 ns | 0.368 ns (hold) | 1.08 V, 125 C | met |
+| worst slack, fast corner, 5 % derate | at least 0 ns | 0.124 ns (hold) | 1.32 V, -40 C | met |
 
-The OTA's input pair is 2.7 mm wide and its tail 3.5 mA, where it was 2 mm and 3.3 mA. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 6.9 MHz at ss_hot, 10 nF (6.4 before): the rise there is 88.2 ns against 95.1. The wider pair puts 2.8 pF on `col` (2.1 pF before). The power for the larger tail comes from the comparator, which sleeps in run mode (147 uA and its 20 uA bias branch), so the channel draws 17.71 mW at tt against 17.37 before. The block currents are in the datasheet.
+The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset and the array's bases sit at 0 V, so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and the standby bench is the same run stopped as `pd` falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
 
-The calibration keeps code 0 at every corner on the tiles of the specification. On the ringing tile the test step rings by 12 to 45 % at code 0, the walk leaves code 0 at every corner and now ends at code 15 at every corner, with 62.6 to 78.5 deg and at most 5.9 % overshoot. The walk's first clean code there is 13 or above, so the guard of two codes is cut short at code 15 and the bank's range is used to its end on this tile; no walk ends in `cal_fail`. The 5 nF tile with R_S = 0.1 ohm goes to code 14 (78.3 deg). Both walk further than before because the wider pair takes 4 to 5 deg off code 0 and the comparator, now at `outn`'s own level, flags rings between 3 and 10 % at the faster rings of these codes, which its rows allow.
+`outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. The range row is then 0.984 (ff_cold) to 1.019 (ss_cold), inside 0.98 to 1.02 with little margin at the cold corners, where the large pulse expands by about 2 % at every rest level tried. A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
 
-The comparator's slope bank and threshold steering switch through transmission gates, so it works from the lowest `outn` (1.27 V over the ss_hot samples) to the highest (2.22 V at ff_cold). Its bench runs the channel into run mode first, reads `outn` there, and places the test steps at that level and 0.1 V below it, in every corner and sample. While `cmp_en` is low it draws under 1 nA, takes under 0.01 nA from its bias line and holds `flag` at 0 V, and 3 us after waking it flags the code-0 ring and not the clean step.
+The OTA's input pair is 2.7 mm wide and its tail 3.5 mA. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 6.8 MHz at ss_hot, 10 nF: the rise there is 88.2 ns. The wider pair puts 2.8 pF on `col` (tt). The comparator sleeps in run mode (142 uA and its 20 uA bias branch), so the channel draws 17.69 mW at tt. The block currents are in the datasheet.
+
+The calibration keeps code 0 at every corner on the tiles of the specification. On the ringing tile the test step rings strongly at code 0, the walk leaves code 0 at every corner and ends at code 15, with 62.6 to 78.7 deg and at most 4.4 % overshoot; no walk ends in `cal_fail`. The 5 nF tile with R_S = 0.1 ohm goes to code 14 (78.3 deg).
+
+The comparator's slope bank and threshold steering switch through transmission gates, so it works from the lowest `outn` (1.21 V over the ss_hot samples) to the highest (2.09 V at ff_cold). Its bench runs the channel into run mode first, reads `outn` there, and places the test steps at that level and 0.1 V below it, in every corner and sample. While `cmp_en` is low it draws under 1 nA, takes under 0.01 nA from its bias line and holds `flag` at 0 V, and 3 us after waking it flags the code-0 ring and not the clean step.
 
 The array's straps are stacked to TopMetal2 and leave at their middle, 0.047 ohm (emitters) and 0.044 ohm (bases) by the layout script's own figures. They stand in as resistors at the array's ports, because Magic gives no wire resistance to an npn13G2; that is listed in `signoff/pending` with a reason that starts with 'tool:'. A ladder of the eight devices from the same geometry gives the same noise and G1 as the lumped stand-in to five digits (benches/hbt_ladder.sp, run by hand at tt and ss_hot).
 
-The first clean-clone run of this revision took 46.2 minutes on 8 cores (revision 2f052bb: channel rows 2256 s, its six planted faults 383 s, the rest about 7 minutes with `make`'s single-photoelectron run); it ended SIGNOFF FAIL because two of 52 fe points (ss_cold and ff_cold, 20 nF) lost their run-mode operating point, which revision 6089d56 mends (doc/failures.md). A second clean-clone run, of revision 6089d56, took 45.9 minutes (2753 s) on 8 cores with nothing else running: channel rows 2198 s (47 of 47 items), planted faults 426 s, 152 passed and 0 failed, and both configurations SIGNOFF PASS. The figures of the table are from the first run, where they were measured; the second gives the same wherever both measured. An fe point takes 90 to 150 CPU-seconds at the corners and 55 to 100 in a mismatch sample, a point on the ringing tile 300 to 350, and a comparator run about 200 (six comparators a run, both levels, 16 codes). The 52 comparator runs are about half the channel's CPU time, so CI is over its 30-minute aim; that is listed in `signoff/pending` as `ci_time`.
+The figures of the table come from a clean-clone run of `.ci/run` of revision 35c9b0e on 8 cores with nothing else running: 59.8 minutes (3588 s) in all, of which the channel's 52 rows took 2876 s and its seven planted faults 473 s; 173 passed and 0 failed, and signoff/akari.toml and signoff/core.toml both ended SIGNOFF PASS. The CPU time of the channel's runs adds up to about 22,100 s: the 52 comparator runs 13,200 s (189 to 349 s each with eight runs side by side), the 36 fe points 4,700 s (147 to 224 s at the corners, 67 to 167 s in a mismatch sample), the ringing tile 2,060 s (four points), the wake bench 600 s and the startup bench 510 s. CI is therefore well over its 30-minute aim; that is listed in `signoff/pending` as `ci_time`. An earlier clean-clone run of fac0b51 measured the same figures everywhere except the model bench at tt, whose sweep stopped at 100 nF (doc/failures.md); 35c9b0e mends that.
 
-The six planted faults of the channel and the core's bank fault were caught in both runs. With the OTA tail at half width (`signoff sim` on a patched copy) the peak ratio falls to 0.484 at tt and 0.480 at ss_hot (10 nF), caught by the peak-ratio row at typical, and the model bench's g_md falls below 6.9 mS. With the flag read before the latch is cleared the logic bench counts 202 failures.
+All seven planted faults of the channel and the core's bank fault were caught in that run. With the park replica left on in power-down (`signoff sim` on a patched copy) the standby bench reads 105.45 uA at tt.
 
 ## Start-up with other supply ramps
 
