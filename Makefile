@@ -71,9 +71,10 @@ cells-record: netlists
 # COMPARATOR INPUT RANGE (outside CI): the test steps at every code on fixed
 # levels from 1.1 to 2.4 V, at each corner, nominal
 CMP_LEVELS := 1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,2.0,2.1,2.2,2.3,2.4
+JOBS ?= 2
 cmp-range: netlists
 	signoff sim $(CONFIG) cmp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
-	  --at level=$(CMP_LEVELS) -j 2 --out build/signoff/cmp-range
+	  --at level=$(CMP_LEVELS) -j $(JOBS) --out build/signoff/cmp-range
 
 # SUPPLY RAMPS (outside CI): start-up with a 1 us and a 1 ms ramp at the cold corners
 ramps: netlists cosim layout

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/fe.tcl ?-rs OHMS? ?-ls HENRY?, from the project root, under signoff.
+# Usage: tclsh benches/fe.tcl ?-rs OHMS? ?-ls HENRY? ?-scope single?, from the
+# project root, under signoff.
 
 set root [pwd]
 lappend auto_path [file join $root tcl]
@@ -8,16 +9,25 @@ package require akari::bench
 
 # SETTINGS
 # The SiPM series resistance and inductance can be set on the command line
-# (-rs 0.5 -ls 10n) for the low-resistance cases.
+# (-rs 0.5 -ls 10n) for the low-resistance cases. With -scope single the
+# bench stops after the single photoelectron (calibration, pulse and noise),
+# for the main job, whose rows read nothing else.
 set config [bench::setup fe]
 dict with config {}
 set cd [bench::value [bench::setting CD 10n]]
 set rs 2.0
 set ls 0.0
+set scope all
 foreach {option text} $argv {
     switch -- $option {
         -rs {set rs [bench::value $text]}
         -ls {set ls [bench::value $text]}
+        -scope {
+            if {$text ni {all single}} {
+                error "fe: unknown scope $text"
+            }
+            set scope $text
+        }
         default {error "fe: unknown option $option"}
     }
 }
@@ -36,6 +46,16 @@ proc feedback_cap {code} {
 }
 
 # DECK PARTS
+# Time steps around a charge or a test step. The photoelectron's current rises
+# in 1 ns and decays with 10 ns, and the pulse it leaves is some 20 mV on
+# levels near 1.5 V, which the relative truncation tolerance hardly sees: with
+# the largest step at 4 ns and nothing else the 5 nF peak read 14 % high, and
+# the code-15 peak 2.8 % high at 2 ns. bench::time_steps puts a time point
+# every 1 ns for 60 ns after the event and every 2 ns to 500 ns, where the
+# charge arrives and the output rises and peaks; the largest step is 10 ns.
+# At tt, 5 nF, the peak then came within 0.04 % and the rise within 0.02 ns
+# of a run at 0.25 ns steps with the same corners, and code 15 within 0.07 %,
+# in a third of the CPU time of 1 ns steps.
 proc common {{charge 0} {start 1e-6}} {
     global header netlist stdcells top root vdd vddDig cd rs ls
     # rshunt puts 1 Tohm from every node to ground: with the comparator's
@@ -57,6 +77,9 @@ proc common {{charge 0} {start 1e-6}} {
         "cout_p outp 0 2p" \
         "cout_n outn 0 2p" \
         "xsipm ser sipm cd=$cd rs=$rs q=$charge t0=$start"]
+    if {$charge != 0} {
+        lappend lines [bench::time_steps steps_pe $start]
+    }
     if {$ls > 0} {
         lappend lines "lser ser ser_l $ls" "vnin ser_l in 0"
     } else {
@@ -197,7 +220,14 @@ proc run_mode {name c analyses {charge ""} {inject ""} {nodesets nodeset.inc} {t
     if {$charge eq ""} {
         set charge $::charge
     }
-    set deck [join [list "fe run mode, code $c" [common $charge] [static_logic $c 0 $inject $testCharge] \
+    # A test charge's fine steps start at the release of clr, 50 ns ahead of
+    # inj: at ff_cold with 10 ns steps there the run stopped with 'timestep
+    # too small' on an array device between the two edges.
+    set stepLines {}
+    if {$inject ne ""} {
+        set stepLines [bench::time_steps steps_inj [expr {$testCharge ? $inject - 50e-9 : $inject}]]
+    }
+    set deck [join [list "fe run mode, code $c" [common $charge] [static_logic $c 0 $inject $testCharge] $stepLines \
         ".include $probe" \
         ".include [file join $dir $nodesets]" \
         "x1 fb in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe_probe" \
@@ -292,12 +322,12 @@ proc settled {record code {fitFrom 0.5e-6} {fitTo 0.95e-6}} {
 
 # The overshoot is read on the tail from 10 to 40 rise times after the peak, so
 # the record runs to 12 us only on the largest tile (183 ns at ss_hot, 20 nF)
-# and is shorter on the others. Steps stay at 1 ns: at 4 ns the peak of the
-# 10 nF pulse read 14 % high.
+# and is shorter on the others. Steps are at most 10 ns, with the finer steps
+# of bench::time_steps after the charge.
 set record [expr {$cd > 12e-9 ? 12e-6 : ($cd > 6e-9 ? 7e-6 : 5e-6)}]
 set transient [list \
     "save v(outp) v(outn)" \
-    "tran 0.5n $record 0 1n" \
+    "tran 0.5n $record 0 10n" \
     "let out = v(outn) - v(outp)" \
     "wrdata pulse.txt out"]
 set loop {
@@ -340,6 +370,37 @@ if {[bench::setting SEED ""] ne ""} {
     exit 0
 }
 
+# The input-referred density at 1 MHz in nV/rtHz from the noise run's record,
+# with the record's frequencies and output density for the S/N.
+proc noise_figures {} {
+    lassign [measure::read_wrdata noise.txt 3] fn onoise inoise
+    foreach frequency $fn density $inoise {
+        if {$frequency >= 1e6} {
+            return [list [expr {$density*1e9}] $fn $onoise]
+        }
+    }
+    error "fe: the noise record does not reach 1 MHz"
+}
+
+# THE SINGLE PHOTOELECTRON ALONE
+# The main job's rows read the pulse and its S/N, so with -scope single the
+# noise is run and the bench stops before the loop and the other runs.
+if {$scope eq "single"} {
+    run_mode noise $code $noise
+    lassign [noise_figures] en fn onoise
+    puts [format "code = %d" $code]
+    puts [format "cal_fail = %d" $failed]
+    puts [format "done_us = %.3f" $doneMicro]
+    puts [format "cmp_en_run = %d" $cmpAwake]
+    puts [format "peak_ratio = %.4f" $ratio]
+    puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
+    puts [format "overshoot_pct = %.3f" $overshoot]
+    puts [format "en_nv = %.4f" $en]
+    puts [format "snr = %.2f" [measure::snr $t $y $fn $onoise 300e3 $base]]
+    puts [format "cpu_s = %.1f" [bench::cpu]]
+    exit 0
+}
+
 run_mode loop $code $loop
 run_mode noise $code $noise
 
@@ -351,14 +412,7 @@ proc loop_margin {file} {
 }
 set margin [loop_margin loop.txt]
 
-lassign [measure::read_wrdata noise.txt 3] fn onoise inoise
-set en ""
-foreach frequency $fn density $inoise {
-    if {$frequency >= 1e6} {
-        set en [expr {$density*1e9}]
-        break
-    }
-}
+lassign [noise_figures] en fn onoise
 set snr [measure::snr $t $y $fn $onoise 300e3 $base]
 
 set osReset $overshoot
@@ -379,7 +433,7 @@ if {$code != 0} {
 set chargeEdge 4e-6
 proc test_charge {name c} {
     global chargeEdge transient record
-    set analyses [string map [list "tran 0.5n $record 0 1n" "tran 0.5n [expr {$chargeEdge + 0.8e-6}] 0 1n"] $transient]
+    set analyses [string map [list "tran 0.5n $record 0 10n" "tran 0.5n [expr {$chargeEdge + 0.8e-6}] 0 10n"] $transient]
     lassign [settled [run_settled $name $c $analyses 0 $chargeEdge 1] $c 2.5e-6 3.93e-6] t y
     set first [lsearch -bisect -real $t 3.5e-6]
     set base [measure::baseline [lrange $t $first end] [lrange $y $first end] [expr {$chargeEdge - 0.05e-6}]]
@@ -388,7 +442,12 @@ proc test_charge {name c} {
     set step [measure::decayed_step $t $y [expr {$chargeEdge + 3e-9}] $tau 0.45e-6 0.75e-6]
     return [expr {$step/(2*1e-12*1.5/(8e-12 + (15 - $c)*2e-12))}]
 }
-set tpRatio [test_charge testcharge $code]
+# The test-charge rows are set at 10 nF and on the ringing tile at 2 nF, so
+# the run is made at those points alone.
+set testPoint [expr {abs($cd - 10e-9) < 1e-12 || abs($cd - 2e-9) < 1e-12}]
+if {$testPoint} {
+    set tpRatio [test_charge testcharge $code]
+}
 
 # TEST STEP AT THE RESET CODE
 # Where the walk has left code 0, the step at code 0 as the comparator sees
@@ -397,7 +456,7 @@ set tpRatio [test_charge testcharge $code]
 # a microsecond before its end.
 if {$code != 0} {
     set stepRecord [expr {min($record, 6e-6)}]
-    lassign [settled [run_settled teststep 0 [string map [list "tran 0.5n $record 0 1n" "tran 0.5n $stepRecord 0 1n"] $transient] 0 1e-6] 0] ts ys
+    lassign [settled [run_settled teststep 0 [string map [list "tran 0.5n $record 0 10n" "tran 0.5n $stepRecord 0 10n"] $transient] 0 1e-6] 0] ts ys
     set baseTest [measure::baseline $ts $ys 0.9e-6]
     set riseTest [measure::rise_time $ts $ys $baseTest]
     set osTest [measure::overshoot $ts $ys -baseline $baseTest -from [expr {10*$riseTest}] \
@@ -415,7 +474,7 @@ if {$code != 0} {
 # and its offset is printed.
 set hundred [expr {abs($cd - 10e-9) < 1e-12}]
 if {$hundred} {
-    set short [string map [list "tran 0.5n $record 0 1n" "tran 0.5n 3e-6 0 1n"] $transient]
+    set short [string map [list "tran 0.5n $record 0 10n" "tran 0.5n 3e-6 0 10n"] $transient]
     set best ""
     foreach nodesets {nodeset.inc nodeset_other.inc} {
         run_mode range_zero_[file rootname $nodesets] $code $short 0 "" $nodesets
@@ -443,9 +502,12 @@ if {$hundred} {
 }
 
 # CROSSOVER AT CODE 15
-# With vpark a low impedance, the crossover follows C_F across the bank.
-run_mode loop15 15 $loop
-set crossing15 [dict get [loop_margin loop.txt] f_hz]
+# With vpark a low impedance, the crossover follows C_F across the bank. It is
+# printed beside the code-15 rows at 5 nF, and run there alone.
+if {abs($cd - 5e-9) < 1e-12} {
+    run_mode loop15 15 $loop
+    set crossing15 [dict get [loop_margin loop.txt] f_hz]
+}
 
 # SLOWEST CODE
 # The calibration keeps code 0 on most tiles, so the bank's other codes are
@@ -461,7 +523,7 @@ if {$slowest} {
         "x1 in outp outn ibias vtest code_d3 code_d2 code_d1 code_d0 inj_d clr_d rst_d cmp_en_d pd_d flag_d vdd vdd_dig 0 akari_fe" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(outp) v(outn) v(in) v(rst_d) v(code_d3) v(code_d2) v(code_d1) v(code_d0)" \
-        "tran 0.5n 19.5u 0 2n" \
+        "tran 0.5n 19.5u 0 10n" \
         "let out = v(outn) - v(outp)" \
         "meas tran in_run find v(in) at=11.4u" \
         "meas tran reset_end when v(rst_d)=[expr {$vddDig/2}] fall=1" \
@@ -502,7 +564,9 @@ if {$code != 0} {
     puts [format "os_test_reset_pct = %.3f" $osTest]
     puts [format "test_step_mv = %.2f" [expr {1e3*$stepTest}]]
 }
-puts [format "tp_ratio = %.4f" $tpRatio]
+if {$testPoint} {
+    puts [format "tp_ratio = %.4f" $tpRatio]
+}
 if {$hundred} {
     puts [format "peak_100pe_v = %.4f" $peak100]
     puts [format "linearity_100pe = %.4f" $linearity]
@@ -513,7 +577,9 @@ puts [format "pm_deg = %.2f" [dict get $margin pm_deg]]
 puts [format "pm_f_mhz = %.3f" [expr {[dict get $margin f_hz]/1e6}]]
 puts [format "crossings = %d" [dict get $margin crossings]]
 puts [format "f_code0_mhz = %.3f" [expr {$crossing0/1e6}]]
-puts [format "f_code15_ratio = %.3f" [expr {$crossing15/$crossing0}]]
+if {[info exists crossing15]} {
+    puts [format "f_code15_ratio = %.3f" [expr {$crossing15/$crossing0}]]
+}
 puts [format "en_nv = %.4f" $en]
 puts [format "snr = %.2f" $snr]
 if {$slowest} {

@@ -185,8 +185,10 @@ proc ::bench::complex {re im} {
 # Copy of the top in the run folder with each instance on supply nets of its
 # own, vdd_NAME and vdd_dig_NAME, fed from vdd and vdd_dig through a 0 V meter
 # vm_NAME or vmd_NAME, so that a transient gives each block's current. Returns
-# the path of the copy and the meters of each supply.
-proc ::bench::supply_copy {top} {
+# the path of the copy and the meters of each supply. supplies pairs each
+# metered net with the prefix of its meters; a net that one block feeds to
+# another, such as the array's switched supply, is metered the same way.
+proc ::bench::supply_copy {top {supplies {vdd vm vdd_dig vmd}}} {
     variable benchName
     set channel [open $top]
     set lines [split [read $channel] \n]
@@ -202,7 +204,10 @@ proc ::bench::supply_copy {top} {
     }
 
     set copy {}
-    set meters {vdd {} vdd_dig {}}
+    set meters {}
+    foreach supply [dict keys $supplies] {
+        dict set meters $supply {}
+    }
     foreach line $joined {
         if {![regexp {^x(\S+)\s} $line -> name]} {
             lappend copy $line
@@ -211,7 +216,7 @@ proc ::bench::supply_copy {top} {
         set words [regexp -all -inline {\S+} $line]
         set body [lrange $words 1 end-1]
         set used {}
-        foreach supply {vdd vdd_dig} prefix {vm vmd} {
+        dict for {supply prefix} $supplies {
             if {$supply in $body} {
                 set body [lmap word $body {expr {$word eq $supply ? "${supply}_$name" : $word}}]
                 lappend copy "${prefix}_$name $supply ${supply}_$name 0"
@@ -286,6 +291,35 @@ proc ::bench::static_logic {vddDig reset {code 0} {pd 0}} {
         "vpd pd_s 0 [expr {$pd ? $vddDig : 0}]" "rpd pd_s pd_d 100" \
         "cflag flag_d 0 5f"
     return [join $lines \n]
+}
+
+# Time points around a charge or a test step at time event: a voltage source
+# on its own node name, which nothing else touches, with a PWL corner every
+# 1 ns for the first 60 ns and every 2 ns to 500 ns after the event. ngspice
+# puts a time point on every corner, so the steps stay fine while the charge
+# arrives and the output rises, whatever the largest step of the transient.
+proc ::bench::time_steps {name event} {
+    variable benchName
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "$benchName: no node name \"$name\" for time steps"
+    }
+    if {![string is double -strict $event] || !($event > 0) || $event > 1} {
+        error "$benchName: time steps at \"$event\" s"
+    }
+    set corners {}
+    for {set k 0} {$k <= 60} {incr k} {
+        lappend corners [expr {$k*1e-9}]
+    }
+    for {set k 62} {$k <= 500} {incr k 2} {
+        lappend corners [expr {$k*1e-9}]
+    }
+    set points {0 0}
+    set level 0
+    foreach corner $corners {
+        lappend points [format %.10g [expr {$event + $corner}]] $level
+        set level [expr {1 - $level}]
+    }
+    return [join [list "v$name $name 0 pwl($points)" "r$name $name 0 1meg noisy=0"] \n]
 }
 
 proc ::bench::channel_instance {} {

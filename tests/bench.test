@@ -132,6 +132,27 @@ test meters-1.1 {each instance gets its own supply nets and meters} -setup {
     cd $here
 } -result {{vdd {vm_ota vm_up} vdd_dig {vmd_up vmd_buf}} 1 1 1 1 0}
 
+test meters-1.3 {a switched supply that one block feeds to another is metered too} -setup {
+    set directory [makeDirectory meters3]
+    set top [makeFile [join {
+        ".subckt akari_fe in outp vdd vdd_dig vss"
+        "xhbt in col varr vss hbt_stage"
+        "xref col in varr vdd vss hbt_bias"
+        ".ends akari_fe"} \n] top.spice $directory]
+    set here [pwd]
+    cd $directory
+} -body {
+    lassign [bench::supply_copy $top {vdd vm vdd_dig vmd varr vmr}] path meters
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list $meters [string match "*vmr_hbt varr varr_hbt 0*" $text] \
+        [string match "*xhbt in col varr_hbt vss hbt_stage*" $text] \
+        [string match "*xref col in varr_ref vdd_ref vss hbt_bias*" $text]
+} -cleanup {
+    cd $here
+} -result {{vdd vm_ref vdd_dig {} varr {vmr_hbt vmr_ref}} 1 1 1}
+
 test meters-1.2 {an instance with no supply fails} -setup {
     set directory [makeDirectory meters2]
     set top [makeFile ".subckt akari_fe in outp vdd vss\nxr in outp r1k\n.ends akari_fe" top.spice $directory]
@@ -161,6 +182,24 @@ test calibration-1.1 {bridged nodes in order and the input vector as given} -bod
         [regexp {freq_array=\[(\S+) (\S+)\]} [lsearch -inline $lines ".model clock *"] -> low high] \
         [expr {$low == 2e7 && $high == 2e7}]
 } -result {{ain [rst_n flag_d pd_d] [d_rst_n d_flag d_pd] to_logic} {afsm [d_pd d_flag d_rst_n d_clk] [d_cmp_en d_cal_fail d_done ~d_amp_rst ~d_clr d_inj d_code3 d_code2 d_code1 d_code0] calib} 1 1}
+
+test steps-1.1 {a corner every 1 ns for 60 ns, then every 2 ns to 500 ns after the event} -body {
+    lassign [split [bench::time_steps steps_pe 1e-6] \n] source load
+    regexp {^vsteps_pe steps_pe 0 pwl\((.*)\)$} $source -> points
+    set times [lmap {t v} $points {set t}]
+    set gaps {}
+    foreach a [lrange $times 1 end-1] b [lrange $times 2 end] {
+        lappend gaps [format %.3g [expr {($b - $a)*1e9}]]
+    }
+    list [llength $times] [lindex $times 0] [lindex $times 1] [lindex $times 61] [lindex $times end] \
+        [lsort -unique [lrange $gaps 0 59]] [lsort -unique [lrange $gaps 60 end]] $load
+} -result {282 0 1e-06 1.06e-06 1.5e-06 1 2 {rsteps_pe steps_pe 0 1meg noisy=0}}
+
+test steps-1.2 {an event at no time, or a name that is not a node, fails} -body {
+    list [catch {bench::time_steps steps 0} a] [catch {bench::time_steps steps -1e-6} b] \
+        [catch {bench::time_steps steps 1u} c] [catch {bench::time_steps "x y" 1e-6} d] \
+        [string match "*time steps at*" $a] [string match "*no node name*" $d]
+} -result {1 1 1 1 1 1}
 
 # COSIM HOLD
 test hold-1.1 {each library's hold, not its neighbour's} -setup {

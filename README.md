@@ -9,11 +9,13 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 ## Block diagram
 
 ```
- vdd -- R_P --+-- col ------------> inp  +--------+  outp --+------------> out pair
-              |  clamp  cref -RC-> inn  | ota_fc |  outn --+---> cmp_os (sig, code)
-  in --+------+-- Q1..Q8 npn13G2        +--------+          |
-       |                                                    |
-       +---- cf_bank: R_F || C_F(code), reset switch -------+  (feedback from outp only)
+ vdd -- MSW (open in pd) -- varr -- R_P --+
+                                          |
+              +---------------------------+-- col ----------> inp  +--------+  outp --+------------> out pair
+              |  clamp, MCD (col to vss in pd)  cref -RC-> inn  | ota_fc |  outn --+---> cmp_os (sig, code)
+  in --+------+-- Q1..Q8 npn13G2                                 +--------+          |
+       |                                                                             |
+       +---- cf_bank: R_F || C_F(code), reset switch --------------------------------+  (feedback from outp only)
        +---- injector: 1 pF, bottom plate to vtest on inj
  SiPM tile (C_D, R_S, 0.4 pC pulse)
 
@@ -24,8 +26,8 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 
 | cell | kind | ports |
 |---|---|---|
-| hbt_stage | xschem, drawn | in col vdd vss |
-| hbt_bias | xschem | col cref vpark clamp_en ibias pd vdd vss |
+| hbt_stage | xschem, drawn | in col vdd vss (vdd is R_P's top, on `varr` in the top) |
+| hbt_bias | xschem | col cref vpark clamp_en ibias in pd varr vdd vss |
 | ota_fc | xschem | inp inn outp outn ibias pd vdd vss |
 | cf_bank | xschem, drawn | out in vpark code3 code2 code1 code0 rst vdd vss |
 | injector | xschem | in inj vtest vdd vss |
@@ -89,7 +91,7 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 | worst slack, slow corner, 5 % derate | at least 0 ns | 0.368 ns (hold) | 1.08 V, 125 C | met |
 | worst slack, fast corner, 5 % derate | at least 0 ns | 0.124 ns (hold) | 1.32 V, -40 C | met |
 
-The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset and the array's bases sit at 0 V, so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and the standby bench is the same run stopped as `pd` falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
+The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset, the array's bases sit at 0 V and its collector load is cut from vdd with `col` held at vss (so the array sees no V_CB), so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and the standby bench is the same run stopped as `pd` falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
 
 `outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. The range row is then 0.984 (ff_cold) to 1.019 (ss_cold), inside 0.98 to 1.02 with little margin at the cold corners, where the large pulse expands by about 2 % at every rest level tried. A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
 
@@ -157,11 +159,11 @@ The project is signed off by `signoff`, the sign-off command installed on the de
 The design machines carry ngspice 45 (with OSDI and d_cosim), OpenVAF, xschem, Magic, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run` installs the Debian packages that the flow uses and then runs the test command.
 
 ```
-make          # netlists, cosimulation libraries and the single-photoelectron run at typical
+make          # netlists, cosimulation libraries, layout and the single-photoelectron run at typical
 make check    # the project's tests (tests/all.tcl), then signoff run on signoff/akari.toml and signoff/core.toml
 ```
 
-`make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make cmp-range` (the comparator's steps at fixed levels, `CMP_LEVELS=...`, outside CI), `make ramps` (start-up with a 1 us and a 1 ms supply ramp, outside CI), `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias), `make model` (the Verilog-A model), `make model-records` (the model's long records at every corner, outside CI), `make flow` and `make flow-plot` (the logic through the stock flow and its picture) and `make plots RUN=...` (the datasheet curves).
+`make` runs the fe bench at tt, 10 nF, with `-scope single`: the calibration with the logic acting, the pulse and its noise, which are all that its rows (benches/demo.toml) read; it prints each row with its figure. `make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make cmp-range` (the comparator's steps at fixed levels, `CMP_LEVELS=...`, `JOBS=...` runs side by side, outside CI), `make ramps` (start-up with a 1 us and a 1 ms supply ramp, outside CI), `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias), `make model` (the Verilog-A model), `make model-records` (the model's long records at every corner, outside CI), `make flow` and `make flow-plot` (the logic through the stock flow and its picture) and `make plots RUN=...` (the datasheet curves).
 
 ## Layout
 

@@ -259,3 +259,22 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** in the clean-clone CI run of fac0b51 the model bench at tt stopped in its sweep: the model's 100 nF record returned below its baseline inside the overshoot's tail window.
 - **Cause:** the model's record creeps by about 2.5 mV in the first microsecond after its operating point (0.5137 to 0.5161 V), which is of the order of the pulse's tail at 100 nF. With RX the rest level moved and the creep came out on the other side of the baseline.
 - **Fix:** each sweep point takes a charge-free record of the same model deck off its pulse. All four corners then passed (`signoff sim`, model bench).
+
+## Code-15 peak read high with 2 ns steps
+- **Failure:** the code-15 pulse (fe at tt, 5 nF, forced through the logic) read a peak ratio of 0.9257 with its transient at 2 ns steps at most. With 0.25 ns steps and a time point on every corner of the charge's current it reads 0.9006, so the sign-off figure was 2.8 % high. The calibrated pulse at 1 ns steps was 0.04 % low on the same comparison.
+- **Cause:** the photoelectron's current rises in 1 ns and decays with 10 ns, and no time point was placed on its corners. The pulse is some 20 mV on levels near 1.5 V, so the relative truncation tolerance does not shorten the steps while the charge arrives, and the charge integrated into C_D depends on where the steps fall. With 4 ns steps the 5 nF peak read 14 % high, the reason the pulse runs had been held at 1 ns.
+- **Fix:** fe puts a source that the channel does not see beside every charge and test step, with a PWL corner every 1 ns for 60 ns and every 2 ns to 500 ns after the event; the largest step is then 10 ns. Code 15 reads 0.9012 (0.07 % from the fine run) and the calibrated 5 nF pulse 0.04 % from it, in a third of the CPU time of the 1 ns runs (fe at tt, by hand on the decks of `signoff sim`).
+
+## CI over its 30-minute aim
+- **Failure:** the clean-clone `.ci/run` took 45.9 minutes on 6089d56 and 59.8 minutes on 35c9b0e on 8 cores, against 30.
+- **Cause:** the channel's runs add up to some 22,100 CPU-s, 13,200 of them in the 52 comparator runs (24 mismatch samples at tt and 24 at ss_hot, each with six comparators at 16 codes), and the planted faults run after the rows, four corners one after another, for another 473 s. Without the comparator's mismatch samples the rest still needs close to 30 minutes (see `ci_time` in `signoff/pending`).
+- **Attempts:**
+  - The comparator deck's numerics (two codes by hand at tt): looser truncation or relative tolerances and trap integration stop with 'timestep too small'; itl4, xmu and the largest step save nothing.
+  - The comparator deck split by step kind (the two ringing steps in one deck, the four others in another) and reltol 3e-4, on the ff_cold deck by hand with six runs side by side. Code 0 took 12.3 s for the six comparators as they are, 13.9 s split (6.0 and 7.9 s), 10.0 s unsplit at 3e-4 and 8.3 s split at 3e-4; run over the 16 codes, the split decks at 3e-4 stopped with 'timestep too small' at code 1 (the ringing steps' deck, on `sig` at 193 ns, during the ring) and at code 7 (the other deck, on `rcb` at 109 ns).
+  - Kept: the main job's fe run stops after the single photoelectron (`-scope single`); the test charge runs only at the C_D of its rows; the code-15 crossover only at 5 nF; and the pulse runs take the fine steps only around the charge (above), which halves the fe runs.
+- **Fix:** none that meets 30 minutes without cutting rows; `ci_time` stays in `signoff/pending` with the time of the last clean-clone run.
+
+## Array at V_CB = vdd in power-down
+- **Failure:** in power-down the array's bases were held at 0 V through the reset switch while `col` rested at vdd through R_P, so V_CB and V_CE were up to 3.6 V at ff_cold (wake bench). The kit's process specification (Bipolar Parameters, npn13g2) gives BVCBO at least 3.8 V and BVCEO at least 1.4 V, on its monitor device at room temperature; avalanche breakdown sits lower at -40 C.
+- **Cause:** power-down cut every bias but left R_P on vdd, and with no array current nothing drops across it.
+- **Fix:** `hbt_bias` feeds R_P's top (`varr`) from vdd through `MSW`, a PMOS 1 mm wide that `pd` opens, and `MCD` holds `col` at vss in power-down. At ff_cold `col` then sits under 1 uV in power-down, and rises to 1.14 V only while the supply ramps with `pd` high, before `pd_h` is up. In run mode the switch drops some 4 mV: the array's current at tt went from 1056.0 to 1053.5 uA and power from 17.69 to 17.686 mW; hbt_vce, the wake time and the supply rows moved by under 0.2 % (`signoff sim` at one corner each).
