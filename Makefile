@@ -86,15 +86,19 @@ ramps: netlists cosim layout
 # do not pair, and the tile with 10 nH in series
 CROSSINGS := benches/crossings.toml
 crossings: netlists cosim layout
-	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings/lvl
+	@# every command runs, and the target fails if any of them did: power at
+	@# ff_passive_wcs is taken at 3.6 V, where supply_power prints a miss
+	status=0; \
+	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings/lvl || status=1; \
 	signoff sim $(CROSSINGS) ota cmp startup supply power injector bias_gen cfstep lvl \
-	  --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0 --out build/signoff/crossings/blocks
+	  --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0 --out build/signoff/crossings/blocks || status=1; \
 	signoff sim $(CROSSINGS) fe --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --at cd=10n \
-	  --samples 0 --out build/signoff/crossings/fe
+	  --samples 0 --out build/signoff/crossings/fe || status=1; \
 	signoff sim $(CROSSINGS) fe_ring --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --at cd=2n \
-	  --samples 0 --out build/signoff/crossings/fe_ring
+	  --samples 0 --out build/signoff/crossings/fe_ring || status=1; \
 	signoff sim $(CROSSINGS) fe_inductance --corner tt,ff_cold --at cd=5n \
-	  --samples 0 --out build/signoff/crossings/fe_inductance
+	  --samples 0 --out build/signoff/crossings/fe_inductance || status=1; \
+	exit $$status
 
 # LOGIC UNDER D_COSIM ALONE (outside CI); the deck names the library relative to its folder
 cosim-smoke: cosim

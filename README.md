@@ -136,19 +136,20 @@ Before the corners count as closed, each block's shortest bench was run once at 
 
 | bench | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|
-| cmp: missed rings, false flags | 0, 0 | 0, 0 | 0, 0 |
-| ota: CMFB margin (broken loop), deg | 68.1 | 69.1 | 71.6 |
-| startup: time to `done` with outputs settled, us | 153.9 | 153.9 | 153.9 |
-| startup: largest V_CE, V | 1.216 | 1.265 | 1.397 |
-| supply: at 1 MHz, largest 0.1 to 10 MHz, mV/V | 0.76, 0.80 | 0.73, 0.77 | 0.43, 0.45 |
-| power (supply of the corner), mW | 15.7 | 15.4 | 19.7 at 3.6 V |
+| cmp: missed rings, false flags (both levels) | 0, 0 | 0, 0 | 0, 0 |
+| ota: CMFB margin (broken loop), deg | 65.5 | 67.7 | 85.2 |
+| startup: time to `done` with outputs settled, us | 153.95 | 153.95 | 153.95 |
+| startup: largest V_CE, V | 1.216 | 1.264 | 1.397 |
+| supply: at 1 MHz, largest 0.1 to 10 MHz, mV/V | 0.97, 1.08 | 0.92, 1.02 | 0.52, 0.58 |
+| power (supply of the corner), mW | 15.9 | 15.6 | 20.0 at 3.6 V |
 | injector: charge, pC | 1.35 | 1.35 | 1.65 |
-| fe at 10 nF: code, rise, margin, noise | 0, 93.1 ns, 111.5 deg, 0.62 nV/rtHz | 0, 97.3 ns, 111.0 deg, 0.62 nV/rtHz | 0, 64.7 ns, 101.5 deg, 0.42 nV/rtHz |
-| fe on the ringing tile: code, overshoot, margin | 14, 0.19 %, 80.0 deg | 9, 1.83 %, 68.5 deg | 15, 3.79 %, 68.1 deg |
+| fe at 10 nF: code, rise, margin, noise | 0, 87.7 ns, 107.5 deg, 0.62 nV/rtHz | 0, 91.5 ns, 107.7 deg, 0.62 nV/rtHz | 0, 61.5 ns, 95.8 deg, 0.42 nV/rtHz |
+| fe at 10 nF: test charge, 100 photoelectrons over 100 times one | 0.989, 0.929 | 0.988, 0.930 | 0.990, 1.030 |
+| fe on the ringing tile: code, overshoot, margin | 15, 0.04 %, 78.0 deg | 15, 0 %, 79.9 deg | 15, 6.84 %, 60.8 deg |
 
-Every block works at these corners. The ota bench first lost its tight operating point at ss_passive_bcs; it now retries at a looser tolerance, and the figure above is from that rerun. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical). The level shifters' own crossing (1.08 V logic against a 3.6 V supply, the first line of `make crossings`) was not rerun, because lvl_up and lvl_dn did not change; lvl ran at the three corners above with their own logic supply. None of these crossings was rerun on the present revision, whose OTA (wider pair, larger tail) and comparator (transmission gates, sleep) differ from those they were run on: the table is that of the earlier revisions, which had the 2 mm pair and the PMOS-switched comparator, and the crossings are open again for ota_fc and cmp_os.
+These figures are from `make crossings` on revision ffcfe96 (the blocks, the level shifters' own crossing of 1.08 V logic against a 3.6 V supply, then fe, fe_ring and fe_inductance, the last three run by hand with the target's commands after the blocks' command had stopped the target on the expected power miss at 3.6 V; the target now runs every command and fails at the end if any did). The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.929 and 0.930 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor) and expanded to 1.030 at ff_passive_wcs, against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 91.5 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
 
-The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 13.5 % (tt) and 19.8 % (ff_cold), and the loop crosses unity again at 788 and 904 MHz. The fast test step rings by 181 and 274 % there, so the walk leaves code 0 and keeps code 14 (tt) and 15 (ff_cold), where the pulse overshoots by 0.13 and 0 % with 82.4 and 79.5 deg. At tt the loop run at code 15 lost its operating point from the node sets of code 14 and passed at the looser tolerance that fe then tries once for small-signal runs.
+The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 18.3 % (tt) and 23.9 % (ff_cold), and the loop crosses unity again at 755 and 863 MHz. The fast test step rings by 186 and 271 % there, so the walk leaves code 0 and ends at code 15 at both corners, where the pulse does not overshoot, with 80.9 and 75.4 deg. At ff_cold the step still flagged at code 15, so the logic raised `cal_fail` and kept code 15, as designed. The ff_cold run is from revision ffcfe96; at tt that revision's follower-state operating point failed with 10 nH (doc/failures.md), and the tt figures are from the next revision, whose only change there is `MSW`'s diffusion areas.
 
 ## Sign-off and open items
 

@@ -277,4 +277,4 @@ Each entry is a failure met while building the first cut of the channel, with it
 ## Array at V_CB = vdd in power-down
 - **Failure:** in power-down the array's bases were held at 0 V through the reset switch while `col` rested at vdd through R_P, so V_CB and V_CE were up to 3.6 V at ff_cold (wake bench). The kit's process specification (Bipolar Parameters, npn13g2) gives BVCBO at least 3.8 V and BVCEO at least 1.4 V, on its monitor device at room temperature; avalanche breakdown sits lower at -40 C.
 - **Cause:** power-down cut every bias but left R_P on vdd, and with no array current nothing drops across it.
-- **Fix:** `hbt_bias` feeds R_P's top (`varr`) from vdd through `MSW`, a PMOS 1 mm wide that `pd` opens, and `MCD` holds `col` at vss in power-down. At ff_cold `col` then sits under 1 uV in power-down, and rises to 1.14 V only while the supply ramps with `pd` high, before `pd_h` is up. In run mode the switch drops some 4 mV: the array's current at tt went from 1056.0 to 1053.5 uA and power from 17.69 to 17.686 mW; hbt_vce, the wake time and the supply rows moved by under 0.2 % (`signoff sim` at one corner each).
+- **Fix:** `hbt_bias` feeds R_P's top (`varr`) from vdd through `MSW`, a PMOS 1 mm wide that `pd` opens, and `MCD` holds `col` at vss in power-down. At ff_cold `col` then sits under 1 uV in power-down, and rises to 1.14 V only while the supply ramps with `pd` high, before `pd_h` is up. With `MSW`'s diffusion areas typed by hand, by analogy with the clamp's, the follower-state operating point of the 10 nH tile at tt (a crossing, `make crossings`) failed by gmin and source stepping; with the areas from the kit's own formula, which the model applies when none are given, it converged, as it did with the typed areas at 500 um width. In run mode the switch drops some 4 mV: the array's current at tt went from 1056.0 to 1053.5 uA and power from 17.69 to 17.686 mW; hbt_vce, the wake time and the supply rows moved by under 0.2 % (`signoff sim` at one corner each).
