@@ -9,13 +9,11 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 ## Block diagram
 
 ```
- vdd -- MSW (open in pd) -- varr -- R_P --+
-                                          |
-              +---------------------------+-- col ----------> inp  +--------+  outp --+------------> out pair
-              |  clamp, MCD (col to vss in pd)  cref -RC-> inn  | ota_fc |  outn --+---> cmp_os (sig, code)
-  in --+------+-- Q1..Q8 npn13G2                                 +--------+          |
-       |                                                                             |
-       +---- cf_bank: R_F || C_F(code), reset switch --------------------------------+  (feedback from outp only)
+ vdd -- R_P --+-- col ------------> inp  +--------+  outp --+------------> out pair
+              |  clamp  cref -RC-> inn  | ota_fc |  outn --+---> cmp_os (sig, code)
+  in --+------+-- Q1..Q8 npn13G2        +--------+          |
+       |                                                    |
+       +---- cf_bank: R_F || C_F(code), reset switch -------+  (feedback from outp only)
        +---- injector: 1 pF, bottom plate to vtest on inj
  SiPM tile (C_D, R_S, 0.4 pC pulse)
 
@@ -26,8 +24,8 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 
 | cell | kind | ports |
 |---|---|---|
-| hbt_stage | xschem, drawn | in col vdd vss (vdd is R_P's top, on `varr` in the top) |
-| hbt_bias | xschem | col cref vpark clamp_en ibias in pd varr vdd vss |
+| hbt_stage | xschem, drawn | in col vdd vss |
+| hbt_bias | xschem | col cref vpark clamp_en ibias in pd vdd vss |
 | ota_fc | xschem | inp inn outp outn ibias pd vdd vss |
 | cf_bank | xschem, drawn | out in vpark code3 code2 code1 code0 rst vdd vss |
 | injector | xschem | in inj vtest vdd vss |
@@ -91,7 +89,7 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 | worst slack, slow corner, 5 % derate | at least 0 ns | 0.368 ns (hold) | 1.08 V, 125 C | met |
 | worst slack, fast corner, 5 % derate | at least 0 ns | 0.124 ns (hold) | 1.32 V, -40 C | met |
 
-The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset, the array's bases sit at 0 V and its collector load is cut from vdd with `col` held at vss (so the array sees no V_CB), so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and the standby bench is the same run stopped as `pd` falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
+The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset and the array's bases sit at 0 V (with `col` at vdd, so the array has V_CB up to 3.6 V at no current, listed in `signoff/pending`), so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and the standby bench is the same run stopped as `pd` falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
 
 `outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. The range row is then 0.984 (ff_cold) to 1.019 (ss_cold), inside 0.98 to 1.02 with little margin at the cold corners, where the large pulse expands by about 2 % at every rest level tried. A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
 
@@ -147,7 +145,7 @@ Before the corners count as closed, each block's shortest bench was run once at 
 | fe at 10 nF: test charge, 100 photoelectrons over 100 times one | 0.989, 0.929 | 0.988, 0.930 | 0.990, 1.030 |
 | fe on the ringing tile: code, overshoot, margin | 15, 0.04 %, 78.0 deg | 15, 0 %, 79.9 deg | 15, 6.84 %, 60.8 deg |
 
-These figures are from `make crossings` on revision ffcfe96 (the blocks, the level shifters' own crossing of 1.08 V logic against a 3.6 V supply, then fe, fe_ring and fe_inductance, the last three run by hand with the target's commands after the blocks' command had stopped the target on the expected power miss at 3.6 V; the target now runs every command and fails at the end if any did). The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.929 and 0.930 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor) and expanded to 1.030 at ff_passive_wcs, against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 91.5 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
+These figures are from `make crossings` on revision ffcfe96, which had the power-down switch `MSW` in series with R_P (some 4 mV in run mode) that was taken out again afterwards; the rest of the circuit is as now (the blocks, the level shifters' own crossing of 1.08 V logic against a 3.6 V supply, then fe, fe_ring and fe_inductance, the last three run by hand with the target's commands after the blocks' command had stopped the target on the expected power miss at 3.6 V; the target now runs every command and fails at the end if any did). The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.929 and 0.930 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor) and expanded to 1.030 at ff_passive_wcs, against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 91.5 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
 
 The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 18.3 % (tt) and 23.9 % (ff_cold), and the loop crosses unity again at 755 and 863 MHz. The fast test step rings by 186 and 271 % there, so the walk leaves code 0 and ends at code 15 at both corners, where the pulse does not overshoot, with 80.9 and 75.4 deg. At ff_cold the step still flagged at code 15, so the logic raised `cal_fail` and kept code 15, as designed. The ff_cold run is from revision ffcfe96; at tt that revision's follower-state operating point failed with 10 nH (doc/failures.md), and the tt figures are from the next revision, whose only change there is `MSW`'s diffusion areas.
 

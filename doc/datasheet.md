@@ -203,7 +203,7 @@ Outside CI, `make cmp-range` places the steps at fixed levels (nominal, schemati
 
 A detector's slow control drives five inputs of the logic besides its reset. They are asynchronous to the clock and pass two-flop synchronisers, so every time below is counted from the logic's own clock edges at 20 MHz. Requests that arrive while a wait, a walk or a test charge is running are dropped, not queued, and `cal_start` wins where both requests arrive in the same cycle.
 
-- **Power-down (`pd`).** The analog side takes `pd_d` through a kit buffer and `lvl_up`. In `bias_gen` the mirror branches are cut and the mirror gates pulled to vdd, in `ota_fc` the bias lines are pulled to their rails, the `vcmref` divider is opened and both outputs are pulled to vss, and in `hbt_bias` the park replica is opened and the clamp gates are held at vdd. The logic is held in its reset state, so `amp_rst` is high and the reset switch ties `in` to `outp` at 0 V: the array carries no current. `hbt_bias` opens `MSW`, the 1 mm PMOS that feeds R_P's top (`varr`) from vdd, and `MCD` holds `col` at vss, so the array sits at V_CB = V_CE = 0 (under 1 uV at ff_cold, wake bench) instead of V_CB = 3.6 V, which the kit's process specification puts within 0.2 V of the npn13g2's lowest BVCBO (3.8 V). While the supply ramps with `pd` high, before `pd_h` has come up, `col` still rises to 1.14 V for a moment (ff_cold). The 20 uA reference still flows into `bias_gen`'s diode, because it comes from the chip's own bias and not from vdd. On release the whole start-up sequence runs.
+- **Power-down (`pd`).** The analog side takes `pd_d` through a kit buffer and `lvl_up`. In `bias_gen` the mirror branches are cut and the mirror gates pulled to vdd, in `ota_fc` the bias lines are pulled to their rails, the `vcmref` divider is opened and both outputs are pulled to vss, and in `hbt_bias` the park replica is opened and the clamp gates are held at vdd. The logic is held in its reset state, so `amp_rst` is high and the reset switch ties `in` to `outp` at 0 V: the array carries no current. With the array's bases at 0 V, `col` rests at vdd, so V_CB and V_CE are up to 3.6 V with no current flowing; the kit's process specification gives the npn13g2 a BVCBO of at least 3.8 V and a BVCEO of at least 1.4 V, so this is listed in `signoff/pending` (`pd_array_vcb`). The 20 uA reference still flows into `bias_gen`'s diode, because it comes from the chip's own bias and not from vdd. On release the whole start-up sequence runs.
 - **Recalibration (`cal_start`).** In run mode the walk runs again from code 0 without a power cycle, and `done` is low until it ends.
 - **Forced code (`force_en`, `force_code`).** Read at the end of the hold and at `cal_start`: the walk is skipped, the code is loaded as `amp_rst` is released (or at once on `cal_start`), and `done` rises after the settling wait with the comparator asleep. `cal_fail` is never set in this mode.
 - **Test charge (`tp_req`).** In run mode one test charge is fired with the comparator awake and its flag ignored. `done`, the code and `cal_fail` are unchanged.
@@ -377,11 +377,12 @@ The pulse, noise and loop-gain plots are drawn by `make plots` (benches/plots.tc
 
 ## Open items
 
-`signoff/pending` holds six items:
+`signoff/pending` holds these items:
 
 - `ci_time`: CI takes longer than its 30-minute aim on 8 cores, most of it in the 52 comparator runs.
 - `fast_supply_ramp_vce`: with a 1 us supply ramp the array's V_CE reaches 1.667 V at ss_cold (1.5 V is the limit for the bench's 10 us ramp). Run outside CI.
-- `crossings_ota_cmp`: the crossings were not rerun on the present OTA, comparator, power-down switches and rest level.
+- `pd_array_vcb`: in power-down the array sits at V_CB = V_CE = vdd, 0.2 V under the lowest BVCBO of the kit's process specification; a switch that cuts R_P from vdd was tried and taken out again.
+- `range_100pe_crossings`: 100 photoelectrons at the crossing corners (outside CI) read 0.929 to 1.030.
 - `hbt_stage_wire_resistance`: Magic gives no wire resistance to an npn13G2, so the straps' effective resistance from the layout script stands in at the array's ports.
 
 What we noticed and left as it is:

@@ -272,9 +272,9 @@ Each entry is a failure met while building the first cut of the channel, with it
   - The comparator deck's numerics (two codes by hand at tt): looser truncation or relative tolerances and trap integration stop with 'timestep too small'; itl4, xmu and the largest step save nothing.
   - The comparator deck split by step kind (the two ringing steps in one deck, the four others in another) and reltol 3e-4, on the ff_cold deck by hand with six runs side by side. Code 0 took 12.3 s for the six comparators as they are, 13.9 s split (6.0 and 7.9 s), 10.0 s unsplit at 3e-4 and 8.3 s split at 3e-4; run over the 16 codes, the split decks at 3e-4 stopped with 'timestep too small' at code 1 (the ringing steps' deck, on `sig` at 193 ns, during the ring) and at code 7 (the other deck, on `rcb` at 109 ns).
   - Kept: the main job's fe run stops after the single photoelectron (`-scope single`); the test charge runs only at the C_D of its rows; the code-15 crossover only at 5 nF; and the pulse runs take the fine steps only around the charge (above), which halves the fe runs.
-- **Fix:** none that meets 30 minutes without cutting rows; `ci_time` stays in `signoff/pending` with the time of the last clean-clone run.
+- **Fix:** none that meets 30 minutes without cutting rows. With the kept changes the clean-clone run of 3bd732d took 43.4 minutes (2605 s; channel rows 2100 s, faults 411 s), against 59.8 before; `ci_time` stays in `signoff/pending` with that figure and the analysis.
 
 ## Array at V_CB = vdd in power-down
-- **Failure:** in power-down the array's bases were held at 0 V through the reset switch while `col` rested at vdd through R_P, so V_CB and V_CE were up to 3.6 V at ff_cold (wake bench). The kit's process specification (Bipolar Parameters, npn13g2) gives BVCBO at least 3.8 V and BVCEO at least 1.4 V, on its monitor device at room temperature; avalanche breakdown sits lower at -40 C.
-- **Cause:** power-down cut every bias but left R_P on vdd, and with no array current nothing drops across it.
-- **Fix:** `hbt_bias` feeds R_P's top (`varr`) from vdd through `MSW`, a PMOS 1 mm wide that `pd` opens, and `MCD` holds `col` at vss in power-down. At ff_cold `col` then sits under 1 uV in power-down, and rises to 1.14 V only while the supply ramps with `pd` high, before `pd_h` is up. With `MSW`'s diffusion areas typed by hand, by analogy with the clamp's, the follower-state operating point of the 10 nH tile at tt (a crossing, `make crossings`) failed by gmin and source stepping; with the areas from the kit's own formula, which the model applies when none are given, it converged, as it did with the typed areas at 500 um width. In run mode the switch drops some 4 mV: the array's current at tt went from 1056.0 to 1053.5 uA and power from 17.69 to 17.686 mW; hbt_vce, the wake time and the supply rows moved by under 0.2 % (`signoff sim` at one corner each).
+- **Failure:** in power-down the array's bases are held at 0 V through the reset switch while `col` rests at vdd through R_P, so V_CB and V_CE are up to 3.6 V at ff_cold (wake bench). The kit's process specification (Bipolar Parameters, npn13g2) gives BVCBO at least 3.8 V and BVCEO at least 1.4 V, on its monitor device at room temperature; avalanche breakdown sits lower at -40 C.
+- **Cause:** power-down cuts every bias but leaves R_P on vdd, and with no array current nothing drops across it.
+- **Attempt, taken out again:** `hbt_bias` fed R_P's top (`varr`) from vdd through `MSW`, a PMOS 1 mm wide that `pd` opens, and `MCD` held `col` at vss in power-down (revisions ffcfe96 and 3bd732d). At ff_cold `col` then sat under 1 uV in power-down, and the rows run by `signoff sim` at one or more corners each held (power 17.686 mW at tt, hbt_vce, wake, standby, supply, fe at every corner and C_D, fe samples at tt and ss_hot, six comparator samples at ss_hot). With typed diffusion areas the follower-state operating point of the 10 nH crossing at tt failed; with the kit's own formula it converged. In the clean-clone CI of 3bd732d, though, the run-mode record at tt, 20 nF left its operating point from both node sets (`col` moves 3 mV in the first 50 ps, `outp` reaches its floor in 0.2 us), so the pulse's tail window fell outside the record and the bench stopped; 5ffdf8b takes the switch out again. The cause of that start, which fe's second set of node sets had covered before, was not found.
