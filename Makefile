@@ -83,15 +83,18 @@ ramps: netlists cosim layout
 
 # CROSSINGS (outside CI): the level shifters with 1.08 V logic against a 3.6 V
 # supply, each block's shortest bench at the corners that the sign-off corners
-# do not pair, and the tile with 10 nH in series
+# do not pair, power-down entered from run mode fast and hot at 3.6 V, and
+# the tile with 10 nH in series
 CROSSINGS := benches/crossings.toml
 crossings: netlists cosim layout
 	@# every command runs, and the target fails if any of them did: power at
 	@# ff_passive_wcs is taken at 3.6 V, where supply_power prints a miss
 	status=0; \
 	signoff sim $(CONFIG) lvl --corner ss_hot,ss_cold --at vdd=3.6 --out build/signoff/crossings/lvl || status=1; \
-	signoff sim $(CROSSINGS) ota cmp startup supply power injector bias_gen cfstep lvl \
+	signoff sim $(CROSSINGS) ota cmp startup wake supply power injector bias_gen cfstep lvl \
 	  --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0 --out build/signoff/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS) wake --corner ff_hot_low --at vdd=3.6 --samples 0 \
+	  --out build/signoff/crossings/wake_high || status=1; \
 	signoff sim $(CROSSINGS) fe --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --at cd=10n \
 	  --samples 0 --out build/signoff/crossings/fe || status=1; \
 	signoff sim $(CROSSINGS) fe_ring --corner ff_hot_low,ss_passive_bcs,ff_passive_wcs --at cd=2n \

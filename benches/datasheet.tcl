@@ -74,7 +74,7 @@ proc number {value} {
 }
 
 set lines [list "" \
-    "Figures of $label, from the sign-off's per-corner values. Min and max are taken over the corners (tt, ss_hot, ss_cold, ff_cold), the C_D values of the row and its mismatch samples; typ is tt (at 10 nF where the row spans C_D, the median where it spans samples)." "" \
+    "Figures of $label, from the sign-off's per-corner values. Min and max are taken over the corners (tt, ss_hot, ss_cold, ff_cold), the C_D values of the row and its mismatch samples; typ is tt (at 10 nF where the row spans C_D, the median where it spans samples). In the peak-ratio rows of the single photoelectron and of code 15, C_F is the bank's value at the capacitor corner, 0.9 of the design value at bcs (ff_cold) and 1.1 at wcs (ss_hot, ss_cold), while the test-charge rows divide by the design values." "" \
     "| parameter | condition | min | typ | max | unit | limit | source |" \
     "|---|---|---|---|---|---|---|---|"]
 set missing {}

@@ -221,3 +221,21 @@ The channel with its drawn core, the model and the logic was read as built, with
      - Run: ``.ci/run`` in CI.
 
 Margin for the blocks still to be drawn, asked of the schematic with the same review: project rows hold the rise at 10 nF to 90 ns at every corner and the ringing tile to 50 deg. The OTA's input pair was in moderate inversion, so a wider pair (2.7 against 2 mm) with 8 % more tail (3.5 mA) reached 88.2 ns at ss_hot at 17.71 mW, paid for by the comparator's sleep in run mode. A narrower pair with 20 % more tail rose in 96.6 ns, and more tail alone (11.6 %) in 92.1 ns (ss_hot, 10 nF, code 0, a run-mode copy of the fe deck without the calibration). The wider pair puts 2.8 pF on ``col`` against 2.1 pF, so the ringing tile's walk ends at code 15 at every corner, with at least 62.6 deg.
+
+Review of the modes
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - H1
+     - ``pd`` raised in run mode: clamps release ``col`` while C_D holds the bases.
+     - high
+     - Not landed: R_P switch pair blocked by fe's start and the range row.
+     - Run: wake bench, row pd_entry_vce, 2.97 to 3.58 V, pending.

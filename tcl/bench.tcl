@@ -176,6 +176,27 @@ proc ::bench::probe_copy {top} {
     return $path
 }
 
+# Copy of the top in the run folder with a 0 V meter, vm_array, between the
+# array's emitter strap and vss, so that a transient reads the array's
+# current as i(v.x1.vm_array). It also carries the charging current of the
+# collector-substrate junctions, which sit on the same strap.
+proc ::bench::array_meter_copy {top} {
+    variable benchName
+    set channel [open $top]
+    set text [read $channel]
+    close $channel
+    set count [regsub -all -line {^(rstrap_vss\s+vss_strap)\s+vss(\s+\S+)\s*$} $text \
+        "\\1 emitter_meter\\2\nvm_array emitter_meter vss 0" metered]
+    if {$count != 1} {
+        error "$benchName: the top has $count emitter strap lines rstrap_vss from vss_strap to vss, not one"
+    }
+    set path [file join [pwd] akari_fe_array.spice]
+    set channel [open $path w]
+    puts $channel $metered
+    close $channel
+    return $path
+}
+
 proc ::bench::complex {re im} {
     return [lmap r $re i $im {list $r $i}]
 }

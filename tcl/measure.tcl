@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide akari::measure 1.0
 
 namespace eval ::measure {
-    namespace export read_wrdata baseline peak rise_time overshoot lowpass \
+    namespace export read_wrdata baseline peak largest_while rise_time overshoot lowpass \
         noise_rms snr pulse_spectrum optimum_snr unity_crossings phase_margin tian_loop_gain
     variable pi [expr {acos(-1)}]
 }
@@ -204,6 +204,56 @@ proc ::measure::peak {t y {sign 1}} {
         }
     }
     return [dict create value $best time $bestTime]
+}
+
+# Largest y over the part of the record where gate is above level, with y
+# taken at the interpolated crossings of level too, so a fast edge between
+# two samples is not missed. A record whose gate is still above level at its
+# end cannot tell what comes later, so it fails, as does one whose gate never
+# gets there. until is the time when gate last falls to level.
+proc ::measure::largest_while {t y gate level} {
+    set me measure::largest_while
+    Signal $me $t $y
+    Values $me gate $gate
+    SameLength $me t $t gate $gate
+    Scalar $me level $level
+    if {[lindex $gate end] > $level} {
+        error "$me: gate is still above $level at the end of the record"
+    }
+    set best ""
+    set until ""
+    set count [llength $t]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [lindex $t $index]
+        set value [lindex $y $index]
+        set above [expr {[lindex $gate $index] > $level}]
+        if {$above && ($best eq "" || $value > $best)} {
+            set best $value
+            set bestTime $time
+        }
+        if {$index == $count - 1} {
+            break
+        }
+        set g0 [lindex $gate $index]
+        set g1 [lindex $gate $index+1]
+        if {($g0 > $level) == ($g1 > $level)} {
+            continue
+        }
+        set fraction [expr {($g0 - $level)/($g0 - $g1)}]
+        set crossing [expr {$time + $fraction*([lindex $t $index+1] - $time)}]
+        set edge [expr {$value + $fraction*([lindex $y $index+1] - $value)}]
+        if {$best eq "" || $edge > $best} {
+            set best $edge
+            set bestTime $crossing
+        }
+        if {$g0 > $level} {
+            set until $crossing
+        }
+    }
+    if {$until eq ""} {
+        error "$me: gate never rises above $level"
+    }
+    return [dict create value $best time $bestTime until $until]
 }
 
 # Step of a record that decays with tau after its edge, read as the

@@ -106,6 +106,38 @@ test probe-1.2 {a top without the bank line fails} -setup {
     cd $here
 } -returnCodes error -match glob -result {*probe copy of akari_fe did not take*}
 
+# ARRAY CURRENT METER
+test array-meter-1.1 {a 0 V meter sits between the emitter strap and vss} -setup {
+    set directory [makeDirectory arraymeter]
+    set top [makeFile [join {
+        ".subckt akari_fe in outp vdd vss"
+        "xhbt in_strap col vdd vss_strap hbt_stage"
+        "rstrap_vss vss_strap vss 0.0470"
+        "xref col cref vss hbt_bias"
+        ".ends akari_fe"} \n] top.spice $directory]
+    set here [pwd]
+    cd $directory
+} -body {
+    set channel [open [bench::array_meter_copy $top]]
+    set text [read $channel]
+    close $channel
+    list [string match "*rstrap_vss vss_strap emitter_meter 0.0470\nvm_array emitter_meter vss 0\n*" $text] \
+        [string match "*xref col cref vss hbt_bias*" $text]
+} -cleanup {
+    cd $here
+} -result {1 1}
+
+test array-meter-1.2 {a top without the emitter strap fails} -setup {
+    set directory [makeDirectory arraymeter2]
+    set top [makeFile ".subckt akari_fe in outp vdd vss\nxhbt in col vdd vss hbt_stage\n.ends akari_fe" top.spice $directory]
+    set here [pwd]
+    cd $directory
+} -body {
+    bench::array_meter_copy $top
+} -cleanup {
+    cd $here
+} -returnCodes error -match glob -result {*has 0 emitter strap lines*}
+
 # SUPPLY METERS
 test meters-1.1 {each instance gets its own supply nets and meters} -setup {
     set directory [makeDirectory meters]

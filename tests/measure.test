@@ -185,6 +185,57 @@ test peak-1.4 {sign other than 1 or -1 fails} -body {
     measure::peak {0 1} {0 1} 2
 } -returnCodes error -match glob -result {*sign must be 1 or -1*}
 
+# LARGEST WHILE A GATE IS HIGH
+
+# A collector that rises through 2.25 kohm as its current decays from 1 mA
+# with 1 us: the bound is met when the current passes 10 uA, at 1 us ln 100.
+test largest-while-1.1 {rising level read where the decaying gate crosses} -body {
+    set t [Times 10e-6 20e-9]
+    set gate [lmap time $t {expr {1e-3*exp(-$time/1e-6)}}]
+    set y [lmap current $gate {expr {3.3 - 2250*$current}}]
+    set result [measure::largest_while $t $y $gate 10e-6]
+    list [dict get $result value] [dict get $result time] [dict get $result until]
+} -match within -result {3.2775 1e-6 4.605e-6 2e-9 4.605e-6 2e-9}
+
+test largest-while-1.2 {larger bump first, inside the gate} -body {
+    set t [Times 4e-6 5e-9]
+    set gate [lmap time $t {expr {$time < 3.5e-6 ? 1.0 : 0.0}}]
+    set y [lmap time $t {expr {exp(-((($time - 1e-6)/1e-7)**2)) + 0.6*exp(-((($time - 3e-6)/1e-7)**2))}}]
+    set result [measure::largest_while $t $y $gate 0.5]
+    list [dict get $result value] [dict get $result time]
+} -match within -result {1.0 1e-3 1e-6 5e-9}
+
+test largest-while-1.3 {larger bump last, inside the gate} -body {
+    set t [Times 4e-6 5e-9]
+    set gate [lmap time $t {expr {$time < 3.5e-6 ? 1.0 : 0.0}}]
+    set y [lmap time $t {expr {0.6*exp(-((($time - 1e-6)/1e-7)**2)) + exp(-((($time - 3e-6)/1e-7)**2))}}]
+    set result [measure::largest_while $t $y $gate 0.5]
+    list [dict get $result value] [dict get $result time]
+} -match within -result {1.0 1e-3 3e-6 5e-9}
+
+test largest-while-1.4 {a larger bump after the gate falls is not read} -body {
+    set t [Times 4e-6 5e-9]
+    set gate [lmap time $t {expr {$time < 2e-6 ? 1.0 : 0.0}}]
+    set y [lmap time $t {expr {0.6*exp(-((($time - 1e-6)/1e-7)**2)) + exp(-((($time - 3e-6)/1e-7)**2))}}]
+    dict get [measure::largest_while $t $y $gate 0.5] value
+} -match within -result {0.6 1e-3}
+
+test largest-while-1.5 {gate still above its level at the end fails} -body {
+    measure::largest_while {0 1 2} {0 1 2} {1 1 1} 0.5
+} -returnCodes error -match glob -result {*still above*}
+
+test largest-while-1.6 {gate never above its level fails} -body {
+    measure::largest_while {0 1 2} {0 1 2} {0 0 0} 0.5
+} -returnCodes error -match glob -result {*never rises above*}
+
+test largest-while-1.7 {gate of another length fails} -body {
+    measure::largest_while {0 1 2} {0 1 2} {1 0} 0.5
+} -returnCodes error -match glob -result {*differ in length*}
+
+test largest-while-1.8 {garbled gate fails} -body {
+    measure::largest_while {0 1 2} {0 1 2} {1 x 0} 0.5
+} -returnCodes error -match glob -result {*not a finite number*}
+
 # RISE TIME
 
 test rise-1.1 {first-order rise gives 2.197 tau} -body {

@@ -52,7 +52,7 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 | supply power at 3.3 V, comparator asleep | at most 18 mW | 17.69 mW | tt | met |
 | V_CE of the array, ramp to steady state | at most 1.5 V | 1.386 V | ss_cold | met |
 | single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.965 | tt | met |
-| single photoelectron, every corner and C_D | peak ratio 0.8 to 1.2 | 0.938 | ss_hot, 20 nF | met |
+| single photoelectron, every corner and C_D, with C_F at the capacitor corner (0.9 of the design value at bcs, 1.1 at wcs) | peak ratio 0.8 to 1.2 | 0.938 | ss_hot, 20 nF | met |
 | overshoot over 6 mismatch samples at tt, 5 nF | at most 10 % | 0.42 % | tt | met |
 | rise over 6 mismatch samples at tt, 10 nF | at most 100 ns | 73.3 ns | tt | met |
 | overshoot over 6 mismatch samples at ss_hot, 5 nF (project row) | at most 10 % | 0.028 % | ss_hot | met |
@@ -63,6 +63,7 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 | start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 153.9 us | every corner | met |
 | current from vdd in power-down (project row) | at most 10 uA | 0.033 uA | ss_hot | met |
 | release of `pd` to `done`, outputs within 1 %, 20 nF (project row) | at most 200 us | 143.1 us | every corner | met |
+| V_CE of the array while it carries over 10 uA, `pd` raised in run mode, 20 nF (project row, `signoff sim` of the wake bench on this revision) | at most 1.5 V | 3.575 V | ff_cold | not met, listed |
 | test-charge step over 2 C_inj V_test / C_F, code 0, 10 nF (project row) | 0.95 to 1.05 | 0.989 | tt | met |
 | test-charge step on the ringing tile at its chosen code (project row) | 0.95 to 1.05 | 0.987 to 1.008 | ff_cold, ss_hot | met |
 | 100 photoelectrons over 100 times one, 10 nF (project row) | 0.98 to 1.02 | 0.984 to 1.019 | ff_cold, ss_cold | met |
@@ -77,7 +78,7 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 | ringing tile: phase margin after calibration (project row, 5 deg kept for the blocks still to be drawn) | at least 50 deg | 62.6 deg | ff_cold | met |
 | ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | kept nowhere | every corner | met |
 | low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 78.3 deg, 0 % (code 14) | tt | met |
-| code 15 at 5 nF, forced through the logic (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.868, 119.3 ns | ff_cold, ss_hot | met |
+| code 15 at 5 nF, forced through the logic, C_F at the capacitor corner as above (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.868, 119.3 ns | ff_cold, ss_hot | met |
 | array noise alone, extracted with the straps (core) | at most 1.5 nV/rtHz | 0.696 nV/rtHz | ss_hot | met |
 | C_F against design, 16 codes, extracted (core) | at most 20 % | 1.12 % | ff_cold | met |
 | model against the transistors, 0.4 pC peak at 10 nF | at most 10 % | 0.529 % | ss_hot | met |
@@ -89,9 +90,9 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 | worst slack, slow corner, 5 % derate | at least 0 ns | 0.368 ns (hold) | 1.08 V, 125 C | met |
 | worst slack, fast corner, 5 % derate | at least 0 ns | 0.124 ns (hold) | 1.32 V, -40 C | met |
 
-The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset and the array's bases sit at 0 V (with `col` at vdd, so the array has V_CB up to 3.6 V at no current, listed in `signoff/pending`), so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and the standby bench is the same run stopped as `pd` falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
+The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset and the array's bases sit at 0 V (with `col` at vdd, so the array has V_CB up to 3.6 V at no current, listed in `signoff/pending`), so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and then raises `pd` again some 40 us after `done`. The standby bench is the same run stopped as `pd` first falls. Entering power-down from run mode fails: the clamps let go of `col` at the `pd` edge while C_D still holds the array's bases, so V_CE reaches 2.97 to 3.58 V before the array's current falls below 10 uA, 1.0 to 3.4 us later (the datasheet's Modes section, listed in `signoff/pending`). A switch pair that cuts R_P from vdd in power-down meets that row at every corner, but it was not landed, because it moves the start of fe's run-mode records and with it the range row at ss_cold (doc/failures.md). The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
 
-`outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. The range row is then 0.984 (ff_cold) to 1.019 (ss_cold), inside 0.98 to 1.02 with little margin at the cold corners, where the large pulse expands by about 2 % at every rest level tried. A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
+`outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. The range row is then 0.984 (ff_cold) to 1.019 (ss_cold), inside 0.98 to 1.02 with little margin at the cold corners, where the large pulse expands by about 2 % at every rest level tried. The ss_cold figure comes from a run-mode record that starts 0.68 V off the channel's rest; from a flat start the same deck reads 1.030, outside the row (`range_100pe_start` in `signoff/pending`). A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
 
 The OTA's input pair is 2.7 mm wide and its tail 3.5 mA. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 6.8 MHz at ss_hot, 10 nF: the rise there is 88.2 ns. The wider pair puts 2.8 pF on `col` (tt). The comparator sleeps in run mode (142 uA and its 20 uA bias branch), so the channel draws 17.69 mW at tt. The block currents are in the datasheet.
 
@@ -144,14 +145,15 @@ Before the corners count as closed, each block's shortest bench was run once at 
 | fe at 10 nF: code, rise, margin, noise | 0, 87.7 ns, 107.5 deg, 0.62 nV/rtHz | 0, 91.5 ns, 107.7 deg, 0.62 nV/rtHz | 0, 61.5 ns, 95.8 deg, 0.42 nV/rtHz |
 | fe at 10 nF: test charge, 100 photoelectrons over 100 times one | 0.989, 0.929 | 0.988, 0.930 | 0.990, 1.030 |
 | fe on the ringing tile: code, overshoot, margin | 15, 0.04 %, 78.0 deg | 15, 0 %, 79.9 deg | 15, 6.84 %, 60.8 deg |
+| wake: largest V_CE while the array carries over 10 uA, `pd` raised in run mode, V | 2.976 | 2.976 | 3.570 |
 
-These figures are from `make crossings` on revision ffcfe96, which had the power-down switch `MSW` in series with R_P (some 4 mV in run mode) that was taken out again afterwards; the rest of the circuit is as now (the blocks, the level shifters' own crossing of 1.08 V logic against a 3.6 V supply, then fe, fe_ring and fe_inductance, the last three run by hand with the target's commands after the blocks' command had stopped the target on the expected power miss at 3.6 V; the target now runs every command and fails at the end if any did). The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.929 and 0.930 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor) and expanded to 1.030 at ff_passive_wcs, against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 91.5 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
+These figures are from `make crossings` on revision ffcfe96, which had the power-down switch `MSW` in series with R_P (some 4 mV in run mode) that was taken out again afterwards; the rest of the circuit is as now (the blocks, the level shifters' own crossing of 1.08 V logic against a 3.6 V supply, then fe, fe_ring and fe_inductance, the last three run by hand with the target's commands after the blocks' command had stopped the target on the expected power miss at 3.6 V; the target now runs every command and fails at the end if any did). The wake row comes from this revision, run with the target's own command, and so does its fourth case, ff_hot_low at 3.6 V (fast, hot, high supply, passives and HBT bcs), where V_CE reaches 3.572 V while the array conducts. The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.929 and 0.930 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor) and expanded to 1.030 at ff_passive_wcs, against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 91.5 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
 
 The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 18.3 % (tt) and 23.9 % (ff_cold), and the loop crosses unity again at 755 and 863 MHz. The fast test step rings by 186 and 271 % there, so the walk leaves code 0 and ends at code 15 at both corners, where the pulse does not overshoot, with 80.9 and 75.4 deg. At ff_cold the step still flagged at code 15, so the logic raised `cal_fail` and kept code 15, as designed. The ff_cold run is from revision ffcfe96; at tt that revision's follower-state operating point failed with 10 nH (doc/failures.md), and the tt figures are from the next revision, whose only change there is `MSW`'s diffusion areas.
 
 ## Sign-off and open items
 
-The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and seven planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (single_pe_typical in the channel, and the model bench's g_md row), the flag read before the latch is cleared (logic_bench), and the park replica left on in power-down (standby_current, on the standby bench, which is the wake bench stopped as `pd` falls). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. `signoff/pending` holds six items: `ci_time` (CI over its 30-minute aim), `fast_supply_ramp_vce` (V_CE above 1.5 V with a 1 us supply ramp, outside CI), `crossings_ota_cmp` (the crossings not rerun on the changed OTA, comparator, power-down switches and rest level), `cmp_range_sweep` (the fixed-level sweep of the comparator run at its ends only), `pd_array_vcb` (the array's V_CB in power-down not judged against the kit's breakdown figure) and `hbt_stage_wire_resistance`, whose reason starts with 'tool:' because Magic's resistance extraction cannot serve the array, with the straps' stand-in and its test named. `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
+The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and seven planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (single_pe_typical in the channel, and the model bench's g_md row), the flag read before the latch is cleared (logic_bench), and the park replica left on in power-down (standby_current, on the standby bench, which is the wake bench stopped as `pd` falls). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. `signoff/pending` holds seven items: `hbt_stage_wire_resistance`, whose reason starts with 'tool:' because Magic's resistance extraction cannot serve the array, with the straps' stand-in and its test named; `akari:spec:pd_entry_vce` (V_CE above 1.5 V while the array conducts, on entering power-down from run mode); `ci_time` (CI over its 30-minute aim); `fast_supply_ramp_vce` (V_CE above 1.5 V with a 1 us supply ramp, outside CI); `range_100pe_crossings` (100 photoelectrons outside 0.98 to 1.02 at the crossings, outside CI); `range_100pe_start` (the range row at ss_cold met only from a record that starts off rest); and `pd_array_vcb` (the array at V_CB = vdd in power-down, 0.2 V under the kit's lowest BVCBO). `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
 
 ## Setting up and running
 
@@ -162,7 +164,7 @@ make          # netlists, cosimulation libraries, layout and the single-photoele
 make check    # the project's tests (tests/all.tcl), then signoff run on signoff/akari.toml and signoff/core.toml
 ```
 
-`make` runs the fe bench at tt, 10 nF, with `-scope single`: the calibration with the logic acting, the pulse and its noise, which are all that its rows (benches/demo.toml) read; it prints each row with its figure. `make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make cmp-range` (the comparator's steps at fixed levels, `CMP_LEVELS=...`, `JOBS=...` runs side by side, outside CI), `make ramps` (start-up with a 1 us and a 1 ms supply ramp, outside CI), `make crossings` (the corners that the sign-off corners do not pair, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias), `make model` (the Verilog-A model), `make model-records` (the model's long records at every corner, outside CI), `make flow` and `make flow-plot` (the logic through the stock flow and its picture) and `make plots RUN=...` (the datasheet curves).
+`make` runs the fe bench at tt, 10 nF, with `-scope single`: the calibration with the logic acting, the pulse and its noise, which are all that its rows (benches/demo.toml) read; it prints each row with its figure. `make check` is the test command. `make layout` builds the two drawn cells under `build/layout/` from `layout/*.tcl` (Magic, with the kit's PCells made by KLayout) and `make layout-plots` draws their pictures. Other targets: `make cmp-range` (the comparator's steps at fixed levels, `CMP_LEVELS=...`, `JOBS=...` runs side by side, outside CI), `make ramps` (start-up with a 1 us and a 1 ms supply ramp, outside CI), `make crossings` (the corners that the sign-off corners do not pair, power-down from run mode fast and hot at 3.6 V, and the tile with 10 nH, outside CI), `make calib-demo` (calibration at tt, 5 nF, R_S = 0.5 ohm, outside CI), `make rtl-sim` (the logic in Icarus), `make cosim-smoke` (the logic under d_cosim alone), `make test` (the Tcl tests alone), `make cells-record` (cell benches: the bank code-step charge, the comparator on known steps, level shifters, injector, bias), `make model` (the Verilog-A model), `make model-records` (the model's long records at every corner, outside CI), `make flow` and `make flow-plot` (the logic through the stock flow and its picture) and `make plots RUN=...` (the datasheet curves).
 
 ## Layout
 

@@ -278,3 +278,13 @@ Each entry is a failure met while building the first cut of the channel, with it
 - **Failure:** in power-down the array's bases are held at 0 V through the reset switch while `col` rests at vdd through R_P, so V_CB and V_CE are up to 3.6 V at ff_cold (wake bench). The kit's process specification (Bipolar Parameters, npn13g2) gives BVCBO at least 3.8 V and BVCEO at least 1.4 V, on its monitor device at room temperature; avalanche breakdown sits lower at -40 C.
 - **Cause:** power-down cuts every bias but leaves R_P on vdd, and with no array current nothing drops across it.
 - **Attempt, taken out again:** `hbt_bias` fed R_P's top (`varr`) from vdd through `MSW`, a PMOS 1 mm wide that `pd` opens, and `MCD` held `col` at vss in power-down (revisions ffcfe96 and 3bd732d). At ff_cold `col` then sat under 1 uV in power-down, and the rows run by `signoff sim` at one or more corners each held (power 17.686 mW at tt, hbt_vce, wake, standby, supply, fe at every corner and C_D, fe samples at tt and ss_hot, six comparator samples at ss_hot). With typed diffusion areas the follower-state operating point of the 10 nH crossing at tt failed; with the kit's own formula it converged. In the clean-clone CI of 3bd732d, though, the run-mode record at tt, 20 nF left its operating point from both node sets (`col` moves 3 mV in the first 50 ps, `outp` reaches its floor in 0.2 us), so the pulse's tail window fell outside the record and the bench stopped; 5ffdf8b takes the switch out again. The cause of that start, which fe's second set of node sets had covered before, was not found.
+
+## Array past 1.5 V on entering power-down
+- **Failure:** the wake bench raises `pd` again some 40 us after `done`, with the channel in run mode at code 0 (20 nF). The array's V_CE passes 1.5 V 9 to 20 ns after the edge, with 0.70 to 1.06 mA still flowing, and reaches 3.273 V (tt), 2.971 V (ss_hot), 2.973 V (ss_cold) and 3.575 V (ff_cold) before its current falls below 10 uA, 1.0 to 3.4 us later. At ff, 3.6 V, 85 C (crossing) it reaches 3.572 V.
+- **Cause:** `pd` turns on `MHOLD` and `MGCL` in `hbt_bias`, so `MPUP` and the clamp `MCL` let go of `col` at once. The array's current then falls only as C_D drains through the reset switch into `outp`, which the OTA pulls to vss, and with nothing on `col` the array sits at V_CE = vdd − I·R_P.
+- **Attempts:**
+  - `MSW`, a 1 mm PMOS from vdd to R_P's top that `pd` opens, and `MCD`, which holds `col` at vss in power-down (ffcfe96, 3bd732d). In the clean-clone CI of 3bd732d fe at tt, 20 nF lost its run-mode start, and 5ffdf8b took the pair out (the note above).
+  - The same pair with the entry bench (`signoff sim`, not landed). With R_P cut the array pulls `col` down and its current is under 10 uA 31 to 52 ns after the edge, so the row reads the run-mode V_CE: 0.913 V (tt), 0.874 V (ss_hot), 1.017 V (ss_cold) and 0.964 V (ff_cold), and 0.813 to 1.015 V at the three crossings and at ff, 3.6 V, 85 C. Standby (0.017 to 0.029 uA), the wake time (143.05 us), V_CE on waking (1.26 to 1.34 V), hbt_vce (1.298 to 1.385 V) and the ramps (1.665 and 1.607 V at 1 us, 1.366 and 1.186 V at 1 ms, ss_cold and ff_cold) held. fe at tt, 20 nF stopped, though, because both of its run-mode records started 1.9 V off (`outp` at its floor), and range_100pe at ss_cold read 1.0318 where it had read 1.0191.
+  - The same pair with fe's node sets leaving out the SiPM's nodes (`ser`, `xsipm.det`), so that every run-mode record starts within 0.01 V of rest (`signoff run --only spec` on a copy, not landed). 53 of the 54 items passed, the entry row and the array at 0 V in power-down among them, and range_100pe failed with 1.0305 at ss_cold. The circuit without the pair reads 1.0303 there from a flat start.
+- **Cause of the blocked attempts:** the switch pair leaves the run-mode figures as they were (1.0305 against 1.0303, the other fe figures within 0.2 %), but any change to the netlist moves where ngspice puts `ser` against `in` in the run-mode operating point. The range row at ss_cold holds in CI only from a record that starts 0.68 V off, and from a flat start it is out of its bounds whatever the power-down circuit. Both are listed in `signoff/pending` (`akari:spec:pd_entry_vce`, `range_100pe_start`).
+- **Fix:** none landed. The switch pair is ready (the reverse of 5ffdf8b) and waits for the range at ss_cold.
