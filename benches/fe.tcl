@@ -131,6 +131,13 @@ set deck [join [list "fe node names" [common] [static_logic 0 1] \
     ".control" "set num_threads=1" "op" "print all" "quit" ".endc" ".end"] \n]
 set log [bench::ngspice names $deck]
 set names [bench::node_names $log {vdd vdd_dig clr_s inj_s rst_s en_s pd_s code_s0 code_s1 code_s2 code_s3 vtest_src}]
+# The SiPM's own nodes, ser, xsipm.det and ser_l behind a series inductance,
+# get no node set. With node sets on them ngspice left ser some 2 mV from in
+# across the 0 V source between them (10 uV with ser_l set), C_D dumped that
+# charge into C_F at t = 0+, and run-mode records started up to 0.98 V off
+# the channel's rest; without them ser sits on in and the records start flat
+# (run_settled checks both).
+set names [lsearch -all -inline -not -regexp $names {^(ser|ser_l|xsipm\..*)$}]
 
 
 # LOGIC UNDER COSIM
@@ -253,71 +260,62 @@ proc run_mode {name c analyses {charge ""} {inject ""} {nodesets nodeset.inc} {t
     error $log
 }
 
-# A run-mode transient whose record at 0.5 us, before any charge, is more
-# than 0.3 V from the differential output at the end of the calibration has
-# left its operating point, and is run once more from the other node sets;
-# the record that starts nearer that level is kept. Returns the record.
+# A run-mode record must start where the channel rests. Its first point, the
+# transient's operating point, must have the SiPM's node ser within 1 uV of
+# in across the 0 V source between them, and the differential output must
+# stay within 1 mV of that first point until 0.7 us, before the first charge
+# or logic edge. An operating point more than 0.3 V from the calibration's
+# last output (the second solution, with the outputs at the rails) is run once
+# more from the node sets without the comparator. The calibration's last
+# output is not itself a rest level: after a walk that ends at code 10 to 15
+# the run-mode operating point lies 0.05 to 0.16 V from it. A record that
+# fails is an error. Returns the record, and keeps the largest of each start
+# figure for printing.
+set startFigures [dict create offset 0.0 drift 0.0 sipm 0.0]
 proc run_settled {name c analyses {charge ""} {inject ""} {testCharge 0}} {
-    set best ""
+    set analyses [lmap line $analyses {
+        string map {"save v(outp) v(outn)" "save v(outp) v(outn) v(ser) v(in)"} $line
+    }]
+    if {![string match "*v(ser) v(in)*" $analyses]} {
+        error "fe: run $name saves no v(ser) and v(in) for its start check"
+    }
+    lappend analyses "let sipm_start = abs(v(ser)\[0\] - v(in)\[0\])" "print sipm_start"
+    set offsets {}
     foreach nodesets {nodeset.inc nodeset_other.inc} {
-        run_mode $name $c $analyses $charge $inject $nodesets $testCharge
+        set log [run_mode $name $c $analyses $charge $inject $nodesets $testCharge]
         set record [measure::read_wrdata pulse.txt 2]
         lassign $record t y
-        set first [lsearch -bisect -real $t 0.5e-6]
-        if {$first < 0} {
-            error "fe: run $name has no record at 0.5 us"
-        }
-        set offset [expr {abs([lindex $y $first] - $::restOutput)}]
-        if {$best eq "" || $offset < [lindex $best 0]} {
-            set best [list $offset $record]
-            file copy -force pulse.txt pulse_kept.txt
-        }
-        if {$offset < 0.3} {
+        set offset [expr {abs([lindex $y 0] - $::restOutput)}]
+        lappend offsets [format %.4f $offset]
+        if {$offset <= 0.3} {
             break
         }
         set name ${name}_other
     }
-    file rename -force pulse_kept.txt pulse.txt
-    return [lindex $best 1]
-}
-
-# The first few hundred nanoseconds of a run-mode transient still move by some
-# 20 mV at 20 nF while the node sets relax, so the records are read from
-# 0.5 us on, well before the charge at 1 us.
-# What is left of that start decays with R_F C_F of the code, so a term
-# A exp(-t/(R_F C_F)) fitted to 0.5 to 0.95 us, before the charge, is taken
-# off the whole record.
-proc settled {record code {fitFrom 0.5e-6} {fitTo 0.95e-6}} {
-    lassign $record t y
-    set first [lsearch -bisect -real $t 0.5e-6]
-    set t [lrange $t $first end]
-    set y [lrange $y $first end]
-    set tau [expr {200e3*$::resScale*[feedback_cap $code]}]
-    set n 0
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
+    if {$offset > 0.3} {
+        error "fe: run $name (code $c) starts [join $offsets " and "] V from the calibration's last output with the two node sets, more than 0.3 V"
+    }
+    set sipm [bench::logged $log sipm_start]
+    if {$sipm > 1e-6} {
+        error "fe: run $name (code $c) starts with ser [format %.3g $sipm] V from in, more than 1 uV"
+    }
+    set drift 0.0
     foreach time $t value $y {
-        if {$time < $fitFrom} {
-            continue
-        }
-        if {$time > $fitTo} {
+        if {$time > 0.7e-6} {
             break
         }
-        set x [expr {exp(-$time/$tau)}]
-        incr n
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $value}]
-        set sxx [expr {$sxx + $x*$x}]
-        set sxy [expr {$sxy + $x*$value}]
+        set drift [expr {max($drift, abs($value - [lindex $y 0]))}]
     }
-    if {$n < 10} {
-        error "fe: only $n samples before the charge to fit the start"
+    if {$time <= 0.7e-6} {
+        error "fe: run $name (code $c) has no record past 0.7 us"
     }
-    set amplitude [expr {($n*$sxy - $sx*$sy)/($n*$sxx - $sx*$sx)}]
-    set y [lmap time $t value $y {expr {$value - $amplitude*exp(-$time/$tau)}}]
-    return [list $t $y]
+    if {$drift > 1e-3} {
+        error "fe: run $name (code $c) moves [format %.4f $drift] V from its first point before 0.7 us, more than 1 mV"
+    }
+    foreach key {offset drift sipm} {
+        dict set ::startFigures $key [expr {max([dict get $::startFigures $key], [set $key])}]
+    }
+    return $record
 }
 
 # The overshoot is read on the tail from 10 to 40 rise times after the peak, so
@@ -345,7 +343,7 @@ set noise {
     "setplot noise1"
     "wrdata noise.txt onoise_spectrum inoise_spectrum"
 }
-lassign [settled [run_settled pulse$code $code $transient] $code] t y
+lassign [run_settled pulse$code $code $transient] t y
 file rename -force pulse.txt pulse$code.txt
 
 # FIGURES
@@ -363,6 +361,9 @@ if {[bench::setting SEED ""] ne ""} {
     puts [format "cal_fail = %d" $failed]
     puts [format "done_us = %.3f" $doneMicro]
     puts [format "cmp_en_run = %d" $cmpAwake]
+    puts [format "start_offset_v = %.4f" [dict get $startFigures offset]]
+    puts [format "start_drift_mv = %.4f" [expr {1e3*[dict get $startFigures drift]}]]
+    puts [format "start_sipm_uv = %.4f" [expr {1e6*[dict get $startFigures sipm]}]]
     puts [format "peak_ratio = %.4f" $ratio]
     puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
     puts [format "overshoot_pct = %.3f" $overshoot]
@@ -392,6 +393,9 @@ if {$scope eq "single"} {
     puts [format "cal_fail = %d" $failed]
     puts [format "done_us = %.3f" $doneMicro]
     puts [format "cmp_en_run = %d" $cmpAwake]
+    puts [format "start_offset_v = %.4f" [dict get $startFigures offset]]
+    puts [format "start_drift_mv = %.4f" [expr {1e3*[dict get $startFigures drift]}]]
+    puts [format "start_sipm_uv = %.4f" [expr {1e6*[dict get $startFigures sipm]}]]
     puts [format "peak_ratio = %.4f" $ratio]
     puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
     puts [format "overshoot_pct = %.3f" $overshoot]
@@ -418,7 +422,7 @@ set snr [measure::snr $t $y $fn $onoise 300e3 $base]
 set osReset $overshoot
 set crossing0 [dict get $margin f_hz]
 if {$code != 0} {
-    lassign [settled [run_settled pulse0 0 $transient] 0] t0 y0
+    lassign [run_settled pulse0 0 $transient] t0 y0
     set osReset [measure::overshoot $t0 $y0 -baseline [measure::baseline $t0 $y0 0.9e-6]]
     run_mode loop0 0 $loop
     set crossing0 [dict get [loop_margin loop.txt] f_hz]
@@ -434,7 +438,7 @@ set chargeEdge 4e-6
 proc test_charge {name c} {
     global chargeEdge transient record
     set analyses [string map [list "tran 0.5n $record 0 10n" "tran 0.5n [expr {$chargeEdge + 0.8e-6}] 0 10n"] $transient]
-    lassign [settled [run_settled $name $c $analyses 0 $chargeEdge 1] $c 2.5e-6 3.93e-6] t y
+    lassign [run_settled $name $c $analyses 0 $chargeEdge 1] t y
     set first [lsearch -bisect -real $t 3.5e-6]
     set base [measure::baseline [lrange $t $first end] [lrange $y $first end] [expr {$chargeEdge - 0.05e-6}]]
     set y [lmap v $y {expr {$v - $base}}]
@@ -456,7 +460,7 @@ if {$testPoint} {
 # a microsecond before its end.
 if {$code != 0} {
     set stepRecord [expr {min($record, 6e-6)}]
-    lassign [settled [run_settled teststep 0 [string map [list "tran 0.5n $record 0 10n" "tran 0.5n $stepRecord 0 10n"] $transient] 0 1e-6] 0] ts ys
+    lassign [run_settled teststep 0 [string map [list "tran 0.5n $record 0 10n" "tran 0.5n $stepRecord 0 10n"] $transient] 0 1e-6] ts ys
     set baseTest [measure::baseline $ts $ys 0.9e-6]
     set riseTest [measure::rise_time $ts $ys $baseTest]
     set osTest [measure::overshoot $ts $ys -baseline $baseTest -from [expr {10*$riseTest}] \
@@ -467,31 +471,14 @@ if {$code != 0} {
 # ONE HUNDRED PHOTOELECTRONS
 # The range row is set at 10 nF, so the runs are made there alone, to 3 us,
 # past the peak. One, a hundred and no photoelectrons run from the same node
-# sets, and each pulse is its record less the charge-free one, so that what
-# is left of the start cancels: at the cold corners the run-mode records
-# start up to 0.7 V off with either set of node sets. The set whose
-# charge-free record starts nearer the calibration's last output is used,
-# and its offset is printed.
+# sets, and each pulse is its record less the charge-free one.
 set hundred [expr {abs($cd - 10e-9) < 1e-12}]
 if {$hundred} {
     set short [string map [list "tran 0.5n $record 0 10n" "tran 0.5n 3e-6 0 10n"] $transient]
-    set best ""
-    foreach nodesets {nodeset.inc nodeset_other.inc} {
-        run_mode range_zero_[file rootname $nodesets] $code $short 0 "" $nodesets
-        lassign [measure::read_wrdata pulse.txt 2] t y
-        set offset [expr {abs([lindex $y [lsearch -bisect -real $t 0.5e-6]] - $restOutput)}]
-        if {$best eq "" || $offset < [lindex $best 0]} {
-            set best [list $offset $nodesets $t $y]
-        }
-        if {$offset < 0.3} {
-            break
-        }
-    }
-    lassign $best rangeOffset nodesets t0 y0
+    lassign [run_settled range_zero $code $short 0] t0 y0
     set peaks {}
     foreach {name q} [list one $charge hundred [expr {100*$charge}]] {
-        run_mode range_$name $code $short $q "" $nodesets
-        lassign [measure::read_wrdata pulse.txt 2] t y
+        lassign [run_settled range_$name $code $short $q] t y
         set first [lsearch -bisect -real $t 0.9e-6]
         set t [lrange $t $first end]
         set pulse [measure::difference $t [lrange $y $first end] $t0 $y0]
@@ -555,6 +542,9 @@ puts [format "code = %d" $code]
 puts [format "cal_fail = %d" $failed]
 puts [format "done_us = %.3f" $doneMicro]
 puts [format "cmp_en_run = %d" $cmpAwake]
+puts [format "start_offset_v = %.4f" [dict get $startFigures offset]]
+puts [format "start_drift_mv = %.4f" [expr {1e3*[dict get $startFigures drift]}]]
+puts [format "start_sipm_uv = %.4f" [expr {1e6*[dict get $startFigures sipm]}]]
 puts [format "outp_min_v = %.4f" $outpMin]
 puts [format "peak_ratio = %.4f" $ratio]
 puts [format "rise_ns = %.2f" [expr {$rise*1e9}]]
@@ -570,7 +560,6 @@ if {$testPoint} {
 if {$hundred} {
     puts [format "peak_100pe_v = %.4f" $peak100]
     puts [format "linearity_100pe = %.4f" $linearity]
-    puts [format "range_start_offset_v = %.3f" $rangeOffset]
 }
 puts [format "reset_ringing_kept = %d" [expr {$osReset > 10 && $code == 0}]]
 puts [format "pm_deg = %.2f" [dict get $margin pm_deg]]

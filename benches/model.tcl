@@ -79,8 +79,8 @@ set blocks [list \
     "vsup vdd 0 $vdd" \
     "ihbt 0 ib_hbt 20u" \
     "iota 0 ib_ota 20u" \
-    "xhbt in col vdd 0 hbt_stage" \
-    "xref col cref vpark 0 ib_hbt in 0 vdd 0 hbt_bias" \
+    "xhbt in col varr 0 hbt_stage" \
+    "xref col cref vpark 0 ib_hbt in 0 varr vdd 0 hbt_bias" \
     "xota col cref outp outn ib_ota 0 vdd 0 ota_fc" \
     "xbank outp in vpark 0 0 0 0 0 vdd 0 cf_bank" \
     "cload_p outp 0 2p" \
@@ -156,8 +156,8 @@ if {$voutp < 0.5 || $voutp > $vdd - 0.5} {
 set hbtCircuit [concat [list \
     "vsup vdd 0 $vdd" \
     "ihbt 0 ib_hbt 20u" \
-    "xhbt in col vdd 0 hbt_stage" \
-    "xref col cref vpark 0 ib_hbt rest_in 0 vdd 0 hbt_bias" \
+    "xhbt in col varr 0 hbt_stage" \
+    "xref col cref vpark 0 ib_hbt rest_in 0 varr vdd 0 hbt_bias" \
     "vhold in 0 dc $vin ac 0" \
     "icol 0 col dc 0 ac 0"] [nodeset_lines $nodesets {col col cref cref vpark vpark ib_hbt ib_hbt} {xhbt xhbt xref xref}]]
 set log [bench::ngspice hbt [deck "model: hbt_stage" $hbtCircuit {
@@ -218,8 +218,8 @@ lassign [white_flicker cref_noise.txt] crefWhite crefFlicker
 set log [bench::ngspice hbt_cin [deck "model: hbt_stage input" [concat [list \
     "vsup vdd 0 $vdd" \
     "ihbt 0 ib_hbt 20u" \
-    "xhbt in col vdd 0 hbt_stage" \
-    "xref col cref vpark 0 ib_hbt rest_in 0 vdd 0 hbt_bias" \
+    "xhbt in col varr 0 hbt_stage" \
+    "xref col cref vpark 0 ib_hbt rest_in 0 varr vdd 0 hbt_bias" \
     "vhold in 0 dc $vin ac 1" \
     "vcolh col 0 dc $vcol"] [nodeset_lines $nodesets {col col cref cref vpark vpark ib_hbt ib_hbt} {xhbt xhbt xref xref}]] {
     "ac lin 1 1meg 1meg"

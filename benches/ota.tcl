@@ -77,8 +77,8 @@ proc open_circuit {gate drain extra} {
         "vota vdd_ota 0 $vdd" \
         "ihbt 0 ib_hbt 20u" \
         "iota 0 ib_ota 20u" \
-        "xhbt in col vdd 0 hbt_stage" \
-        "xref col cref vpark 0 ib_hbt in 0 vdd 0 hbt_bias" \
+        "xhbt in col varr 0 hbt_stage" \
+        "xref col cref vpark 0 ib_hbt in 0 varr vdd 0 hbt_bias" \
         "vcp inp col dc 0 ac 0" \
         "vcn inn cref dc 0 ac 0" \
         "xota inp inn outp outn ib_ota 0 vdd_ota 0 vcmfb cmg fl ota_fc_broken" \
@@ -226,8 +226,8 @@ proc circuit {hold} {
         "vota vdd_ota 0 $vdd" \
         "ihbt 0 ib_hbt 20u" \
         "iota 0 ib_ota 20u" \
-        "xhbt in col vdd 0 hbt_stage" \
-        "xref col cref vpark 0 ib_hbt in 0 vdd 0 hbt_bias" \
+        "xhbt in col varr 0 hbt_stage" \
+        "xref col cref vpark 0 ib_hbt in 0 varr vdd 0 hbt_bias" \
         "vcp inp col dc 0 ac 0" \
         "vcn inn cref dc 0 ac 0" \
         "xota inp inn opin outn ib_ota 0 vdd_ota 0 cm cmg ota_fc_probe" \

@@ -12,14 +12,17 @@ dict with config {}
 # asleep: reset (follower mode, whose operating point converges) released at
 # 0.5 us, then run mode with no charge. Power is the mean of both supplies over
 # 10 to 12 us, printed only if the channel is in run mode at the end. Each
-# block sits on a meter of its own in a copy of the top.
-lassign [bench::supply_copy $top] metered meters
+# block sits on a meter of its own in a copy of the top. The array is fed from
+# varr, which hbt_bias switches from vdd, so varr is metered as well: the
+# array's current is its meter on varr, and hbt_bias's own is its vdd meter
+# less what it passes on to varr.
+lassign [bench::supply_copy $top {vdd vm vdd_dig vmd varr vmr}] metered meters
 
 # BLOCKS OF THE CURRENT TABLE
 set groups {
     bias_gen {vm_bias}
-    hbt_stage {vm_hbt}
-    hbt_bias {vm_ref}
+    hbt_stage {vmr_hbt}
+    hbt_bias {vm_ref vmr_ref}
     ota_fc {vm_ota}
     cf_bank {vm_bank}
     injector {vm_inj}
@@ -28,7 +31,7 @@ set groups {
 set shifters [lsearch -all -inline -regexp [dict get $meters vdd] {^vm_(up|dn)}]
 lappend groups level_shifters $shifters
 set known [concat {*}[dict values $groups]]
-foreach meter [dict get $meters vdd] {
+foreach meter [concat [dict get $meters vdd] [dict get $meters varr]] {
     if {$meter ni $known} {
         error "power: meter $meter belongs to no block of the table"
     }
@@ -39,7 +42,7 @@ foreach bit {3 2 1 0} {
     lappend logic "vcode$bit code_s$bit 0 0" "rcode$bit code_s$bit code_d$bit 100"
 }
 set averages {}
-foreach meter [concat [dict get $meters vdd] [dict get $meters vdd_dig]] {
+foreach meter [concat [dict get $meters vdd] [dict get $meters vdd_dig] [dict get $meters varr]] {
     lappend averages "meas tran a_$meter avg i(v.x1.$meter) from=10u to=12u"
 }
 set groupLines {}

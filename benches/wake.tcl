@@ -208,10 +208,24 @@ if {$vceMax == -Inf} {
 }
 
 # RUN MODE AT THE CHOSEN CODE
-set log [bench::ngspice run [bench::deck "wake run mode" \
+# At ff_hot_low with a 3.6 V supply ngspice's default sparse solver found no
+# operating point from these node sets (gmin and source stepping failed, and
+# the transient operating point stopped on an array device), and KLU found
+# it, so an operating point that fails is tried once more with KLU.
+set deck [bench::deck "wake run mode" \
     [list [bench::channel_sources $config $cd $rs] [bench::static_logic $vddDig 0 $code] \
         ".include $top" $instance ".include [file join $dir nodeset.inc]"] \
-    [list "op" "print v(in) v(outp) v(outn)"]]]
+    [list "op" "print v(in) v(outp) v(outn)"]]
+if {[catch {bench::ngspice run $deck} log]} {
+    if {![string match "*op failed*" $log] && ![string match "*stepping failed*" $log]} {
+        error $log
+    }
+    set klu [string map {"rshunt=1e12" "rshunt=1e12 klu"} $deck]
+    if {$klu eq $deck} {
+        error "wake: the run-mode deck has no option line to add KLU to"
+    }
+    set log [bench::ngspice run_klu $klu]
+}
 set finals [dict create in [bench::logged $log v(in)] outp [bench::logged $log v(outp)] \
     outn [bench::logged $log v(outn)]]
 if {[dict get $finals in] < 0.6 || [dict get $finals in] > 0.9} {

@@ -237,5 +237,5 @@ Review of the modes
    * - H1
      - ``pd`` raised in run mode: clamps release ``col`` while C_D holds the bases.
      - high
-     - Not landed: R_P switch pair blocked by fe's start and the range row.
-     - Run: wake bench, row pd_entry_vce, 2.97 to 3.58 V, pending.
+     - MSW cuts R_P from vdd and MCD holds ``col`` at vss in power-down.
+     - Run: wake bench, row pd_entry_vce, 0.874 to 1.017 V, met.

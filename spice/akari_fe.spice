@@ -6,13 +6,13 @@
 xbias ibias ib_ota ib_hbt ib_cmp pd_h vdd vss bias_gen
 
 * INPUT STAGE, OTA AND FEEDBACK BANK
-xhbt in_strap col vdd vss_strap hbt_stage
+xhbt in_strap col varr vss_strap hbt_stage
 * Magic extracts no resistance in the wires to an npn13G2, so the array's
 * emitter and base straps stand in as their effective series resistance, the
 * figures that layout/hbt_stage.tcl prints from its geometry.
 rstrap_in in in_strap 0.0441
 rstrap_vss vss_strap vss 0.0470
-xref col cref vpark rst_h ib_hbt in pd_h vdd vss hbt_bias
+xref col cref vpark rst_h ib_hbt in pd_h varr vdd vss hbt_bias
 xota col cref outp outn ib_ota pd_h vdd vss ota_fc
 xbank outp in vpark code_h3 code_h2 code_h1 code_h0 rst_h vdd vss cf_bank
 

@@ -11,6 +11,7 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=clamp_en}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 360 0 0 {name=p98 lab=in}
 C {ipin.sym} -400 320 0 0 {name=p99 lab=pd}
+C {iopin.sym} -400 400 0 0 {name=p97 lab=varr}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=RIN w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -176,3 +177,16 @@ C {sg13g2_pr/rppd.sym} 20 2200 0 0 {name=RX w=0.5u l=1280u model=rppd body=vss s
 C {lab_pin.sym} 20 2170 0 1 {name=l949 lab=in}
 C {lab_pin.sym} 20 2230 0 1 {name=l950 lab=vss}
 T {R_F/0.3: V_BE/RX through R_F lifts outp by 0.3 V_BE, so outp clears the OTA's floor on 100 photoelectrons at ff_cold} 110 2180 0 0 0.2 0.2 {}
+T {ARRAY SUPPLY IN POWER-DOWN} -80 2320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MSW l=0.45u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l951 lab=vdd}
+C {lab_pin.sym} -20 2400 0 0 {name=l952 lab=pd}
+C {lab_pin.sym} 20 2430 0 1 {name=l953 lab=varr}
+C {lab_pin.sym} 20 2400 0 1 {name=l954 lab=vdd}
+T {feeds R_P's top (varr); open in power-down. 1 mm wide for a few ohm against R_P's 2.25 kohm, so the array's drop and noise hardly move; diffusion areas from the kit's own formula} 90 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2600 0 0 {name=MCD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2570 0 1 {name=l955 lab=col}
+C {lab_pin.sym} 400 2600 0 0 {name=l956 lab=pd}
+C {lab_pin.sym} 440 2630 0 1 {name=l957 lab=vss}
+C {lab_pin.sym} 440 2600 0 1 {name=l958 lab=vss}
+T {holds col, and through R_P varr, at vss in power-down, so the array sits at V_CB = V_CE = 0 instead of vdd (BVCBO 3.8 V at least, BVCEO 1.4 V); small, it only drains R_P's leakage} 510 2580 0 0 0.2 0.2 {}

@@ -76,14 +76,12 @@ C {lab_pin.sym} -20 400 0 0 {name=l129 lab=vbpd}
 C {lab_pin.sym} 20 430 0 1 {name=l130 lab=vbpd}
 C {lab_pin.sym} 20 400 0 1 {name=l131 lab=vdd}
 T {cascode bias diode} 90 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 400 0 0 {name=MT l=1u w=1570u ng=157 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=393.583p ad=393.583p ps=89.544u pd=89.544u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 400 0 0 {name=MT l=1u w=1380u ng=138 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 370 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 400 400 0 0 {name=l133 lab=vbp}
 C {lab_pin.sym} 440 430 0 1 {name=l134 lab=tail}
 C {lab_pin.sym} 440 400 0 1 {name=l135 lab=vdd}
-T {3.5 mA tail, 157x reference: the rise at ss_hot sets it} 510 380 0 0 0.2 0.2 {}
+T {3.1 mA tail (tt), 138x reference: the rise at ss_hot sets it, and 18 mW leaves no more once the output branches carry 0.44 mA} 510 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=M1 l=0.45u w=2700u ng=270 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=677.7p ad=675p ps=162.54u pd=135u}
@@ -91,7 +89,7 @@ C {lab_pin.sym} 860 370 0 1 {name=l136 lab=tail}
 C {lab_pin.sym} 820 400 0 0 {name=l137 lab=inp}
 C {lab_pin.sym} 860 430 0 1 {name=l138 lab=f1}
 C {lab_pin.sym} 860 400 0 1 {name=l139 lab=tail}
-T {1.77 mA in moderate inversion, so width still buys g_m; 2.8 pF on col} 930 380 0 0 0.2 0.2 {}
+T {1.55 mA (tt) in moderate inversion, so width still buys g_m; 2.8 pF on col} 930 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=M2 l=0.45u w=2700u ng=270 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=677.7p ad=675p ps=162.54u pd=135u}
@@ -100,17 +98,13 @@ C {lab_pin.sym} 1240 400 0 0 {name=l141 lab=inn}
 C {lab_pin.sym} 1280 430 0 1 {name=l142 lab=f2}
 C {lab_pin.sym} 1280 400 0 1 {name=l143 lab=tail}
 T {matched to M1} 1350 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN1A l=1u w=640u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=162.133p ad=160p ps=53.76u pd=32u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MN1A l=1u w=670u ng=67 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l144 lab=f1}
 C {lab_pin.sym} -20 600 0 0 {name=l145 lab=vbn}
 C {lab_pin.sym} 20 630 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l147 lab=vss}
 T {fixed part of the folding sink} 90 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MN2A l=1u w=640u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=162.133p ad=160p ps=53.76u pd=32u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MN2A l=1u w=670u ng=67 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 570 0 1 {name=l148 lab=f2}
 C {lab_pin.sym} 400 600 0 0 {name=l149 lab=vbn}
 C {lab_pin.sym} 440 630 0 1 {name=l150 lab=vss}
@@ -132,54 +126,42 @@ C {lab_pin.sym} 1240 600 0 0 {name=l157 lab=vcmfb}
 C {lab_pin.sym} 1280 630 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1280 600 0 1 {name=l159 lab=vss}
 T {common-mode controlled part} 1350 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MC1 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27p ad=25p ps=25.4u pd=5u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MC1 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l160 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l161 lab=vbnc}
 C {lab_pin.sym} 20 830 0 1 {name=l162 lab=f1}
 C {lab_pin.sym} 20 800 0 1 {name=l163 lab=vss}
-T {nmos cascode, 0.2 mA} 90 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=MC2 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27p ad=25p ps=25.4u pd=5u}
+T {nmos cascode, 0.44 mA, as wide as the output branch} 90 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=MC2 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 770 0 1 {name=l164 lab=outp}
 C {lab_pin.sym} 400 800 0 0 {name=l165 lab=vbnc}
 C {lab_pin.sym} 440 830 0 1 {name=l166 lab=f2}
 C {lab_pin.sym} 440 800 0 1 {name=l167 lab=vss}
-T {nmos cascode, 0.2 mA} 510 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MP1 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27p ad=25p ps=25.4u pd=5u}
+T {nmos cascode, 0.44 mA, as wide as the output branch} 510 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MP1 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 770 0 1 {name=l168 lab=vdd}
 C {lab_pin.sym} 820 800 0 0 {name=l169 lab=vbp}
 C {lab_pin.sym} 860 830 0 1 {name=l170 lab=s1}
 C {lab_pin.sym} 860 800 0 1 {name=l171 lab=vdd}
-T {0.2 mA output branch} 930 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MP2 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27p ad=25p ps=25.4u pd=5u}
+T {0.44 mA output branch (tt): 100 photoelectrons at 10 nF need some 16 V/us up on outn, 42 pF; with 0.2 mA outn slewed and the range read 1.030 at ss_cold} 930 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MP2 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 1 {name=l172 lab=vdd}
 C {lab_pin.sym} 1240 800 0 0 {name=l173 lab=vbp}
 C {lab_pin.sym} 1280 830 0 1 {name=l174 lab=s2}
 C {lab_pin.sym} 1280 800 0 1 {name=l175 lab=vdd}
-T {0.2 mA output branch} 1350 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPC1 l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27p ad=25p ps=25.4u pd=5u}
+T {0.44 mA output branch (tt): 100 photoelectrons at 10 nF need some 16 V/us up on outn, 42 pF; with 0.2 mA outn slewed and the range read 1.030 at ss_cold} 1350 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPC1 l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l176 lab=s1}
 C {lab_pin.sym} -20 1000 0 0 {name=l177 lab=vbpc}
 C {lab_pin.sym} 20 1030 0 1 {name=l178 lab=outn}
 C {lab_pin.sym} 20 1000 0 1 {name=l179 lab=vdd}
-T {pmos cascode} 90 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=MPC2 l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=27p ad=25p ps=25.4u pd=5u}
+T {pmos cascode, scaled with its source} 90 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=MPC2 l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 970 0 1 {name=l180 lab=s2}
 C {lab_pin.sym} 400 1000 0 0 {name=l181 lab=vbpc}
 C {lab_pin.sym} 440 1030 0 1 {name=l182 lab=outp}
 C {lab_pin.sym} 440 1000 0 1 {name=l183 lab=vdd}
-T {pmos cascode} 510 980 0 0 0.2 0.2 {}
+T {pmos cascode, scaled with its source} 510 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 840 1000 0 0 {name=RS1 w=1u l=600u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 970 0 1 {name=l184 lab=outp}
 C {lab_pin.sym} 840 1030 0 1 {name=l185 lab=cm}

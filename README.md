@@ -25,7 +25,7 @@ The datasheet is `doc/datasheet.md`: ports, operating conditions, the electrical
 | cell | kind | ports |
 |---|---|---|
 | hbt_stage | xschem, drawn | in col vdd vss |
-| hbt_bias | xschem | col cref vpark clamp_en ibias in pd vdd vss |
+| hbt_bias | xschem | col cref vpark clamp_en ibias in pd varr vdd vss |
 | ota_fc | xschem | inp inn outp outn ibias pd vdd vss |
 | cf_bank | xschem, drawn | out in vpark code3 code2 code1 code0 rst vdd vss |
 | injector | xschem | in inj vtest vdd vss |
@@ -90,13 +90,13 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 | worst slack, slow corner, 5 % derate | at least 0 ns | 0.368 ns (hold) | 1.08 V, 125 C | met |
 | worst slack, fast corner, 5 % derate | at least 0 ns | 0.124 ns (hold) | 1.32 V, -40 C | met |
 
-The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), the logic holds the loop in reset and the array's bases sit at 0 V (with `col` at vdd, so the array has V_CB up to 3.6 V at no current, listed in `signoff/pending`), so the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and then raises `pd` again some 40 us after `done`. The standby bench is the same run stopped as `pd` first falls. Entering power-down from run mode fails: the clamps let go of `col` at the `pd` edge while C_D still holds the array's bases, so V_CE reaches 2.97 to 3.58 V before the array's current falls below 10 uA, 1.0 to 3.4 us later (the datasheet's Modes section, listed in `signoff/pending`). A switch pair that cuts R_P from vdd in power-down meets that row at every corner, but it was not landed, because it moves the start of fe's run-mode records and with it the range row at ss_cold (doc/failures.md). The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
+The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), `MSW` in hbt_bias cuts R_P's top from vdd and `MCD` holds `col` at vss, and the logic holds the loop in reset with the array's bases at 0 V, so the array sits at V_CB = V_CE = 0, the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and then raises `pd` again some 40 us after `done`, with the channel in run mode: R_P is cut at the edge, the array's current is under 10 uA 30 to 53 ns later, and its V_CE never rises above the run-mode level (0.874 to 1.017 V, row `pd_entry_vce`). The standby bench is the same run stopped as `pd` first falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
 
-`outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. The range row is then 0.984 (ff_cold) to 1.019 (ss_cold), inside 0.98 to 1.02 with little margin at the cold corners, where the large pulse expands by about 2 % at every rest level tried. The ss_cold figure comes from a run-mode record that starts 0.68 V off the channel's rest; from a flat start the same deck reads 1.030, outside the row (`range_100pe_start` in `signoff/pending`). A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
+`outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. Every fe record now starts where the channel rests (no node set on the SiPM's own nodes, `ser` checked against `in` at the first point, no drift before the charge), and from there the large pulse's edge slewed on `outn`, whose output branch carried 0.2 mA against the 38 pF balance capacitor: the range read 1.030 at ss_cold. The OTA's output branches now carry 0.44 mA (tt), paid for by a tail of 3.1 mA instead of 3.5 mA, and the range row reads 0.9895 (tt) to 1.0137 (ss_cold) in the whole `signoff run` of this revision's tree before its CI (doc/failures.md, "100 photoelectrons slewed on outn"). A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
 
-The OTA's input pair is 2.7 mm wide and its tail 3.5 mA. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 6.8 MHz at ss_hot, 10 nF: the rise there is 88.2 ns. The wider pair puts 2.8 pF on `col` (tt). The comparator sleeps in run mode (142 uA and its 20 uA bias branch), so the channel draws 17.69 mW at tt. The block currents are in the datasheet.
+The OTA's input pair is 2.7 mm wide and its tail 3.1 mA (tt); each output branch carries 0.44 mA, so that `outn` can follow the edge of 100 photoelectrons. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 7.3 MHz at ss_hot, 10 nF: the rise there is 88.8 ns. The wider pair puts 2.8 pF on `col` (tt). The comparator sleeps in run mode (142 uA and its 20 uA bias branch), so the channel draws 17.72 mW at tt (the same run). The block currents are in the datasheet.
 
-The calibration keeps code 0 at every corner on the tiles of the specification. On the ringing tile the test step rings strongly at code 0, the walk leaves code 0 at every corner and ends at code 15, with 62.6 to 78.7 deg and at most 4.4 % overshoot; no walk ends in `cal_fail`. The 5 nF tile with R_S = 0.1 ohm goes to code 14 (78.3 deg).
+The calibration keeps code 0 at every corner on the tiles of the specification. On the ringing tile the test step rings strongly at code 0, the walk leaves code 0 at every corner and ends at code 15, but at code 10 at ss_hot, with 63.5 to 74.9 deg and at most 3.0 % overshoot; no walk ends in `cal_fail`. The 5 nF tile with R_S = 0.1 ohm goes to code 12 (75.9 deg). These are from `signoff sim` on the working tree of this revision before its CI, after the start check was mended (the whole run before it had stopped these points on a check against the calibration's last output, doc/failures.md).
 
 The comparator's slope bank and threshold steering switch through transmission gates, so it works from the lowest `outn` (1.21 V over the ss_hot samples) to the highest (2.09 V at ff_cold). Its bench runs the channel into run mode first, reads `outn` there, and places the test steps at that level and 0.1 V below it, in every corner and sample. While `cmp_en` is low it draws under 1 nA, takes under 0.01 nA from its bias line and holds `flag` at 0 V, and 3 us after waking it flags the code-0 ring and not the clean step.
 
@@ -108,14 +108,14 @@ All seven planted faults of the channel and the core's bank fault were caught in
 
 ## Start-up with other supply ramps
 
-The startup bench ramps the supply in 10 us. Run once outside CI with a 1 us and a 1 ms ramp (`make ramps`, benches/ramps.toml, 20 nF, on revision 2cbf1fc, before the OTA and the comparator were changed):
+The startup bench ramps the supply in 10 us. Run once outside CI with a 1 us and a 1 ms ramp (`make ramps`, benches/ramps.toml, 20 nF, on the working tree of this revision before its CI, with the power-down switch pair and the OTA's 0.44 mA output branches):
 
 | ramp | corner | largest V_CE | time to `done`, outputs settled |
 |---|---|---|---|
-| 1 us | ss_cold | 1.667 V, 0.1 us after the ramp ends | 145.0 us |
+| 1 us | ss_cold | 1.664 V, 0.1 us after the ramp ends | 145.0 us |
 | 1 us | ff_cold | 1.606 V, at the ramp's end | 145.0 us |
 | 1 ms | ss_cold | 1.366 V, mid-ramp | 1144 us (144 us after the ramp ends) |
-| 1 ms | ff_cold | 1.215 V, at the reset release | 1144 us (144 us after the ramp ends) |
+| 1 ms | ff_cold | 1.166 V, at the reset release | 1144 us (144 us after the ramp ends) |
 
 With a 1 us ramp the array's collector passes the 1.5 V that hbt_vce sets for the bench's own ramp: the clamps do not hold `col` in the first 0.1 us after the ramp ends. This is listed in `signoff/pending`. The logic is held in reset until 1 us after the ramp, so with a 1 ms ramp the time to `done` counts the ramp itself. In the slow ramp at ss_cold `rst_h` is only 0.92 V with vdd at 2.2 V, so the clamp switch is only partly on during the ramp.
 
@@ -136,24 +136,24 @@ Before the corners count as closed, each block's shortest bench was run once at 
 | bench | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|
 | cmp: missed rings, false flags (both levels) | 0, 0 | 0, 0 | 0, 0 |
-| ota: CMFB margin (broken loop), deg | 65.5 | 67.7 | 85.2 |
+| ota: CMFB margin (broken loop), deg | 67.0 | 67.1 | 72.8 |
 | startup: time to `done` with outputs settled, us | 153.95 | 153.95 | 153.95 |
-| startup: largest V_CE, V | 1.216 | 1.264 | 1.397 |
-| supply: at 1 MHz, largest 0.1 to 10 MHz, mV/V | 0.97, 1.08 | 0.92, 1.02 | 0.52, 0.58 |
-| power (supply of the corner), mW | 15.9 | 15.6 | 20.0 at 3.6 V |
+| startup: largest V_CE, V | 1.216 | 1.263 | 1.396 |
+| supply: at 1 MHz, largest 0.1 to 10 MHz, mV/V | 0.97, 1.07 | 0.92, 1.01 | 0.52, 0.58 |
+| power (supply of the corner), mW | 15.9 | 15.6 | 20.1 at 3.6 V |
 | injector: charge, pC | 1.35 | 1.35 | 1.65 |
-| fe at 10 nF: code, rise, margin, noise | 0, 87.7 ns, 107.5 deg, 0.62 nV/rtHz | 0, 91.5 ns, 107.7 deg, 0.62 nV/rtHz | 0, 61.5 ns, 95.8 deg, 0.42 nV/rtHz |
-| fe at 10 nF: test charge, 100 photoelectrons over 100 times one | 0.989, 0.929 | 0.988, 0.930 | 0.990, 1.030 |
-| fe on the ringing tile: code, overshoot, margin | 15, 0.04 %, 78.0 deg | 15, 0 %, 79.9 deg | 15, 6.84 %, 60.8 deg |
-| wake: largest V_CE while the array carries over 10 uA, `pd` raised in run mode, V | 2.976 | 2.976 | 3.570 |
+| fe at 10 nF: code, rise, margin, noise | 0, 87.5 ns, 111.5 deg, 0.62 nV/rtHz | 0, 90.6 ns, 111.7 deg, 0.62 nV/rtHz | 0, 62.5 ns, 99.2 deg, 0.42 nV/rtHz |
+| fe at 10 nF: test charge, 100 photoelectrons over 100 times one | 0.988, 0.909 | 0.987, 0.911 | 0.989, 1.020 |
+| fe on the ringing tile: code, overshoot, margin | 15, 0 %, 80.3 deg | 14, 0.38 %, 79.6 deg | 14, 4.92 %, 60.9 deg |
+| wake: largest V_CE while the array carries over 10 uA, `pd` raised in run mode, V | 0.813 | 0.818 | 1.015 |
 
-These figures are from `make crossings` on revision ffcfe96, which had the power-down switch `MSW` in series with R_P (some 4 mV in run mode) that was taken out again afterwards; the rest of the circuit is as now (the blocks, the level shifters' own crossing of 1.08 V logic against a 3.6 V supply, then fe, fe_ring and fe_inductance, the last three run by hand with the target's commands after the blocks' command had stopped the target on the expected power miss at 3.6 V; the target now runs every command and fails at the end if any did). The wake row comes from this revision, run with the target's own command, and so does its fourth case, ff_hot_low at 3.6 V (fast, hot, high supply, passives and HBT bcs), where V_CE reaches 3.572 V while the array conducts. The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.929 and 0.930 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor) and expanded to 1.030 at ff_passive_wcs, against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 91.5 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
+These figures are from `make crossings` on the working tree of the revision that landed the power-down switch pair, fe's flat start and the OTA's 0.44 mA output branches, before its CI (`hbt_stage` and `cf_bank` extracted). The target stopped once on two points, and both were mended and run again with the target's own commands on the same tree: the wake bench's run-mode operating point at ff_hot_low with a 3.6 V supply (fast, hot, high supply, passives and HBT bcs), which ngspice's default solver no longer found and KLU did, and the 10 nH tile below, whose series node `ser_l` still had a node set. With R_P cut at the `pd` edge, V_CE stays at 0.814 V there. The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.909 and 0.911 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor; 0.929 and 0.930 on ffcfe96, before the output branches were widened) and expanded to 1.020 at ff_passive_wcs (1.030 before), against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 90.6 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
 
-The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 18.3 % (tt) and 23.9 % (ff_cold), and the loop crosses unity again at 755 and 863 MHz. The fast test step rings by 186 and 271 % there, so the walk leaves code 0 and ends at code 15 at both corners, where the pulse does not overshoot, with 80.9 and 75.4 deg. At ff_cold the step still flagged at code 15, so the logic raised `cal_fail` and kept code 15, as designed. The ff_cold run is from revision ffcfe96; at tt that revision's follower-state operating point failed with 10 nH (doc/failures.md), and the tt figures are from the next revision, whose only change there is `MSW`'s diffusion areas.
+The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 16.1 % (tt) and 22.1 % (ff_cold), and the loop crosses unity again at 832 and 940 MHz. The fast test step rings by 209 and 330 % there, so the walk leaves code 0 and ends at code 14 (tt) and 15 (ff_cold), where the pulse overshoots by 0 and 0.06 %, with 80.7 and 77.4 deg; no walk ends in `cal_fail`. These runs are from the same tree as the table above.
 
 ## Sign-off and open items
 
-The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and seven planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (single_pe_typical in the channel, and the model bench's g_md row), the flag read before the latch is cleared (logic_bench), and the park replica left on in power-down (standby_current, on the standby bench, which is the wake bench stopped as `pd` falls). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. `signoff/pending` holds seven items: `hbt_stage_wire_resistance`, whose reason starts with 'tool:' because Magic's resistance extraction cannot serve the array, with the straps' stand-in and its test named; `akari:spec:pd_entry_vce` (V_CE above 1.5 V while the array conducts, on entering power-down from run mode); `ci_time` (CI over its 30-minute aim); `fast_supply_ramp_vce` (V_CE above 1.5 V with a 1 us supply ramp, outside CI); `range_100pe_crossings` (100 photoelectrons outside 0.98 to 1.02 at the crossings, outside CI); `range_100pe_start` (the range row at ss_cold met only from a record that starts off rest); and `pd_array_vcb` (the array at V_CB = vdd in power-down, 0.2 V under the kit's lowest BVCBO). `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
+The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`). It is a tool that this project needs, like ngspice and xschem. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The limits are the specification's and live in `signoff/akari.limits.toml` and `signoff/core.limits.toml`, unchanged copies of the locked files. `signoff/akari.toml` adds the cells, benches, the project's own rows, one goal and seven planted faults: collector clamps off `col` (caught by hbt_vce), CMFB sense reversed (cmfb_phase_margin), comparator flag stuck low (ring_phase_margin), OTA tail at half width, twice (single_pe_typical in the channel, and the model bench's g_md row), the flag read before the latch is cleared (logic_bench), and the park replica left on in power-down (standby_current, on the standby bench, which is the wake bench stopped as `pd` falls). signoff takes no goal as a fault's catch, so the g_md goal has a project row with the same bounds beside it. `signoff/pending` holds four items: `hbt_stage_wire_resistance`, whose reason starts with 'tool:' because Magic's resistance extraction cannot serve the array, with the straps' stand-in and its test named; `ci_time` (CI over its 30-minute aim); `fast_supply_ramp_vce` (V_CE above 1.5 V with a 1 us supply ramp, outside CI); and `range_100pe_crossings` (100 photoelectrons outside 0.98 to 1.02 at the crossings, outside CI). `signoff/core.toml` signs off the drawn core (DRC, LVS, extraction, one row on each block alone) and plants a bank unit shorted to its neighbour in the layout script.
 
 ## Setting up and running
 

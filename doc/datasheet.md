@@ -203,19 +203,19 @@ Outside CI, `make cmp-range` places the steps at fixed levels (nominal, schemati
 
 A detector's slow control drives five inputs of the logic besides its reset. They are asynchronous to the clock and pass two-flop synchronisers, so every time below is counted from the logic's own clock edges at 20 MHz. Requests that arrive while a wait, a walk or a test charge is running are dropped, not queued, and `cal_start` wins where both requests arrive in the same cycle.
 
-- **Power-down (`pd`).** The analog side takes `pd_d` through a kit buffer and `lvl_up`. In `bias_gen` the mirror branches are cut and the mirror gates pulled to vdd, in `ota_fc` the bias lines are pulled to their rails, the `vcmref` divider is opened and both outputs are pulled to vss, and in `hbt_bias` the park replica is opened and the clamp gates are held at vdd. The logic is held in its reset state, so `amp_rst` is high and the reset switch ties `in` to `outp`, which the OTA holds at 0 V. Once C_D has drained that way the array carries no current. With the array's bases at 0 V, `col` rests at vdd, so V_CB and V_CE are up to 3.6 V with no current flowing; the kit's process specification gives the npn13g2 a BVCBO of at least 3.8 V and a BVCEO of at least 1.4 V, so this is listed in `signoff/pending` (`pd_array_vcb`). The 20 uA reference still flows into `bias_gen`'s diode, because it comes from the chip's own bias and not from vdd. On release the whole start-up sequence runs.
+- **Power-down (`pd`).** The analog side takes `pd_d` through a kit buffer and `lvl_up`. In `bias_gen` the mirror branches are cut and the mirror gates pulled to vdd, in `ota_fc` the bias lines are pulled to their rails, the `vcmref` divider is opened and both outputs are pulled to vss, and in `hbt_bias` the park replica is opened, the clamp gates are held at vdd, `MSW` opens R_P's top (`varr`) from vdd and `MCD` holds `col` at vss. The logic is held in its reset state, so `amp_rst` is high and the reset switch ties `in` to `outp`, which the OTA holds at 0 V. In power-down the array therefore sits at V_CB = V_CE = 0 with no current. The 20 uA reference still flows into `bias_gen`'s diode, because it comes from the chip's own bias and not from vdd. On release the whole start-up sequence runs.
 - **Recalibration (`cal_start`).** In run mode the walk runs again from code 0 without a power cycle, and `done` is low until it ends.
 - **Forced code (`force_en`, `force_code`).** Read at the end of the hold and at `cal_start`: the walk is skipped, the code is loaded as `amp_rst` is released (or at once on `cal_start`), and `done` rises after the settling wait with the comparator asleep. `cal_fail` is never set in this mode.
 - **Test charge (`tp_req`).** In run mode one test charge is fired with the comparator awake and its flag ignored. `done`, the code and `cal_fail` are unchanged.
 
-Entering power-down from run mode is a failing case. The clamps let go of `col` at the `pd` edge while C_D still holds the array's bases near V_BE, so the array keeps conducting as `col` rises through R_P. V_CE passes 1.5 V 9 to 20 ns after the edge and goes far past the specification's 1.5 V and the kit's BVCEO before the current dies away. This is listed in `signoff/pending` (`akari:spec:pd_entry_vce`). The wake bench measures it at 20 nF, code 0, some 40 us after `done` (`signoff sim`, transistors, core extracted):
+Power-down may be entered from run mode at any time. At the `pd` edge `MSW` cuts R_P from vdd while C_D still holds the array's bases near V_BE, so the array pulls `col` down and its current stops within some 50 ns; V_CE never rises above its run-mode level. The wake bench measures it at 20 nF, code 0, some 40 us after `done`, as the largest V_CE while the array's current exceeds 10 uA (row `pd_entry_vce`, at most 1.5 V), with the logic acting under cosimulation. Figures of the whole `signoff run` of the working tree of this revision, before its CI (transistors, core extracted):
 
-| corner | array current in run mode (mA) | largest V_CE above 0.1 mA (V) | largest V_CE above 10 uA (V) | current under 10 uA after `pd` (us) |
+| corner | largest V_CE above 10 uA (V) | current under 10 uA after `pd` (ns) | V_CE on waking (V) | current from vdd in power-down (uA) |
 |---|---|---|---|---|
-| tt | 1.06 | 3.05 | 3.27 | 1.9 |
-| ss_hot | 0.85 | 2.72 | 2.97 | 3.4 |
-| ss_cold | 0.81 | 2.74 | 2.97 | 1.3 |
-| ff_cold | 1.31 | 3.37 | 3.58 | 1.0 |
+| tt | 0.913 | 49 | 1.302 | 0.022 |
+| ss_hot | 0.874 | 53 | 1.263 | 0.024 |
+| ss_cold | 1.017 | 44 | 1.341 | 0.017 |
+| ff_cold | 0.964 | 30 | 1.341 | 0.029 |
 
 | mode | sequence | cycles |
 |---|---|---|
@@ -247,7 +247,7 @@ Figures of the clean-clone CI run of revision 35c9b0e, at each corner.
 
 `outp` rests at V_BE·(1 + R_F/R_X) + I_B·R_F, where R_X (R_F/0.3, rppd beside the replicas in `hbt_bias`) draws a defined current from `in` through R_F. That lifts `outp` by 0.3·V_BE (0.20 to 0.24 V over the corners), so at ff_cold, where V_BE + I_B·R_F alone leaves it at 0.90 V, 100 photoelectrons no longer drive it into the OTA's floor. `vcmref` is 0.44·VDD, so `outn` keeps most of its level for the comparator. R_X's current noise (0.2 pA/rtHz) is negligible against nanofarads of C_D at 1 MHz.
 
-The row below is the differential peak of 40 pC over 100 times that of 0.4 pC at 10 nF, code 0, each pulse taken as its record less a charge-free record from the same node sets. At the cold corners the large pulse comes out about 2 % larger than 100 single photoelectrons at every rest level that was tried (doc/failures.md), so the margin there is small. The ss_cold figure below comes from a run-mode record that starts 0.68 V off the channel's rest. From a flat start the same deck reads 1.030, outside the row, because on the large pulse `outn` swings 1.020 of Q/C_F against 0.984 on `outp` (`signoff/pending`, `range_100pe_start`).
+The row below is the differential peak of 40 pC over 100 times that of 0.4 pC at 10 nF, code 0, each pulse taken as its record less a charge-free record from the same node sets, every record starting where the channel rests. The large pulse's edge needs some 16 V/us up on `outn`, which carries the 38 pF balance capacitor, so the OTA's output branches carry 0.44 mA (tt); with 0.2 mA `outn` slewed, and the figure from a flat start was 1.030 at ss_cold (doc/failures.md). The whole `signoff run` of the working tree of this revision, before its CI, read 0.9895 (tt), 1.0004 (ss_hot), 1.0137 (ss_cold) and 1.0113 (ff_cold); the generated table below is still from the older run that it names.
 
 <!-- range: generated by benches/datasheet.tcl -->
 
@@ -389,10 +389,7 @@ The pulse, noise and loop-gain plots are drawn by `make plots` (benches/plots.tc
 `signoff/pending` holds these items:
 
 - `ci_time`: CI takes longer than its 30-minute aim on 8 cores, most of it in the 52 comparator runs.
-- `fast_supply_ramp_vce`: with a 1 us supply ramp the array's V_CE reaches 1.667 V at ss_cold (1.5 V is the limit for the bench's 10 us ramp). Run outside CI.
-- `akari:spec:pd_entry_vce`: power-down entered from run mode takes the array's V_CE to 2.97 to 3.58 V while it still conducts. A switch pair that cuts R_P from vdd meets the row, but it moves the start of fe's run-mode records, and with it the range row at ss_cold.
-- `range_100pe_start`: the range row at ss_cold holds in CI only from a run-mode record that starts 0.68 V off rest; from a flat start it reads 1.030.
-- `pd_array_vcb`: in power-down the array sits at V_CB = V_CE = vdd, 0.2 V under the lowest BVCBO of the kit's process specification. The switch pair above would put it at 0 V.
+- `fast_supply_ramp_vce`: with a 1 us supply ramp the array's V_CE reaches 1.664 V at ss_cold (1.5 V is the limit for the bench's 10 us ramp). Run outside CI.
 - `range_100pe_crossings`: 100 photoelectrons at the crossing corners (outside CI) read 0.929 to 1.030.
 - `hbt_stage_wire_resistance`: Magic gives no wire resistance to an npn13G2, so the straps' effective resistance from the layout script stands in at the array's ports.
 

@@ -286,5 +286,19 @@ Each entry is a failure met while building the first cut of the channel, with it
   - `MSW`, a 1 mm PMOS from vdd to R_P's top that `pd` opens, and `MCD`, which holds `col` at vss in power-down (ffcfe96, 3bd732d). In the clean-clone CI of 3bd732d fe at tt, 20 nF lost its run-mode start, and 5ffdf8b took the pair out (the note above).
   - The same pair with the entry bench (`signoff sim`, not landed). With R_P cut the array pulls `col` down and its current is under 10 uA 31 to 52 ns after the edge, so the row reads the run-mode V_CE: 0.913 V (tt), 0.874 V (ss_hot), 1.017 V (ss_cold) and 0.964 V (ff_cold), and 0.813 to 1.015 V at the three crossings and at ff, 3.6 V, 85 C. Standby (0.017 to 0.029 uA), the wake time (143.05 us), V_CE on waking (1.26 to 1.34 V), hbt_vce (1.298 to 1.385 V) and the ramps (1.665 and 1.607 V at 1 us, 1.366 and 1.186 V at 1 ms, ss_cold and ff_cold) held. fe at tt, 20 nF stopped, though, because both of its run-mode records started 1.9 V off (`outp` at its floor), and range_100pe at ss_cold read 1.0318 where it had read 1.0191.
   - The same pair with fe's node sets leaving out the SiPM's nodes (`ser`, `xsipm.det`), so that every run-mode record starts within 0.01 V of rest (`signoff run --only spec` on a copy, not landed). 53 of the 54 items passed, the entry row and the array at 0 V in power-down among them, and range_100pe failed with 1.0305 at ss_cold. The circuit without the pair reads 1.0303 there from a flat start.
-- **Cause of the blocked attempts:** the switch pair leaves the run-mode figures as they were (1.0305 against 1.0303, the other fe figures within 0.2 %), but any change to the netlist moves where ngspice puts `ser` against `in` in the run-mode operating point. The range row at ss_cold holds in CI only from a record that starts 0.68 V off, and from a flat start it is out of its bounds whatever the power-down circuit. Both are listed in `signoff/pending` (`akari:spec:pd_entry_vce`, `range_100pe_start`).
-- **Fix:** none landed. The switch pair is ready (the reverse of 5ffdf8b) and waits for the range at ss_cold.
+- **Cause of the blocked attempts:** the switch pair leaves the run-mode figures as they were (1.0305 against 1.0303, the other fe figures within 0.2 %), but any change to the netlist moves where ngspice puts `ser` against `in` in the run-mode operating point. The range row at ss_cold held in CI only from a record that started 0.68 V off, and from a flat start it was out of its bounds whatever the power-down circuit (the two entries below).
+- **Fix:** the switch pair (the reverse of 5ffdf8b), landed with fe's flat start and the OTA's wider output branches (below). In the whole `signoff run` of the working tree before the commit, the entry row reads the run-mode V_CE: 0.913 V (tt), 0.874 V (ss_hot), 1.017 V (ss_cold) and 0.964 V (ff_cold), with the array's current under 10 uA 30 to 53 ns after the edge, and the array sits at V_CB = V_CE = 0 in power-down at every corner (standby and wake benches).
+
+## Records started off rest by node sets on the SiPM's nodes
+- **Failure:** fe's run-mode records started up to 0.98 V off the channel's rest (0.68 V at ss_cold, 10 nF, the range row's corner), and fe took a fitted exponential off every record and kept the nearer of two starts.
+- **Cause:** the node sets, taken from the calibration's last point, included `ser` and the SiPM's internal node. With them ngspice's sparse solver left `ser` 1.5 to 2.1 mV from `in` across the 0 V source between them, and at t = 0+ C_D dumped that charge into C_F (design review H3). The self-heating named in "Run-mode records that leave their operating point" was not the cause.
+- **Fix:** fe sets no node on `ser` or `xsipm.*`, and every run-mode record is checked at its first point (`ser` within 1 uV of `in`) and must stay within 1 mV of it until 0.7 us, or the bench stops; nothing is fitted off. The guard against the second solution stays: a record more than 0.3 V from the calibration's last output is run from the other node sets. That level is not a rest level after a walk: on the ringing tile, where the walk ends at code 10 to 15, the run-mode operating point lies 0.05 to 0.16 V from it, which a first check against it at 0.02 V wrongly failed. With the fix every fe point starts with `ser` on `in` and no drift before the charge.
+
+## 100 photoelectrons slewed on outn
+- **Failure:** from a flat start the differential peak of 40 pC over 100 times that of 0.4 pC at 10 nF read 1.0305 at ss_cold, against 0.98 to 1.02 (1.0091 at tt, 1.0186 at ff_cold).
+- **Cause:** the 100-photoelectron edge needs some 16 V/us up on `outn` (42 pF with the balance capacitor), and the output branch carried 0.21 mA, 5 V/us. The input pair is fully steered for the first 0.2 us (`col` 0.18 V down), the folding node `f1` rises 1.4 V with its cascode off, and the common-mode loop holds `outp` back to `outn`'s pace. When the pair lets go both outputs overshoot: `outp` reaches 0.984 and `outn` 1.020 of Q/C_F at the peak, against 0.972 on the single photoelectron. The large pulse's expansion at the cold corners noted in "100 photoelectrons compressed at ff_cold and expanded at ss_cold" is this slew.
+- **Attempts:** on the range decks of `signoff sim` at ss_cold, 10 nF, by hand:
+  - `outp`'s rest level lifted with 2 and 4 uA drawn from `in`: 1.0336 and 1.0360, so the floor is not the cause.
+  - The balance capacitor on `outn` cut from 38 pF to 20, 10 and 0.6 pF: 1.066, 1.044 and 0.995, the last with `outn` ringing in the first 40 ns (0.71, 0.50 and 0.84 of Q/C_F at 20, 30 and 40 ns, against 0.25 to 0.63 on `outp`), since the common-mode loop then has little load.
+  - The output branches (MP, MPC, MC) at twice and three times their width, with the sinks widened by the added current: 1.0128 and 0.9993, for 1.4 and 2.8 mW more than the 18 mW row allows.
+- **Fix:** the output branches at twice their width (0.44 mA at tt) and the tail from 3.5 to 3.1 mA (MT 1570 to 1380 um), which keeps the power at 17.72 mW at tt. The whole `signoff run` of the working tree before the commit reads the range as 0.9895 (tt), 1.0004 (ss_hot), 1.0137 (ss_cold) and 1.0113 (ff_cold); the rise at ss_hot, 10 nF is 88.76 ns against 88.2 before, and the common-mode margin 65.3 to 73.3 deg.
