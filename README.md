@@ -41,49 +41,49 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.689 nV/rtHz | ss_hot | met |
+| input noise at 1 MHz, 20 nF | at most 1.5 nV/rtHz | 0.690 nV/rtHz | ss_hot | met |
 | input noise at 27 C (stretch) | at most 1.0 nV/rtHz | 0.518 nV/rtHz | tt | met |
 | input noise at 1 MHz, 5 nF (project row) | at most 1.0 nV/rtHz | 0.727 nV/rtHz | ss_hot | met |
-| S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.3 | tt | met |
-| phase margin, calibrated code | at least 45 deg | 82.2 deg | ss_cold, 5 nF | met |
-| rise time 10-90 %, 10 nF | at most 100 ns | 88.2 ns | ss_hot | met |
-| rise time 10-90 %, 10 nF, with 10 ns kept for the blocks still to be drawn (project row) | at most 90 ns | 88.2 ns | ss_hot | met |
-| overshoot after calibration | at most 10 % | 3.11 % | ss_cold, 20 nF | met |
-| supply power at 3.3 V, comparator asleep | at most 18 mW | 17.69 mW | tt | met |
-| V_CE of the array, ramp to steady state | at most 1.5 V | 1.386 V | ss_cold | met |
+| S/N after 300 kHz low-pass, 20 nF | at least 4 | 43.2 | tt | met |
+| phase margin, calibrated code | at least 45 deg | 87.0 deg | ss_cold, 5 nF | met |
+| rise time 10-90 %, 10 nF | at most 100 ns | 88.8 ns | ss_hot | met |
+| rise time 10-90 %, 10 nF, with 10 ns kept for the blocks still to be drawn (project row) | at most 90 ns | 88.8 ns | ss_hot | met |
+| overshoot after calibration | at most 10 % | 0.001 % | tt, 5 nF | met |
+| supply power at 3.3 V, comparator asleep | at most 18 mW | 17.72 mW | tt | met |
+| V_CE of the array, ramp to steady state | at most 1.5 V | 1.385 V | ss_cold | met |
 | single photoelectron at typical, 10 nF | peak ratio 0.9 to 1.1 | 0.965 | tt | met |
 | single photoelectron, every corner and C_D, with C_F at the capacitor corner (0.9 of the design value at bcs, 1.1 at wcs) | peak ratio 0.8 to 1.2 | 0.938 | ss_hot, 20 nF | met |
-| overshoot over 6 mismatch samples at tt, 5 nF | at most 10 % | 0.42 % | tt | met |
-| rise over 6 mismatch samples at tt, 10 nF | at most 100 ns | 73.3 ns | tt | met |
-| overshoot over 6 mismatch samples at ss_hot, 5 nF (project row) | at most 10 % | 0.028 % | ss_hot | met |
-| rise over 6 mismatch samples at ss_hot, 10 nF (project row) | at most 100 ns | 88.3 ns | ss_hot | met |
+| overshoot over 6 mismatch samples at tt, 5 nF | at most 10 % | 0.018 % | tt | met |
+| rise over 6 mismatch samples at tt, 10 nF | at most 100 ns | 73.8 ns | tt | met |
+| overshoot over 6 mismatch samples at ss_hot, 5 nF (project row) | at most 10 % | 0.016 % | ss_hot | met |
+| rise over 6 mismatch samples at ss_hot, 10 nF (project row) | at most 100 ns | 88.9 ns | ss_hot | met |
 | comparator asleep after `done` in every fe run (project rows) | cmp_en low | low | every corner and tile | met |
-| common-mode loop phase margin, loop broken | at least 45 deg | 67.7 deg | ss_cold | met |
-| follower-mode loop phase margin, 20 nF | at least 45 deg | 95.5 deg | ss_hot | met |
-| start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 153.9 us | every corner | met |
-| current from vdd in power-down (project row) | at most 10 uA | 0.033 uA | ss_hot | met |
+| common-mode loop phase margin, loop broken | at least 45 deg | 65.3 deg | ss_cold | met |
+| follower-mode loop phase margin, 20 nF | at least 45 deg | 97.6 deg | ss_hot | met |
+| start-up to `done`, outputs within 1 %, 20 nF | at most 200 us | 154.0 us | every corner | met |
+| current from vdd in power-down (project row) | at most 10 uA | 0.029 uA | ff_cold | met |
 | release of `pd` to `done`, outputs within 1 %, 20 nF (project row) | at most 200 us | 143.1 us | every corner | met |
-| V_CE of the array while it carries over 10 uA, `pd` raised in run mode, 20 nF (project row, `signoff sim` of the wake bench on this revision) | at most 1.5 V | 3.575 V | ff_cold | not met, listed |
-| test-charge step over 2 C_inj V_test / C_F, code 0, 10 nF (project row) | 0.95 to 1.05 | 0.989 | tt | met |
-| test-charge step on the ringing tile at its chosen code (project row) | 0.95 to 1.05 | 0.987 to 1.008 | ff_cold, ss_hot | met |
-| 100 photoelectrons over 100 times one, 10 nF (project row) | 0.98 to 1.02 | 0.984 to 1.019 | ff_cold, ss_cold | met |
-| supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.751 mV/V | ss_hot | met |
-| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.776 mV/V | ss_hot | met |
+| V_CE of the array while it carries over 10 uA, `pd` raised in run mode, 20 nF (project row) | at most 1.5 V | 1.017 V | ss_cold | met |
+| test-charge step over 2 C_inj V_test / C_F, code 0, 10 nF (project row) | 0.95 to 1.05 | 0.988 to 0.989 | ff_cold, ss_hot | met |
+| test-charge step on the ringing tile at its chosen code (project row) | 0.95 to 1.05 | 0.989 to 0.999 | ff_cold, tt | met |
+| 100 photoelectrons over 100 times one, 10 nF (project row) | 0.98 to 1.02 | 0.990 to 1.014 | tt, ss_cold | met |
+| supply, input-referred, at 1 MHz (project row) | at most 1 mV/V | 0.762 mV/V | ss_hot | met |
+| supply, input-referred, 0.1 to 10 MHz (project row) | at most 2 mV/V | 0.786 mV/V | ss_hot | met |
 | comparator at `outn`'s level and 0.1 V below: 10 % ring flagged at codes 0 to 15 (project row) | none missed | 0 | every corner | met |
 | comparator at both levels: 3 % and clean steps never flagged (project row) | none flagged | 0 | every corner | met |
 | comparator over 24 mismatch samples at tt and 24 at ss_hot, both levels (project rows) | none missed, none flagged | 0, 0 | tt, ss_hot | met |
 | comparator asleep: current from vdd, from ibias, flag (project rows) | at most 10 nA, 10 nA, 0.3 V | 0.733 nA, 0.009 nA, 0 V | ff_cold, ss_hot | met |
 | comparator 3 us after waking: code-0 ring flagged, clean step not (project rows) | | met | every corner | met |
-| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 4.36 % | ss_cold | met |
-| ringing tile: phase margin after calibration (project row, 5 deg kept for the blocks still to be drawn) | at least 50 deg | 62.6 deg | ff_cold | met |
+| ringing tile, 2 nF, R_S = 0.1 ohm: overshoot after calibration (project row) | at most 10 % | 3.03 % | ff_cold | met |
+| ringing tile: phase margin after calibration (project row, 5 deg kept for the blocks still to be drawn) | at least 50 deg | 63.5 deg | ss_hot | met |
 | ringing tile: code above 0 where code 0 overshoots by more than 10 % (project row) | | kept nowhere | every corner | met |
-| low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 78.3 deg, 0 % (code 14) | tt | met |
-| code 15 at 5 nF, forced through the logic, C_F at the capacitor corner as above (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.868, 119.3 ns | ff_cold, ss_hot | met |
+| low R_S, 5 nF, R_S = 0.1 ohm, tt (project rows) | at least 45 deg, at most 10 % | 75.9 deg, 0.23 % (code 12) | tt | met |
+| code 15 at 5 nF, forced through the logic, C_F at the capacitor corner as above (project rows) | peak ratio 0.8 to 1.2, rise at most 150 ns | 0.884, 118.5 ns | ss_hot, ss_hot | met |
 | array noise alone, extracted with the straps (core) | at most 1.5 nV/rtHz | 0.696 nV/rtHz | ss_hot | met |
 | C_F against design, 16 codes, extracted (core) | at most 20 % | 1.12 % | ff_cold | met |
-| model against the transistors, 0.4 pC peak at 10 nF | at most 10 % | 0.529 % | ss_hot | met |
+| model against the transistors, 0.4 pC peak at 10 nF | at most 10 % | 0.498 % | ss_hot | met |
 | model S/N after 300 kHz low-pass at 50 nF (stretch) | at least 4 | 21.6 | tt (model) | met |
-| OTA g_md from its block run (project row and goal) | 6.9 to 12.0 mS | 7.73 to 10.90 mS | ss_hot, ff_cold | met |
+| OTA g_md from its block run (project row and goal) | 6.9 to 12.0 mS | 7.63 to 10.66 mS | ss_hot, ff_cold | met |
 | logic testbench failures | 0 | 0 | RTL | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | RTL | met |
 | routing and antenna violations of calib_fsm | 0 | 0 | flow | met |
@@ -92,23 +92,23 @@ The figures below come from a whole run of `.ci/run` in a fresh clone on the des
 
 The logic now has the modes that a detector's slow control needs: power-down (`pd`), a recalibration from run mode (`cal_start`), a forced code (`force_en`, `force_code`) and one test charge for gain monitoring (`tp_req`); the datasheet's Modes section gives each sequence in clock cycles. In power-down every bias is off (bias_gen's mirrors, the OTA's bias lines, its `vcmref` divider and outputs, the park replica and the clamps in hbt_bias, the comparator asleep), `MSW` in hbt_bias cuts R_P's top from vdd and `MCD` holds `col` at vss, and the logic holds the loop in reset with the array's bases at 0 V, so the array sits at V_CB = V_CE = 0, the channel draws 0.02 to 0.03 uA from vdd, and after `pd` falls the whole start-up runs to `done` in 143.1 us at every corner. The wake bench runs that from a supply ramp with `pd` high, the logic acting through its cosimulation, and then raises `pd` again some 40 us after `done`, with the channel in run mode: R_P is cut at the edge, the array's current is under 10 uA 30 to 53 ns later, and its V_CE never rises above the run-mode level (0.874 to 1.017 V, row `pd_entry_vce`). The standby bench is the same run stopped as `pd` first falls. The fe bench fires the test charge as the logic does (comparator woken 65 cycles ahead, `clr` released one cycle before `inj`) and reads its step 0.45 to 0.75 us after the edge with the R_F·C_F decay taken off: 0.989 to 0.991 of 2·C_inj·V_test/C_F at code 0 and 0.987 to 1.008 on the ringing tile at code 15. Its code-15 runs take the code from the logic's forced mode; only the code-15 loop gain, an AC analysis with no logic acting, sets the code by sources.
 
-`outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. Every fe record now starts where the channel rests (no node set on the SiPM's own nodes, `ser` checked against `in` at the first point, no drift before the charge), and from there the large pulse's edge slewed on `outn`, whose output branch carried 0.2 mA against the 38 pF balance capacitor: the range read 1.030 at ss_cold. The OTA's output branches now carry 0.44 mA (tt), paid for by a tail of 3.1 mA instead of 3.5 mA, and the range row reads 0.9895 (tt) to 1.0137 (ss_cold) in the whole `signoff run` of this revision's tree before its CI (doc/failures.md, "100 photoelectrons slewed on outn"). A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
+`outp` rested at V_BE + I_B·R_F, 0.90 V at ff_cold, where 100 photoelectrons drove it into the OTA's floor (0.954 of 100 single photoelectrons). A resistor R_X = R_F/0.3 from `in` to vss in hbt_bias lifts it by 0.3·V_BE, and `vcmref` is raised from 0.424 to 0.44·VDD so that `outn` keeps most of its level for the comparator. Every fe record now starts where the channel rests (no node set on the SiPM's own nodes, `ser` checked against `in` at the first point, no drift before the charge), and from there the large pulse's edge slewed on `outn`, whose output branch carried 0.2 mA against the 38 pF balance capacitor: the range read 1.030 at ss_cold. The OTA's output branches now carry 0.44 mA (tt), paid for by a tail of 3.1 mA instead of 3.5 mA, and the range row reads 0.9895 (tt) to 1.0137 (ss_cold) in the clean-clone CI run of ea12e25 (doc/failures.md, "100 photoelectrons slewed on outn"). A servo on the rest level was tried first and not kept, because it lost the supply row and halved S/N (doc/failures.md). Outside CI the single-photoelectron rows held with up to 2 uA of tile leakage of either sign at tt and ss_hot, and the 100-photoelectron row from 2 uA out of `in` to 1 uA into it (the datasheet's Output range).
 
-The OTA's input pair is 2.7 mm wide and its tail 3.1 mA (tt); each output branch carries 0.44 mA, so that `outn` can follow the edge of 100 photoelectrons. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 7.3 MHz at ss_hot, 10 nF: the rise there is 88.8 ns. The wider pair puts 2.8 pF on `col` (tt). The comparator sleeps in run mode (142 uA and its 20 uA bias branch), so the channel draws 17.72 mW at tt (the same run). The block currents are in the datasheet.
+The OTA's input pair is 2.7 mm wide and its tail 3.1 mA (tt); each output branch carries 0.44 mA, so that `outn` can follow the edge of 100 photoelectrons. The pair is in moderate inversion at this current, so its width still buys g_m, and the loop crosses over at 7.3 MHz at ss_hot, 10 nF: the rise there is 88.8 ns. The wider pair puts 2.8 pF on `col` (tt). The comparator sleeps in run mode (142 uA and its 20 uA bias branch), so the channel draws 17.72 mW at tt (the clean-clone CI run of ea12e25). The block currents are in the datasheet.
 
-The calibration keeps code 0 at every corner on the tiles of the specification. On the ringing tile the test step rings strongly at code 0, the walk leaves code 0 at every corner and ends at code 15, but at code 10 at ss_hot, with 63.5 to 74.9 deg and at most 3.0 % overshoot; no walk ends in `cal_fail`. The 5 nF tile with R_S = 0.1 ohm goes to code 12 (75.9 deg). These are from `signoff sim` on the working tree of this revision before its CI, after the start check was mended (the whole run before it had stopped these points on a check against the calibration's last output, doc/failures.md).
+The calibration keeps code 0 at every corner on the tiles of the specification. On the ringing tile the test step rings strongly at code 0, the walk leaves code 0 at every corner and ends at code 15, but at code 10 at ss_hot, with 63.5 to 74.9 deg and at most 3.0 % overshoot; no walk ends in `cal_fail`. The 5 nF tile with R_S = 0.1 ohm goes to code 12 (75.9 deg). These are from the clean-clone CI run of ea12e25.
 
 The comparator's slope bank and threshold steering switch through transmission gates, so it works from the lowest `outn` (1.21 V over the ss_hot samples) to the highest (2.09 V at ff_cold). Its bench runs the channel into run mode first, reads `outn` there, and places the test steps at that level and 0.1 V below it, in every corner and sample. While `cmp_en` is low it draws under 1 nA, takes under 0.01 nA from its bias line and holds `flag` at 0 V, and 3 us after waking it flags the code-0 ring and not the clean step.
 
 The array's straps are stacked to TopMetal2 and leave at their middle, 0.047 ohm (emitters) and 0.044 ohm (bases) by the layout script's own figures. They stand in as resistors at the array's ports, because Magic gives no wire resistance to an npn13G2; that is listed in `signoff/pending` with a reason that starts with 'tool:'. A ladder of the eight devices from the same geometry gives the same noise and G1 as the lumped stand-in to five digits (benches/hbt_ladder.sp, run by hand at tt and ss_hot).
 
-The figures of the table come from a clean-clone run of `.ci/run` of revision 35c9b0e on 8 cores with nothing else running: 59.8 minutes (3588 s) in all, of which the channel's 52 rows took 2876 s and its seven planted faults 473 s; 173 passed and 0 failed, and signoff/akari.toml and signoff/core.toml both ended SIGNOFF PASS. The CPU time of the channel's runs adds up to about 22,100 s: the 52 comparator runs 13,200 s (189 to 349 s each with eight runs side by side), the 36 fe points 4,700 s (147 to 224 s at the corners, 67 to 167 s in a mismatch sample), the ringing tile 2,060 s (four points), the wake bench 600 s and the startup bench 510 s. CI is therefore well over its 30-minute aim; that is listed in `signoff/pending` as `ci_time`. An earlier clean-clone run of fac0b51 measured the same figures everywhere except the model bench at tt, whose sweep stopped at 100 nF (doc/failures.md); 35c9b0e mends that.
+The figures of the table come from a clean-clone run of `.ci/run` of revision ea12e25 on 8 cores with nothing else running, with an empty HOME: 40.3 minutes (2417 s) in all, of which the channel's 53 rows took 1913 s and its seven planted faults 421 s; 186 passed and 0 failed, and signoff/akari.toml and signoff/core.toml both ended SIGNOFF PASS. The CPU time of the channel's runs adds up to about 14,300 s: the 52 comparator runs 10,340 s (128 to 262 s each with eight runs side by side), the 36 fe points 1,730 s (38 to 102 s), the ringing tile 880 s (four points), the wake bench 420 s and the startup bench 360 s. CI is therefore over its 30-minute aim; that is listed in `signoff/pending` as `ci_time`.
 
 All seven planted faults of the channel and the core's bank fault were caught in that run. With the park replica left on in power-down (`signoff sim` on a patched copy) the standby bench reads 105.45 uA at tt.
 
 ## Start-up with other supply ramps
 
-The startup bench ramps the supply in 10 us. Run once outside CI with a 1 us and a 1 ms ramp (`make ramps`, benches/ramps.toml, 20 nF, on the working tree of this revision before its CI, with the power-down switch pair and the OTA's 0.44 mA output branches):
+The startup bench ramps the supply in 10 us. Run once outside CI with a 1 us and a 1 ms ramp (`make ramps`, benches/ramps.toml, 20 nF, on the tree of ea12e25 before its CI, with the power-down switch pair and the OTA's 0.44 mA output branches):
 
 | ramp | corner | largest V_CE | time to `done`, outputs settled |
 |---|---|---|---|
@@ -147,7 +147,7 @@ Before the corners count as closed, each block's shortest bench was run once at 
 | fe on the ringing tile: code, overshoot, margin | 15, 0 %, 80.3 deg | 14, 0.38 %, 79.6 deg | 14, 4.92 %, 60.9 deg |
 | wake: largest V_CE while the array carries over 10 uA, `pd` raised in run mode, V | 0.813 | 0.818 | 1.015 |
 
-These figures are from `make crossings` on the working tree of the revision that landed the power-down switch pair, fe's flat start and the OTA's 0.44 mA output branches, before its CI (`hbt_stage` and `cf_bank` extracted). The target stopped once on two points, and both were mended and run again with the target's own commands on the same tree: the wake bench's run-mode operating point at ff_hot_low with a 3.6 V supply (fast, hot, high supply, passives and HBT bcs), which ngspice's default solver no longer found and KLU did, and the 10 nH tile below, whose series node `ser_l` still had a node set. With R_P cut at the `pd` edge, V_CE stays at 0.814 V there. The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.909 and 0.911 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor; 0.929 and 0.930 on ffcfe96, before the output branches were widened) and expanded to 1.020 at ff_passive_wcs (1.030 before), against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 90.6 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
+These figures are from `make crossings` on the tree of ea12e25 (the power-down switch pair, fe's flat start and the OTA's 0.44 mA output branches) before its CI (`hbt_stage` and `cf_bank` extracted). The target stopped once on two points, and both were mended and run again with the target's own commands on the same tree: the wake bench's run-mode operating point at ff_hot_low with a 3.6 V supply (fast, hot, high supply, passives and HBT bcs), which ngspice's default solver no longer found and KLU did, and the 10 nH tile below, whose series node `ser_l` still had a node set. With R_P cut at the `pd` edge, V_CE stays at 0.814 V there. The level shifters switch in 1.25 to 2.10 ns up and 0.22 to 0.70 ns down at that crossing. Every block works at these corners but for the output range: 100 photoelectrons are compressed to 0.909 and 0.911 of 100 single ones at ff_hot_low and ss_passive_bcs (3.0 V, 85 C, HBT bcs, where `outp` rests lowest and a 2 V swing reaches the OTA's floor; 0.929 and 0.930 on ffcfe96, before the output branches were widened) and expanded to 1.020 at ff_passive_wcs (1.030 before), against the 0.98 to 1.02 that the range row asks at the sign-off corners. That is listed in `signoff/pending` as `range_100pe_crossings`. The rise at ss_passive_bcs, 90.6 ns, is over the 90 ns that the project keeps at the sign-off corners for the wiring still to be drawn, and within the specification's 100 ns. Power at ff_passive_wcs is taken at 3.6 V, where no limit applies (the limit is set at 3.3 V, typical), and the supply's response at 1 MHz keeps 3 % of its limit at ff_hot_low.
 
 The tile with 10 nH in series (5 nF, R_S = 0.1 ohm) rings at code 0: its pulse overshoots by 16.1 % (tt) and 22.1 % (ff_cold), and the loop crosses unity again at 832 and 940 MHz. The fast test step rings by 209 and 330 % there, so the walk leaves code 0 and ends at code 14 (tt) and 15 (ff_cold), where the pulse overshoots by 0 and 0.06 %, with 80.7 and 77.4 deg; no walk ends in `cal_fail`. These runs are from the same tree as the table above.
 

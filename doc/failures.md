@@ -272,7 +272,7 @@ Each entry is a failure met while building the first cut of the channel, with it
   - The comparator deck's numerics (two codes by hand at tt): looser truncation or relative tolerances and trap integration stop with 'timestep too small'; itl4, xmu and the largest step save nothing.
   - The comparator deck split by step kind (the two ringing steps in one deck, the four others in another) and reltol 3e-4, on the ff_cold deck by hand with six runs side by side. Code 0 took 12.3 s for the six comparators as they are, 13.9 s split (6.0 and 7.9 s), 10.0 s unsplit at 3e-4 and 8.3 s split at 3e-4; run over the 16 codes, the split decks at 3e-4 stopped with 'timestep too small' at code 1 (the ringing steps' deck, on `sig` at 193 ns, during the ring) and at code 7 (the other deck, on `rcb` at 109 ns).
   - Kept: the main job's fe run stops after the single photoelectron (`-scope single`); the test charge runs only at the C_D of its rows; the code-15 crossover only at 5 nF; and the pulse runs take the fine steps only around the charge (above), which halves the fe runs.
-- **Fix:** none that meets 30 minutes without cutting rows. With the kept changes the clean-clone run of 3bd732d took 43.4 minutes (2605 s; channel rows 2100 s, faults 411 s), against 59.8 before; `ci_time` stays in `signoff/pending` with that figure and the analysis.
+- **Fix:** none that meets 30 minutes without cutting rows. With the kept changes the clean-clone run of 3bd732d took 43.4 minutes (2605 s; channel rows 2100 s, faults 411 s), against 59.8 before; `ci_time` stays in `signoff/pending` with that figure and the analysis. Later, with fe's records started flat (no second run, no fit), the clean-clone run of ea12e25 took 40.3 minutes (2417 s).
 
 ## Array at V_CB = vdd in power-down
 - **Failure:** in power-down the array's bases are held at 0 V through the reset switch while `col` rests at vdd through R_P, so V_CB and V_CE are up to 3.6 V at ff_cold (wake bench). The kit's process specification (Bipolar Parameters, npn13g2) gives BVCBO at least 3.8 V and BVCEO at least 1.4 V, on its monitor device at room temperature; avalanche breakdown sits lower at -40 C.
@@ -287,7 +287,7 @@ Each entry is a failure met while building the first cut of the channel, with it
   - The same pair with the entry bench (`signoff sim`, not landed). With R_P cut the array pulls `col` down and its current is under 10 uA 31 to 52 ns after the edge, so the row reads the run-mode V_CE: 0.913 V (tt), 0.874 V (ss_hot), 1.017 V (ss_cold) and 0.964 V (ff_cold), and 0.813 to 1.015 V at the three crossings and at ff, 3.6 V, 85 C. Standby (0.017 to 0.029 uA), the wake time (143.05 us), V_CE on waking (1.26 to 1.34 V), hbt_vce (1.298 to 1.385 V) and the ramps (1.665 and 1.607 V at 1 us, 1.366 and 1.186 V at 1 ms, ss_cold and ff_cold) held. fe at tt, 20 nF stopped, though, because both of its run-mode records started 1.9 V off (`outp` at its floor), and range_100pe at ss_cold read 1.0318 where it had read 1.0191.
   - The same pair with fe's node sets leaving out the SiPM's nodes (`ser`, `xsipm.det`), so that every run-mode record starts within 0.01 V of rest (`signoff run --only spec` on a copy, not landed). 53 of the 54 items passed, the entry row and the array at 0 V in power-down among them, and range_100pe failed with 1.0305 at ss_cold. The circuit without the pair reads 1.0303 there from a flat start.
 - **Cause of the blocked attempts:** the switch pair leaves the run-mode figures as they were (1.0305 against 1.0303, the other fe figures within 0.2 %), but any change to the netlist moves where ngspice puts `ser` against `in` in the run-mode operating point. The range row at ss_cold held in CI only from a record that started 0.68 V off, and from a flat start it was out of its bounds whatever the power-down circuit (the two entries below).
-- **Fix:** the switch pair (the reverse of 5ffdf8b), landed with fe's flat start and the OTA's wider output branches (below). In the whole `signoff run` of the working tree before the commit, the entry row reads the run-mode V_CE: 0.913 V (tt), 0.874 V (ss_hot), 1.017 V (ss_cold) and 0.964 V (ff_cold), with the array's current under 10 uA 30 to 53 ns after the edge, and the array sits at V_CB = V_CE = 0 in power-down at every corner (standby and wake benches).
+- **Fix:** the switch pair (the reverse of 5ffdf8b), landed with fe's flat start and the OTA's wider output branches (below). In the clean-clone CI run of ea12e25 the entry row reads the run-mode V_CE: 0.913 V (tt), 0.874 V (ss_hot), 1.017 V (ss_cold) and 0.964 V (ff_cold), with the array's current under 10 uA 30 to 53 ns after the edge, and the array sits at V_CB = V_CE = 0 in power-down at every corner (standby and wake benches).
 
 ## Records started off rest by node sets on the SiPM's nodes
 - **Failure:** fe's run-mode records started up to 0.98 V off the channel's rest (0.68 V at ss_cold, 10 nF, the range row's corner), and fe took a fitted exponential off every record and kept the nearer of two starts.
@@ -301,4 +301,4 @@ Each entry is a failure met while building the first cut of the channel, with it
   - `outp`'s rest level lifted with 2 and 4 uA drawn from `in`: 1.0336 and 1.0360, so the floor is not the cause.
   - The balance capacitor on `outn` cut from 38 pF to 20, 10 and 0.6 pF: 1.066, 1.044 and 0.995, the last with `outn` ringing in the first 40 ns (0.71, 0.50 and 0.84 of Q/C_F at 20, 30 and 40 ns, against 0.25 to 0.63 on `outp`), since the common-mode loop then has little load.
   - The output branches (MP, MPC, MC) at twice and three times their width, with the sinks widened by the added current: 1.0128 and 0.9993, for 1.4 and 2.8 mW more than the 18 mW row allows.
-- **Fix:** the output branches at twice their width (0.44 mA at tt) and the tail from 3.5 to 3.1 mA (MT 1570 to 1380 um), which keeps the power at 17.72 mW at tt. The whole `signoff run` of the working tree before the commit reads the range as 0.9895 (tt), 1.0004 (ss_hot), 1.0137 (ss_cold) and 1.0113 (ff_cold); the rise at ss_hot, 10 nF is 88.76 ns against 88.2 before, and the common-mode margin 65.3 to 73.3 deg.
+- **Fix:** the output branches at twice their width (0.44 mA at tt) and the tail from 3.5 to 3.1 mA (MT 1570 to 1380 um), which keeps the power at 17.72 mW at tt. The clean-clone CI run of ea12e25 reads the range as 0.9895 (tt), 1.0004 (ss_hot), 1.0137 (ss_cold) and 1.0113 (ff_cold); the rise at ss_hot, 10 nF is 88.76 ns against 88.2 before, and the common-mode margin 65.3 to 73.3 deg.
